@@ -1,0 +1,60 @@
+Salpix column: eight light levels, sequencer in the loop
+.include ../design/salpix_col.spice
+.include include/seq_io.spice
+
+* SUPPLIES AND REFERENCES
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Iref ibias 0 1u
+Rshunt ibias 0 100meg
+Cref ibias 0 1p
+Vref ref 0 0.6
+Rref ref vref_ramp 1k
+
+* CLOCK AND SEQUENCER CONTROLS
+Vclk clk 0 pulse(0 {vddd} 0.5u 10n 10n 490n 1u)
+Vrstn rst_n 0 pwl(0 0 1.5u 0 1.51u {vddd})
+Vpd pd_req 0 pwl(0 {vddd} 2.5u {vddd} 2.51u 0)
+Xseq vddd clk rst_n pd_req pwm_d pd_n wake rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ramp_rst ramp_pre code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid
++ seq_io
+
+* LIGHT
+* Row 0 is overlit and must read 0; rows 1 to 8 take the eight levels, darkest first.
+Iph0 sn0 0 6n
+Iph1 sn1 0 4.64p
+Iph2 sn2 0 8.69p
+Iph3 sn3 0 16.3p
+Iph4 sn4 0 30.4p
+Iph5 sn5 0 56.9p
+Iph6 sn6 0 106.6p
+Iph7 sn7 0 199.5p
+Iph8 sn8 0 373p
+Iph9 sn9 0 41p
+Iph10 sn10 0 41p
+Iph11 sn11 0 41p
+Iph12 sn12 0 41p
+Iph13 sn13 0 41p
+Iph14 sn14 0 41p
+Iph15 sn15 0 41p
+
+* COLUMN
+Xcol vdda 0 vddd ibias vref_ramp pd_n wake
++ rst15 rst14 rst13 rst12 rst11 rst10 rst9 rst8 rst7 rst6 rst5 rst4 rst3 rst2 rst1 rst0
++ sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++ ramp_rst ramp_pre
++ sn15 sn14 sn13 sn12 sn11 sn10 sn9 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
++ pwm salpix_col
+XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
+
+.tran 0.1u 2.2m
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(sel1) v(sel2) v(vdda) i(vdda)
+
+.control
+run
+linearize code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid sel1 sel2 vdda vdda#branch
+let i_vdda = vdda#branch
+set wr_singlescale
+set wr_vecnames
+wrdata column.txt code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid sel1 sel2 vdda i_vdda
+.endc
+.end

@@ -1,0 +1,78 @@
+"""Wake-up figures: the bias 5 us after release against its late value, and the first row's code against the third."""
+
+import numpy as np
+
+import column
+import waveform
+
+SETTLE = 5e-6      # release to row 0
+RESET_SAMPLE = 8e-6  # into row 2, before its reset opens at 9 us
+RAMP_SAMPLE = 0.3  # the sink is judged as the ramp falls through this level
+
+NAMES = ["time", "code_valid", "pd_n", "sel0", "sel2", "vbp", "vbn", "ramp"] + [f"{device}_{part}" for device in ("mpol", "sink") for part in ("gm", "ids", "vds", "vdss")]
+
+
+def saturated(data, device, moment):
+    vds, vdss = (waveform.value_at(data["time"], data[f"{device}_{part}"], moment) for part in ("vds", "vdss"))
+    if vds <= vdss:
+        raise waveform.WaveError(f"{device} is out of saturation when its gm/I is taken (vds {vds:.3f} V, vdsat {vdss:.3f} V)")
+
+
+def gm_over_i(data, device, moment):
+    return waveform.value_at(data["time"], data[f"{device}_gm"], moment) / waveform.value_at(data["time"], data[f"{device}_ids"], moment)
+
+
+def measure(data):
+    missing = [name for name in NAMES + [f"code{bit}" for bit in range(8)] + [f"row{bit}" for bit in range(4)] if name not in data]
+    if missing:
+        raise waveform.WaveError(f"the wake waveforms lack {', '.join(missing)}")
+    time, high = data["time"], float(np.max(data["pd_n"]))
+
+    # moments
+    release = waveform.rising(time, data["pd_n"], high / 2)
+    row0 = waveform.rising(time, data["sel0"], high / 2)
+    row2 = waveform.rising(time, data["sel2"], high / 2)
+    if len(release) == 0 or len(row0) == 0 or len(row2) == 0:
+        raise waveform.WaveError("no release on pd_n, or no row 0 on sel0 or row 2 on sel2")
+    settled = release[0] + SETTLE
+
+    # The row's own edges kick vbp through M_pol's gate-drain capacitance, so the settled value is
+    # taken at the same phase of row 2.
+    late = row2[0] + (settled - row0[0])
+    reset_moment = row2[0] + RESET_SAMPLE
+    count = time > row2[0] + 10e-6
+    falls = np.nonzero(count[1:] & (data["ramp"][:-1] >= RAMP_SAMPLE) & (data["ramp"][1:] < RAMP_SAMPLE))[0]
+    if len(falls) == 0:
+        raise waveform.WaveError(f"the ramp of row 2 never falls through {RAMP_SAMPLE} V")
+    ramp_moment = time[falls[0] + 1]
+
+    # bias error through gm/I, each device in saturation
+    saturated(data, "mpol", reset_moment)
+    saturated(data, "sink", ramp_moment)
+    vbp_error = abs(waveform.value_at(time, data["vbp"], settled) - waveform.value_at(time, data["vbp"], late))
+    vbn_error = abs(waveform.value_at(time, data["vbn"], settled) - waveform.value_at(time, data["vbn"], late))
+    error_vbp = 100 * vbp_error * gm_over_i(data, "mpol", reset_moment)
+    error_vbn = 100 * vbn_error * gm_over_i(data, "sink", ramp_moment)
+
+    # first row against the third
+    edges = waveform.rising(time, data["code_valid"], high / 2)
+    if len(edges) < 3:
+        raise waveform.WaveError(f"{len(edges)} code_valid pulses, 3 expected")
+    moments = edges[:3] + 0.5e-6
+    codes = column.bus(data, "code", 8, moments, high)
+    rows = column.bus(data, "row", 4, moments, high)
+    if list(rows) != [0, 1, 2]:
+        raise waveform.WaveError(f"codes came from rows {list(rows)}, not 0 to 2")
+
+    return {
+        "bias_err_pct": max(error_vbp, error_vbn),
+        "bias_err_vbp_pct": error_vbp,
+        "bias_err_vbn_pct": error_vbn,
+        "code_err_lsb": abs(int(codes[0]) - int(codes[2])),
+        "code_row0": codes[0],
+        "code_row2": codes[2],
+    }
+
+
+if __name__ == "__main__":
+    waveform.main(measure, "wake.txt")

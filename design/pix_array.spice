@@ -1,0 +1,33 @@
+.subckt pix_array vdda vssa vbp col ramp
++ rst15 rst14 rst13 rst12 rst11 rst10 rst9 rst8 rst7 rst6 rst5 rst4 rst3 rst2 rst1 rst0
++ sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++ sn15 sn14 sn13 sn12 sn11 sn10 sn9 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
+
+* PIXELS
+Xpix0 col ramp rst0 sel0 sn0 vssa pixel
+Xpix1 col ramp rst1 sel1 sn1 vssa pixel
+Xpix2 col ramp rst2 sel2 sn2 vssa pixel
+Xpix3 col ramp rst3 sel3 sn3 vssa pixel
+Xpix4 col ramp rst4 sel4 sn4 vssa pixel
+Xpix5 col ramp rst5 sel5 sn5 vssa pixel
+Xpix6 col ramp rst6 sel6 sn6 vssa pixel
+Xpix7 col ramp rst7 sel7 sn7 vssa pixel
+Xpix8 col ramp rst8 sel8 sn8 vssa pixel
+Xpix9 col ramp rst9 sel9 sn9 vssa pixel
+Xpix10 col ramp rst10 sel10 sn10 vssa pixel
+Xpix11 col ramp rst11 sel11 sn11 vssa pixel
+Xpix12 col ramp rst12 sel12 sn12 vssa pixel
+Xpix13 col ramp rst13 sel13 sn13 vssa pixel
+Xpix14 col ramp rst14 sel14 sn14 vssa pixel
+Xpix15 col ramp rst15 sel15 sn15 vssa pixel
+
+* COLUMN SOURCE
+* 1 uA from vbp; long L keeps it saturated for col from 0.2 to 0.8 V at ss_cold
+XMpol col vbp vdda vdda sg13_lv_pmos w=5u l=2u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* ESTIMATED WIRING
+* col and ramp run the 130 um height of the array; vbp joins the bias cell
+XCcol col vssa cparasitic C=40f
+XCramp ramp vssa cparasitic C=40f
+XCvbp vbp vdda cparasitic C=20f
+.ends pix_array

@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+import column
+import waveform
+
+HIGH = 1.2
+STEP = 0.1e-6
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def column_run(codes, rows=None, power_uw=3.0, rows_run=9):
+    """A synthetic column run: one code_valid pulse per row, with the code and row held from it."""
+    time = np.arange(0, rows_run * 266e-6 + 20e-6, STEP)
+    columns = {"time": time, "code_valid": np.zeros_like(time), "vdda": np.full_like(time, 1.2)}
+    columns |= {f"code{bit}": np.zeros_like(time) for bit in range(8)}
+    columns |= {f"row{bit}": np.zeros_like(time) for bit in range(4)}
+    columns |= {f"sel{row}": np.zeros_like(time) for row in (1, 2)}
+    rows = list(range(rows_run)) if rows is None else rows
+    for row, code in enumerate(codes):
+        start = 10e-6 + row * 266e-6
+        valid = start + 10e-6 + code * 1e-6 + 3e-6
+        pulse = (time >= valid) & (time < valid + 1e-6)
+        columns["code_valid"][pulse] = HIGH
+        held = time >= valid
+        for bit in range(8):
+            columns[f"code{bit}"][held] = HIGH * ((code >> bit) & 1)
+        for bit in range(4):
+            columns[f"row{bit}"][held] = HIGH * ((rows[row] >> bit) & 1)
+        if row in (1, 2):
+            columns[f"sel{row}"][(time >= start) & (time < start + 266e-6)] = HIGH
+    columns["i_vdda"] = np.full_like(time, -power_uw * 1e-6 / 1.2)
+    return columns
+
+
+def measure(tmp_path, columns, monkeypatch):
+    write(tmp_path / "column.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return column.measure(waveform.read(tmp_path / "column.txt"))
+
+
+CODES = [0, 214, 187, 151, 111, 75, 46, 27, 15]
+
+
+def test_known_codes_and_power(tmp_path, monkeypatch):
+    figures = measure(tmp_path, column_run(CODES, power_uw=2.5), monkeypatch)
+    assert [figures[f"code_{level}"] for level in range(1, 9)] == CODES[1:]
+    assert figures["code_overlight"] == 0
+    assert figures["min_step_codes"] == 12
+    assert figures["p_active_uw"] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_smallest_step_found_wherever_it_lies(tmp_path, monkeypatch):
+    dark_end = [0, 214, 211, 151, 111, 75, 46, 27, 15]
+    bright_end = [0, 214, 187, 151, 111, 75, 46, 27, 24]
+    assert measure(tmp_path, column_run(dark_end), monkeypatch)["min_step_codes"] == 3
+    assert measure(tmp_path, column_run(bright_end), monkeypatch)["min_step_codes"] == 3
+
+
+def test_code_rising_with_light_is_a_negative_step(tmp_path, monkeypatch):
+    swapped = [0, 187, 214, 151, 111, 75, 46, 27, 15]
+    assert measure(tmp_path, column_run(swapped), monkeypatch)["min_step_codes"] == -27
+
+
+def test_overlight_code_is_row_zero(tmp_path, monkeypatch):
+    codes = [5] + CODES[1:]
+    assert measure(tmp_path, column_run(codes), monkeypatch)["code_overlight"] == 5
+
+
+def test_missing_pulse_fails(tmp_path, monkeypatch):
+    with pytest.raises(waveform.WaveError, match="code_valid pulses"):
+        measure(tmp_path, column_run(CODES[:8], rows_run=8), monkeypatch)
+
+
+def test_rows_out_of_order_fail(tmp_path, monkeypatch):
+    with pytest.raises(waveform.WaveError, match="rows"):
+        measure(tmp_path, column_run(CODES, rows=[0, 2, 1, 3, 4, 5, 6, 7, 8]), monkeypatch)
+
+
+def test_missing_vector_fails(tmp_path, monkeypatch):
+    columns = column_run(CODES)
+    del columns["sel2"]
+    with pytest.raises(waveform.WaveError, match="sel2"):
+        measure(tmp_path, columns, monkeypatch)
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "column.txt").write_text("time code_valid\n0 0\n1e-6 nonsense\n2e-6 0\n")
+    with pytest.raises(waveform.WaveError, match="unreadable"):
+        waveform.read(tmp_path / "column.txt")
+
+
+def test_absent_file_fails(tmp_path):
+    with pytest.raises(waveform.WaveError, match="no such"):
+        waveform.read(tmp_path / "column.txt")

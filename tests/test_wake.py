@@ -1,0 +1,96 @@
+import numpy as np
+import pytest
+
+import waveform
+import wake
+
+HIGH = 1.2
+STEP = 0.1e-6
+RELEASE = 5e-6
+ROW = 266e-6
+
+
+def wake_run(vbp_start=0.0, vbn_start=0.0, codes=(214, 150, 213), mpol_vds=0.5, sink_vds=0.3):
+    """A synthetic wake run: biases that settle exponentially after release, then three rows."""
+    time = np.arange(0, RELEASE + 5e-6 + 3 * ROW, STEP)
+    after = np.clip(time - RELEASE, 0, None)
+    columns = {"time": time, "pd_n": HIGH * np.clip((time - RELEASE) / 0.2e-6 + 0.5, 0, 1)}
+    columns["vbp"] = 0.75 + vbp_start * np.exp(-after / 1e-6)
+    columns["vbn"] = 0.30 + vbn_start * np.exp(-after / 1e-6)
+    row2 = RELEASE + 5e-6 + 2 * ROW
+    columns["sel0"] = HIGH * np.clip((time - RELEASE - 5e-6) / 0.2e-6 + 0.5, 0, 1) * (time < RELEASE + 5e-6 + ROW)
+    columns["sel2"] = HIGH * np.clip((time - row2) / 0.2e-6 + 0.5, 0, 1) * (time < row2 + ROW)
+    count = np.clip(time - row2 - 10e-6, 0, None)
+    columns["ramp"] = np.where(time > row2 + 10e-6, 0.6 - 2344 * count, 0.0)
+    columns |= {"mpol_gm": np.full_like(time, 16e-6), "mpol_ids": np.full_like(time, 1e-6),
+                "mpol_vds": np.full_like(time, mpol_vds), "mpol_vdss": np.full_like(time, 0.14),
+                "sink_gm": np.full_like(time, 0.3e-6), "sink_ids": np.full_like(time, 10e-9),
+                "sink_vds": np.full_like(time, sink_vds), "sink_vdss": np.full_like(time, 0.1)}
+    columns["code_valid"] = np.zeros_like(time)
+    columns |= {f"code{bit}": np.zeros_like(time) for bit in range(8)}
+    columns |= {f"row{bit}": np.zeros_like(time) for bit in range(4)}
+    for row, code in enumerate(codes):
+        valid = RELEASE + 5e-6 + row * ROW + 10e-6 + code * 1e-6 + 3e-6
+        columns["code_valid"][(time >= valid) & (time < valid + 1e-6)] = HIGH
+        for bit in range(8):
+            columns[f"code{bit}"][time >= valid] = HIGH * ((code >> bit) & 1)
+        for bit in range(4):
+            columns[f"row{bit}"][time >= valid] = HIGH * ((row >> bit) & 1)
+    return columns
+
+
+def test_settled_bias_reads_zero():
+    figures = wake.measure(wake_run())
+    assert figures["bias_err_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["code_err_lsb"] == 1
+
+
+def test_vbp_error_through_mpol_gm_over_i():
+    # 10 mV left at release, e^-5 of it at 5 us, times gm/I = 16 per volt
+    figures = wake.measure(wake_run(vbp_start=0.010))
+    assert figures["bias_err_vbp_pct"] == pytest.approx(100 * 0.010 * np.exp(-5) * 16, rel=0.02)
+    assert figures["bias_err_pct"] == figures["bias_err_vbp_pct"]
+
+
+def test_worse_of_both_either_way():
+    vbn_worse = wake.measure(wake_run(vbp_start=0.001, vbn_start=0.010))
+    assert vbn_worse["bias_err_pct"] == pytest.approx(vbn_worse["bias_err_vbn_pct"])
+    assert vbn_worse["bias_err_vbn_pct"] == pytest.approx(100 * 0.010 * np.exp(-5) * 30, rel=0.02)
+    vbp_worse = wake.measure(wake_run(vbp_start=0.030, vbn_start=0.001))
+    assert vbp_worse["bias_err_pct"] == pytest.approx(vbp_worse["bias_err_vbp_pct"])
+
+
+def test_code_error_is_unsigned():
+    assert wake.measure(wake_run(codes=(210, 150, 214)))["code_err_lsb"] == 4
+    assert wake.measure(wake_run(codes=(214, 150, 210)))["code_err_lsb"] == 4
+
+
+def test_mpol_out_of_saturation_fails():
+    with pytest.raises(waveform.WaveError, match="mpol is out of saturation"):
+        wake.measure(wake_run(mpol_vds=0.05))
+
+
+def test_sink_out_of_saturation_fails():
+    with pytest.raises(waveform.WaveError, match="sink is out of saturation"):
+        wake.measure(wake_run(sink_vds=0.05))
+
+
+def test_missing_row_fails():
+    with pytest.raises(waveform.WaveError, match="code_valid pulses"):
+        wake.measure(wake_run(codes=(214, 150)))
+
+
+def test_missing_vector_fails():
+    columns = wake_run()
+    del columns["ramp"]
+    with pytest.raises(waveform.WaveError, match="ramp"):
+        wake.measure(columns)
+
+
+def test_row_edge_kick_cancels():
+    """A kick at every row start is no wake-up error, since the late value is taken at the same phase."""
+    columns = wake_run()
+    for start in (RELEASE + 5e-6, RELEASE + 5e-6 + ROW, RELEASE + 5e-6 + 2 * ROW):
+        kick = (columns["time"] >= start - 0.05e-6) & (columns["time"] < start + 0.5e-6)
+        columns["vbp"][kick] -= 0.5e-3
+    assert wake.measure(columns)["bias_err_pct"] == pytest.approx(0, abs=1e-6)
