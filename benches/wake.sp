@@ -47,11 +47,11 @@ Xcol vdda 0 vddd ibias vref_ramp pd_n wake
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 
 .tran 0.1u 0.81m
-.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(pd_n) v(sel0) v(sel2) v(xcol.vbp) v(xcol.vbn) v(xcol.ramp) @n.xcol.xarray.xmpol.nsg13_lv_pmos[gm] @n.xcol.xarray.xmpol.nsg13_lv_pmos[ids] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vds] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vdss] @n.xcol.xramp.xmsink.nsg13_lv_nmos[gm] @n.xcol.xramp.xmsink.nsg13_lv_nmos[ids] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vds] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vdss]
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(pd_n) v(sel2) v(xcol.vbp) v(xcol.vbn) v(xcol.ramp) @n.xcol.xarray.xmpol.nsg13_lv_pmos[gm] @n.xcol.xarray.xmpol.nsg13_lv_pmos[ids] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vds] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vdss] @n.xcol.xramp.xmsink.nsg13_lv_nmos[gm] @n.xcol.xramp.xmsink.nsg13_lv_nmos[ids] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vds] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vdss]
 
 .control
 run
-linearize code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel0 sel2 xcol.vbp xcol.vbn xcol.ramp @n.xcol.xarray.xmpol.nsg13_lv_pmos[gm] @n.xcol.xarray.xmpol.nsg13_lv_pmos[ids] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vds] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vdss] @n.xcol.xramp.xmsink.nsg13_lv_nmos[gm] @n.xcol.xramp.xmsink.nsg13_lv_nmos[ids] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vds] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vdss]
+linearize code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel2 xcol.vbp xcol.vbn xcol.ramp @n.xcol.xarray.xmpol.nsg13_lv_pmos[gm] @n.xcol.xarray.xmpol.nsg13_lv_pmos[ids] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vds] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vdss] @n.xcol.xramp.xmsink.nsg13_lv_nmos[gm] @n.xcol.xramp.xmsink.nsg13_lv_nmos[ids] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vds] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vdss]
 let mpol_gm = abs(@n.xcol.xarray.xmpol.nsg13_lv_pmos[gm])
 let mpol_ids = abs(@n.xcol.xarray.xmpol.nsg13_lv_pmos[ids])
 let mpol_vds = abs(@n.xcol.xarray.xmpol.nsg13_lv_pmos[vds])
@@ -65,6 +65,6 @@ let vbn = xcol.vbn
 let ramp = xcol.ramp
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel0 sel2 vbp vbn ramp mpol_gm mpol_ids mpol_vds mpol_vdss sink_gm sink_ids sink_vds sink_vdss
+wrdata wake.txt code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel2 vbp vbn ramp mpol_gm mpol_ids mpol_vds mpol_vdss sink_gm sink_ids sink_vds sink_vdss
 .endc
 .end

@@ -14,12 +14,13 @@ C {ipin.sym} 0 -400 0 0 {name=p3 lab=rst}
 C {ipin.sym} 0 -370 0 0 {name=p4 lab=sel}
 C {iopin.sym} 0 -340 0 0 {name=p5 lab=sn}
 C {iopin.sym} 0 -310 0 0 {name=p6 lab=vssa}
-C {sym/lv_nmos.sym} 400 -420 0 0 {name=Msel w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {sym/lv_nmos.sym} 400 -420 0 0 {name=Msel w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -450 0 1 {name=l1 lab=col}
 C {lab_pin.sym} 380 -420 0 0 {name=l2 lab=sel}
 C {lab_pin.sym} 420 -390 0 1 {name=l3 lab=drain}
 C {lab_pin.sym} 420 -420 0 1 {name=l4 lab=vssa}
-T {row switch, 15 mV drop at 1 uA} 450 -440 0 0 0.2 0.2 {}
+T {row switch, 35 mV at 1 uA at ss_cold,
+where its source sits at V_T} 450 -440 0 0 0.2 0.2 {}
 C {sym/lv_nmos.sym} 400 -240 0 0 {name=Mcmp w=0.8u l=0.13u ng=1 m=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 1 {name=l5 lab=drain}
 C {lab_pin.sym} 380 -240 0 0 {name=l6 lab=sn}

@@ -10,15 +10,14 @@ RELEASE = 5e-6
 ROW = 266e-6
 
 
-def wake_run(vbp_start=0.0, vbn_start=0.0, codes=(214, 150, 213), mpol_vds=0.5, sink_vds=0.3):
+def wake_run(vbp_start=0.0, vbn_start=0.0, codes=(214, 150, 213), mpol_vds=0.5, sink_vds=0.3, step=STEP):
     """A synthetic wake run: biases that settle exponentially after release, then three rows."""
-    time = np.arange(0, RELEASE + 5e-6 + 3 * ROW, STEP)
+    time = np.arange(0, RELEASE + 5e-6 + 3 * ROW, step)
     after = np.clip(time - RELEASE, 0, None)
     columns = {"time": time, "pd_n": HIGH * np.clip((time - RELEASE) / 0.2e-6 + 0.5, 0, 1)}
     columns["vbp"] = 0.75 + vbp_start * np.exp(-after / 1e-6)
     columns["vbn"] = 0.30 + vbn_start * np.exp(-after / 1e-6)
     row2 = RELEASE + 5e-6 + 2 * ROW
-    columns["sel0"] = HIGH * np.clip((time - RELEASE - 5e-6) / 0.2e-6 + 0.5, 0, 1) * (time < RELEASE + 5e-6 + ROW)
     columns["sel2"] = HIGH * np.clip((time - row2) / 0.2e-6 + 0.5, 0, 1) * (time < row2 + ROW)
     count = np.clip(time - row2 - 10e-6, 0, None)
     columns["ramp"] = np.where(time > row2 + 10e-6, 0.6 - 2344 * count, 0.0)
@@ -46,16 +45,16 @@ def test_settled_bias_reads_zero():
 
 
 def test_vbp_error_through_mpol_gm_over_i():
-    # 10 mV left at release, e^-5 of it at 5 us, times gm/I = 16 per volt
+    # 10 mV left at release, e^-4.98 of it 20 ns before 5 us, times gm/I = 16 per volt
     figures = wake.measure(wake_run(vbp_start=0.010))
-    assert figures["bias_err_vbp_pct"] == pytest.approx(100 * 0.010 * np.exp(-5) * 16, rel=0.02)
+    assert figures["bias_err_vbp_pct"] == pytest.approx(100 * 0.010 * np.exp(-4.98) * 16, rel=0.02)
     assert figures["bias_err_pct"] == figures["bias_err_vbp_pct"]
 
 
 def test_worse_of_both_either_way():
     vbn_worse = wake.measure(wake_run(vbp_start=0.001, vbn_start=0.010))
     assert vbn_worse["bias_err_pct"] == pytest.approx(vbn_worse["bias_err_vbn_pct"])
-    assert vbn_worse["bias_err_vbn_pct"] == pytest.approx(100 * 0.010 * np.exp(-5) * 30, rel=0.02)
+    assert vbn_worse["bias_err_vbn_pct"] == pytest.approx(100 * 0.010 * np.exp(-4.98) * 30, rel=0.02)
     vbp_worse = wake.measure(wake_run(vbp_start=0.030, vbn_start=0.001))
     assert vbp_worse["bias_err_pct"] == pytest.approx(vbp_worse["bias_err_vbp_pct"])
 
@@ -87,10 +86,10 @@ def test_missing_vector_fails():
         wake.measure(columns)
 
 
-def test_row_edge_kick_cancels():
-    """A kick at every row start is no wake-up error, since the late value is taken at the same phase."""
-    columns = wake_run()
+def test_row_edge_kick_is_no_wake_error():
+    """A kick from each row's own edges is no wake-up error: the state is read just ahead of row 0."""
+    columns = wake_run(step=5e-9)
     for start in (RELEASE + 5e-6, RELEASE + 5e-6 + ROW, RELEASE + 5e-6 + 2 * ROW):
-        kick = (columns["time"] >= start - 0.05e-6) & (columns["time"] < start + 0.5e-6)
+        kick = (columns["time"] >= start - 5e-9) & (columns["time"] < start + 0.5e-6)
         columns["vbp"][kick] -= 0.5e-3
     assert wake.measure(columns)["bias_err_pct"] == pytest.approx(0, abs=1e-6)

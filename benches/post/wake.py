@@ -6,10 +6,11 @@ import column
 import waveform
 
 SETTLE = 5e-6      # release to row 0
+AHEAD = 20e-9      # before row 0's own edges
 RESET_SAMPLE = 8e-6  # into row 2, before its reset opens at 9 us
 RAMP_SAMPLE = 0.3  # the sink is judged as the ramp falls through this level
 
-NAMES = ["time", "code_valid", "pd_n", "sel0", "sel2", "vbp", "vbn", "ramp"] + [f"{device}_{part}" for device in ("mpol", "sink") for part in ("gm", "ids", "vds", "vdss")]
+NAMES = ["time", "code_valid", "pd_n", "sel2", "vbp", "vbn", "ramp"] + [f"{device}_{part}" for device in ("mpol", "sink") for part in ("gm", "ids", "vds", "vdss")]
 
 
 def saturated(data, device, moment):
@@ -30,15 +31,13 @@ def measure(data):
 
     # moments
     release = waveform.rising(time, data["pd_n"], high / 2)
-    row0 = waveform.rising(time, data["sel0"], high / 2)
     row2 = waveform.rising(time, data["sel2"], high / 2)
-    if len(release) == 0 or len(row0) == 0 or len(row2) == 0:
-        raise waveform.WaveError("no release on pd_n, or no row 0 on sel0 or row 2 on sel2")
-    settled = release[0] + SETTLE
+    if len(release) == 0 or len(row2) == 0:
+        raise waveform.WaveError("no release on pd_n or no row 2 on sel2")
 
-    # The row's own edges kick vbp through M_pol's gate-drain capacitance, so the settled value is
-    # taken at the same phase of row 2.
-    late = row2[0] + (settled - row0[0])
+    # Row 0 starts exactly 5 us after release, and its own edges kick vbp and vbn through the
+    # mirror devices' gate-drain capacitance as every row's do. The wake-up state is read just ahead of them.
+    settled = release[0] + SETTLE - AHEAD
     reset_moment = row2[0] + RESET_SAMPLE
     count = time > row2[0] + 10e-6
     falls = np.nonzero(count[1:] & (data["ramp"][:-1] >= RAMP_SAMPLE) & (data["ramp"][1:] < RAMP_SAMPLE))[0]
@@ -49,8 +48,8 @@ def measure(data):
     # bias error through gm/I, each device in saturation
     saturated(data, "mpol", reset_moment)
     saturated(data, "sink", ramp_moment)
-    vbp_error = abs(waveform.value_at(time, data["vbp"], settled) - waveform.value_at(time, data["vbp"], late))
-    vbn_error = abs(waveform.value_at(time, data["vbn"], settled) - waveform.value_at(time, data["vbn"], late))
+    vbp_error = abs(waveform.value_at(time, data["vbp"], settled) - waveform.value_at(time, data["vbp"], reset_moment))
+    vbn_error = abs(waveform.value_at(time, data["vbn"], settled) - waveform.value_at(time, data["vbn"], ramp_moment))
     error_vbp = 100 * vbp_error * gm_over_i(data, "mpol", reset_moment)
     error_vbn = 100 * vbn_error * gm_over_i(data, "sink", ramp_moment)
 

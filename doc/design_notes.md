@@ -37,3 +37,47 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   nMOS is near 0.2 V.
 - Fix: none yet. The sink is sized on the real chain at tt, so the slope is right there. A diode of
   lower W/L (same area) moves vbn up and is part of the corners work.
+
+## Row switch too weak at ss_cold
+
+- Seen: in the reset-loop bench at ss_cold the loop gain was 0.5 dB instead of about 23 dB, and the
+  operating point put col at 1.02 V with M_pol in triode (Vds 0.06 V) and only 0.74 uA flowing
+  (reset_loop bench, ss_cold, pixel with Msel 0.5/0.13).
+- Cause: Msel passes the column current with its source at V_T (0.51 V at ss_cold) and its gate at
+  vddd (1.08 V). With body effect it was barely on, so col could not come down to V_T.
+- Fix: Msel is 2/0.13. A scratch pixel bench at ss_cold then holds col 34 mV above V_T in reset,
+  and the reset loop has 24.6 dB of gain and 62.6 degrees of phase margin (reset_loop bench,
+  ss_cold).
+
+## Ramp slope across corners
+
+- Seen: the ramp slope is 2342 V/s at tt but 15 % fast at ss_cold and 24 % fast at ff_hot (block
+  bench of ramp_gen with the 100 nA vbn diode and 16 pixel loads). The slope also falls by 11 %
+  from the top of the ramp to the bottom, through the sink's output conductance.
+- Cause: the vbn diode and the sink differ in length, and long lv nMOS change their threshold with
+  length differently at each corner. The diode also leaves saturation at ff_hot (see above).
+- Fix: none yet. The ±10 % slope budget is not a locked row, and the codes still step by at least
+  4 at each corner (column bench). Building the diode from the sink's own unit device at a higher
+  current density is the planned fix. The model must carry the ramp's curvature.
+
+## pwm edge on a slow column
+
+- Seen: with col rising at 0.05 V/us, pwm's edge is 25 ns at ff_hot, against the 20 ns budget. At
+  1 V/us, the rate a tripping pixel gives, it is 3 to 5 ns at every corner (block bench of col_out).
+- Cause: two inverters, the first starved to 37 nA at ff_hot, have a gain of only 1000 to 1500.
+- Fix: none yet. The column charges at about 1 V/us when a pixel trips, so the slow case is a
+  margin case.
+
+## ramp_rst and ramp_pre switch on one clock edge
+
+- Seen: ramp_rst falls and ramp_pre rises on the same falling clock edge. At 10 % of the supply
+  the two lines overlap by 0.2 to 0.4 ns (sequencer co-simulation through the kit buffers, all
+  three corners).
+- Cause: one 1 MHz clock gives no finer step than half a period at 9.5 us.
+- Fix: none yet. During the overlap vref_ramp sees the two minimum reset devices in series through
+  its 1 kOhm, which draws a few fC. A break-before-make inside ramp_gen is the clean fix.
+
+## Codes 253 and 254 never occur
+
+- The synchroniser's two clocks of latency leave no time in the row for an edge after 253 us to be
+  reported, so it reads 255. The darkest test level crosses near 215 us, so no row is affected.
