@@ -20,9 +20,8 @@ what was done about it, and the test or run that covers it now or the work that 
        so a planted circuit fault escapes.
      - Serious
      - Both circuit faults aim at code_step_tt. The auto-zero fault returns the reset switch to
-       vdda (SN resets near 0.9 V against a V_T of 0.44 V at tt, and the four darkest codes
-       saturate). The model fault gives the ramp sink four parallel copies, so the slope grows
-       fourfold.
+       vdda, so SN resets far above V_T and the darkest codes saturate at 255. The model fault
+       gives the ramp sink four parallel copies, so the slope grows fourfold.
      - The faults check of ``signoff run`` (faults ``autozero_lost`` and
        ``ramp_sink_four_fingers``).
    * - R2

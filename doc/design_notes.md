@@ -81,3 +81,23 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 
 - The synchroniser's two clocks of latency leave no time in the row for an edge after 253 us to be
   reported, so it reads 255. The darkest test level crosses near 215 us, so no row is affected.
+
+## Simulator tolerances too coarse for picoamp nodes
+
+- Seen: 5 of 90 fpn runs stopped with 'timestep too small' at node ibias near the crossing
+  (whole signoff run, ss_cold samples 2, 22, 23 and 27, ff_hot sample 25).
+- Cause: the default abstol of 1 pA is coarser than the photocurrents (4.6 pA darkest), and the
+  default gmin of 1 pS across every junction puts about 0.5 pA of false leakage on each sense node.
+- Fix: every bench runs with abstol = 1e-14 and gmin = 1e-15 (spice options of the signoff
+  configuration). The five runs then finish, and the column codes at tt move by at most 3 codes at
+  the dark end.
+
+## Ramp-sink fault escapes code_step_tt
+
+- Seen: with the ramp sink given four copies, the smallest code step at tt is still 6 codes
+  (faults check of the whole signoff run), so code_step_tt passes and the fault is not caught.
+- Cause: the plan expected the two darkest levels 2.4 codes apart with a fourfold slope. Here the
+  ramp reaches ground near 64 us, and below 0.1 V the sink leaves saturation and slows, which
+  stretches the dark codes apart again.
+- Fix: none that keeps the design. The fault moves the slope, so the model's agreement row will
+  catch it once the model is built. It stands in signoff/pending as a missed fault.
