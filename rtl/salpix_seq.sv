@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // Row sequencer and PWM code counter of the Salpix column.
 module salpix_seq #(

@@ -77,6 +77,7 @@ Xout vdda 0 col pwm col_out
 Iph sn{ROW} 0 41p
 Vinj sn{ROW} sn_drv{ROW} dc 0 ac 1
 Iinj 0 sn{ROW} dc 0 ac 0
+.save v(sn{ROW}) v(sn_drv{ROW}) i(vinj)
 .control
 op
 ac dec 40 1k 100G

@@ -89,8 +89,10 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Cause: the default abstol of 1 pA is coarser than the photocurrents (4.6 pA darkest), and the
   default gmin of 1 pS across every junction puts about 0.5 pA of false leakage on each sense node.
 - Fix: every bench runs with abstol = 1e-14 and gmin = 1e-15 (spice options of the signoff
-  configuration). The five runs then finish, and the column codes at tt move by at most 3 codes at
-  the dark end.
+  configuration), and the column codes at tt move by at most 3 codes at the dark end. Four other
+  fpn samples then stopped the same way at the row start (whole signoff run, tt samples 23 and 24,
+  ss_cold samples 3 and 20), because the default charge tolerance of 10 fC is coarse against
+  femtofarad nodes. With chgtol = 1e-16 as well, all 90 fpn runs finish (fpn bench, three corners).
 
 ## Ramp-sink fault escapes code_step_tt
 
@@ -101,3 +103,13 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   stretches the dark codes apart again.
 - Fix: none that keeps the design. The fault moves the slope, so the model's agreement row will
   catch it once the model is built. It stands in signoff/pending as a missed fault.
+
+## Co-simulation time reversal
+
+- Seen: one wake run at ss_cold stopped on 'Error: time reversal (5.0885e-07->5.087666667e-07) in
+  Icarus Shim VPI' (whole signoff run).
+- Cause: when ngspice rejects a time step, the co-simulated sequencer may already stand a little
+  ahead. The shim reports any step back larger than one tick of the Verilog time precision, which
+  was 1 ps, although it carries on.
+- Fix: the sequencer's timescale is 1 ns / 1 ns. It holds no delays of its own, and its outputs
+  pass through 10 ns bridge edges, so a 1 ns tick costs nothing.
