@@ -32,7 +32,36 @@ with light.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists (no layout is drawn yet), in one whole
+`signoff run signoff/salpix.toml` (kind models) on a clean clone. Each names its testbench and the
+corner of its worst value. The column runs with the sequencer co-simulated in Icarus.
+
+| row | testbench | limit | worst value | corner | other corners |
+|---|---|---|---|---|---|
+| code_step_tt | column | at least 4 codes | 12 codes | tt | |
+| code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt and ss_cold |
+| fpn | fpn (30 fixed-seed samples) | at most 1.0 % FS sigma | 0.243 % FS | tt | 0.238 at ss_cold, 0.234 at ff_hot |
+| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.550 mV | ff_hot | 0.526 at tt, 0.480 at ss_cold |
+| pd_current | pd | at most 100 nA | 2.97 nA | ff_hot | 0.28 at tt, 0.05 at ss_cold |
+| wake_bias | wake | at most 1 % | 0.565 % | ff_hot | 0.521 at tt, 0.499 at ss_cold |
+| wake_code | wake | at most 1 LSB | 0 LSB | all | |
+| active_power | column | at most 6 uW | 2.53 uW | tt | |
+| reset_loop_pm | reset_loop | at least 45 deg | 62.6 deg | ss_cold | 91.2 at tt, 93.8 at ff_hot |
+
+The eight codes of the column testbench, darkest level first (row 0, lit at 6 nA, reads 0 at every
+corner):
+
+| corner | 4.64 pA | 8.69 | 16.3 | 30.4 | 56.9 | 106.6 | 199.5 | 373 pA | power |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 220 | 190 | 152 | 112 | 75 | 46 | 26 | 14 | 2.53 uW |
+| ss_cold | 190 | 168 | 138 | 105 | 73 | 46 | 27 | 15 | 2.14 uW |
+| ff_hot | 190 | 164 | 134 | 100 | 68 | 42 | 24 | 13 | 2.91 uW |
+
+The same run prints more figures. The sense-node leakage (fpn testbench, sn_leak_pa) is 0.19 pA
+mean at tt and 1.23 pA mean at ff_hot, against a 0.5 pA budget. The noise testbench gives a C_SN
+of 28.6 fF at tt (Miller capacitance included) and a v_cmp of 0.13 mV. The model, the sequencer's
+own bench and flow, and the layout are not built yet, so their rows are open in signoff/pending,
+which also lists the budgets not yet met. The verdict of that run is SIGNOFF OPEN.
 
 ## Cells
 

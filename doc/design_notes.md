@@ -5,7 +5,7 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 ## Photodiode junction leaks through the kit's antenna-diode model
 
 - Seen: a dantenna of any size, reverse biased by 0.2 to 1.2 V, passes 41 to 93 pA at tt and 27 C
-  (scratch DC sweep of a 3 um x 3 um and a 1 um x 1 um dantenna, same current for both).
+  (scratch DC sweep of a 3 um x 3 um and a 1 um x 1 um dantenna, same current for both, not kept).
 - Cause: the model's soft-breakdown term (ibv, nbv) is not scaled by area and is present at any
   reverse bias. 41 pA is mid light, and nine times the darkest level.
 - Fix: the photodiode is drawn as the n+ source of the sense-node reset switch Mrst1 (as = 11.2 pm2,
@@ -15,7 +15,7 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 ## Comparator gate current grows with channel length
 
 - Seen: at ff_hot with 0.5 V on the gate, an lv nMOS of 0.5/0.13 takes 0.35 pA of gate current,
-  0.6/0.2 takes 2 pA and 1/0.3 takes 7.8 pA (scratch operating points).
+  0.6/0.2 takes 2 pA and 1/0.3 takes 7.8 pA (scratch operating points, not kept).
 - Cause: the 2.24 nm oxide tunnels, and the current is not set by gate area alone.
 - Fix: M_cmp is 0.8/0.13, which keeps gm at 21 uS at 1 uA (tt) with about 1.1 pA of gate current at
   ff_hot and 0.55 V. The 0.5 pA sense-node leakage budget is therefore still missed at ff_hot; the
@@ -31,8 +31,8 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 
 - Seen: the vbn diode (20/8, ng=2, 100 nA) sits at 0.10 V at tt and 0.04 V at ff_hot, so its own
   Vds is below 4 UT at ff_hot. The sink then mirrors with a ratio of 0.13 to 0.16 instead of the
-  geometric 0.096, and its current moves by about 18 % across corners (block bench of col_bias and
-  wake_bias with a model sink, tt, ss_cold and ff_hot).
+  geometric 0.096, and its current moves by about 18 % across corners (scratch block bench of col_bias
+  and wake_bias with a model sink, tt, ss_cold and ff_hot, not kept).
 - Cause: a wide, long diode at 100 nA is in deep weak inversion, and the long-channel Vth of the lv
   nMOS is near 0.2 V.
 - Fix: none yet. The sink is sized on the real chain at tt, so the slope is right there. A diode of
@@ -45,25 +45,26 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   (reset_loop bench, ss_cold, pixel with Msel 0.5/0.13).
 - Cause: Msel passes the column current with its source at V_T (0.51 V at ss_cold) and its gate at
   vddd (1.08 V). With body effect it was barely on, so col could not come down to V_T.
-- Fix: Msel is 2/0.13. A scratch pixel bench at ss_cold then holds col 34 mV above V_T in reset,
-  and the reset loop has 24.6 dB of gain and 62.6 degrees of phase margin (reset_loop bench,
-  ss_cold).
+- Fix: Msel is 2/0.13. A scratch pixel bench at ss_cold (not kept) then holds col 34 mV above V_T
+  in reset, and the reset loop has 24.6 dB of gain and 62.6 degrees of phase margin (reset_loop bench,
+  ss_cold, whole signoff run).
 
 ## Ramp slope across corners
 
-- Seen: the ramp slope is 2342 V/s at tt but 15 % fast at ss_cold and 24 % fast at ff_hot (block
-  bench of ramp_gen with the 100 nA vbn diode and 16 pixel loads). The slope also falls by 11 %
+- Seen: the ramp slope is 2342 V/s at tt but 15 % fast at ss_cold and 24 % fast at ff_hot (scratch
+  block bench of ramp_gen with the 100 nA vbn diode and 16 pixel loads, not kept). The slope also falls by 11 %
   from the top of the ramp to the bottom, through the sink's output conductance.
 - Cause: the vbn diode and the sink differ in length, and long lv nMOS change their threshold with
   length differently at each corner. The diode also leaves saturation at ff_hot (see above).
 - Fix: none yet. The ±10 % slope budget is not a locked row, and the codes still step by at least
-  4 at each corner (column bench). Building the diode from the sink's own unit device at a higher
+  4 at each corner (column bench, whole signoff run). Building the diode from the sink's own unit device at a higher
   current density is the planned fix. The model must carry the ramp's curvature.
 
 ## pwm edge on a slow column
 
 - Seen: with col rising at 0.05 V/us, pwm's edge is 25 ns at ff_hot, against the 20 ns budget. At
-  1 V/us, the rate a tripping pixel gives, it is 3 to 5 ns at every corner (block bench of col_out).
+  1 V/us, the rate a tripping pixel gives, it is 3 to 5 ns at every
+  corner (scratch block bench of col_out, not kept).
 - Cause: two inverters, the first starved to 37 nA at ff_hot, have a gain of only 1000 to 1500.
 - Fix: none yet. The column charges at about 1 V/us when a pixel trips, so the slow case is a
   margin case.
@@ -71,8 +72,8 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 ## ramp_rst and ramp_pre switch on one clock edge
 
 - Seen: ramp_rst falls and ramp_pre rises on the same falling clock edge. At 10 % of the supply
-  the two lines overlap by 0.2 to 0.4 ns (sequencer co-simulation through the kit buffers, all
-  three corners).
+  the two lines overlap by 0.2 to 0.4 ns (scratch co-simulation of the sequencer through the kit buffers,
+  all three corners, not kept).
 - Cause: one 1 MHz clock gives no finer step than half a period at 9.5 us.
 - Fix: none yet. During the overlap vref_ramp sees the two minimum reset devices in series through
   its 1 kOhm, which draws a few fC. A break-before-make inside ramp_gen is the clean fix.
