@@ -28,8 +28,9 @@ what was done about it, and the test or run that covers it now or the work that 
      - Five microseconds after release no row has started, so M_pol and the sink carry no current
        and a current-based wake figure reads about 100 %.
      - Serious
-     - The wake bench compares vbp and vbn at release + 5 us with their values in row 2 and converts
-       the differences to current through gm/I of M_pol and of the sink.
+     - The wake bench compares vbp and vbn at release + 5 us, read 20 ns ahead of row 0's own edges,
+       with their values in row 2 and converts the differences to current through gm/I of M_pol
+       and of the sink.
      - Wake bench, row wake_bias.
    * - R3
      - Active-high power-down from a 1.08 V vddd leaves a clamp driver at Vsg = 0.24 V on a
