@@ -22,8 +22,9 @@ what was done about it, and the test or run that covers it now or the work that 
      - Both circuit faults aim at code_step_tt. The auto-zero fault returns the reset switch to
        vdda, so SN resets far above V_T and the darkest codes saturate at 255. The model fault
        gives the ramp sink four parallel copies, so the slope grows fourfold.
-     - The faults check of ``signoff run`` (faults ``autozero_lost`` and
-       ``ramp_sink_four_fingers``).
+     - The faults check of ``signoff run``: ``autozero_lost`` is caught. ``ramp_sink_four_fingers``
+       is missed (code_step_tt still steps by 6 codes) and stands in signoff/pending until the
+       model's agreement row is built.
    * - R2
      - Five microseconds after release no row has started, so M_pol and the sink carry no current
        and a current-based wake figure reads about 100 %.
