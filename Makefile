@@ -8,12 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists seq column unit test tools clean
 
-all: netlists seq
+all: netlists seq layout
 
 # TOOLS
 tools:
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT must point at a folder holding ihp-sg13g2"; exit 1; }
-	@for tool in xschem ngspice iverilog signoff $(PYTHON); do \
+	@for tool in xschem ngspice iverilog magic signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH (.ci/run lists what to install)"; exit 1; }; done
 
 # SCHEMATICS
@@ -36,12 +36,49 @@ $(SEQ_VVP): rtl/salpix_seq.sv
 column: all
 	signoff sim signoff/salpix.toml column --corner tt
 
+# LAYOUT
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+ARRAY_GDS := build/layout/pix_array.gds
+
+.PHONY: layout kit-rules layout-png klayout-python
+
+layout: tools $(ARRAY_GDS)
+
+$(ARRAY_GDS): layout/pix_array.tcl
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH"; exit 1; }
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pix_array.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "error: magic wrote no $@ (build/layout/magic.log)"; exit 1; }
+
+klayout-python:
+	@test -n "$(KLAYOUT_PYTHON)" && $(KLAYOUT_PYTHON) -c 'import klayout.db' || { echo "error: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+
+kit-rules: layout klayout-python
+	$(KLAYOUT_PYTHON) layout/kit_rules.py $(ARRAY_GDS)
+
+# doc/pix_array.png is committed; remake it after a layout change
+layout-png: layout klayout-python
+	$(KLAYOUT_PYTHON) layout/render.py $(ARRAY_GDS) doc/pix_array.png
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: all unit
+test: all kit-rules unit
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Outside CI. The table is written whatever the verdict, and the run's own exit status is kept.
+CROSSING_JOBS ?= 6
+CROSSING_OUT ?= build/signoff/crossings
+
+.PHONY: crossings
+
+crossings: all
+	signoff run crossings/crossings.toml -j $(CROSSING_JOBS) --out $(CROSSING_OUT); status=$$?; \
+	$(PYTHON) crossings/table.py crossings/crossings.toml $(CROSSING_OUT)/spec/values.csv doc/crossings.md --report $(CROSSING_OUT)/report.json && exit $$status

@@ -1,15 +1,7 @@
 Salpix column: eight light levels, sequencer in the loop
 .include ../design/salpix_col.spice
 .include include/seq_io.spice
-
-* SUPPLIES AND REFERENCES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Iref ibias 0 1u
-Rshunt ibias 0 100meg
-Cref ibias 0 1p
-Vref ref 0 0.6
-Rref ref vref_ramp 1k
+.include include/supplies.spice
 
 * CLOCK AND SEQUENCER CONTROLS
 Vclk clk 0 pulse(0 {vddd} 0.5u 10n 10n 490n 1u)
@@ -46,15 +38,21 @@ Xcol vdda 0 vddd ibias vref_ramp pd_n wake
 + pwm salpix_col
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 
+* At ss_cold the co-simulated run stops in power-down with 'timestep too small' on the supply
+* branches when currents must converge to 10 fA. 0.1 pA passes and leaves the tt codes unchanged.
+.option abstol=1e-13
+
 .tran 0.1u 2.2m
-.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(sel1) v(sel2) v(vdda) i(vdda)
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(sel1) v(sel2) v(vdda) i(vdda) v(xcol.ramp) @n.xcol.xramp.xmsink1.nsg13_lv_nmos[ids]
 
 .control
 run
-linearize code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid sel1 sel2 vdda vdda#branch
+linearize code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid sel1 sel2 vdda vdda#branch xcol.ramp @n.xcol.xramp.xmsink1.nsg13_lv_nmos[ids]
 let i_vdda = vdda#branch
+let ramp = xcol.ramp
+let sink_ids = abs(@n.xcol.xramp.xmsink1.nsg13_lv_nmos[ids])
 set wr_singlescale
 set wr_vecnames
-wrdata column.txt code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid sel1 sel2 vdda i_vdda
+wrdata column.txt code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid sel1 sel2 vdda i_vdda ramp sink_ids
 .endc
 .end

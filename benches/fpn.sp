@@ -1,29 +1,22 @@
 Salpix FPN: one row of pixel 7 at mid light, stopped after its edge
 .include ../design/salpix_col.spice
 
-* SUPPLIES AND REFERENCES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Iref ibias 0 1u
-Rshunt ibias 0 100meg
-Cref ibias 0 1p
-Vref ref 0 0.6
-Rref ref vref_ramp 1k
+* LEAF CELLS
+* signoff puts the cells it lists ahead of these, and ngspice keeps a subcircuit's first
+* definition, so the copies here serve only where pix_array alone is listed. The pixel copy gives
+* Xleak a schematic pixel once the array is extracted.
+.include ../build/netlist/pixel.spice
+.include ../build/netlist/col_bias.spice
+.include ../build/netlist/wake_bias.spice
+.include ../build/netlist/ramp_gen.spice
+.include ../build/netlist/col_out.spice
+
+.include include/supplies.spice
+
 .param t0=2u iph=41p
 
 * ROW CONTROLS
-* Kit buffers on vddd drive every line, as the sequencer's row drivers will.
-Vsel sel_in 0 pwl(0 0 {t0} 0 {t0+10n} {vddd} {t0+266u} {vddd} {t0+266u+10n} 0)
-Vrst rst_in 0 pwl(0 0 {t0} 0 {t0+10n} {vddd} {t0+9u} {vddd} {t0+9u+10n} 0)
-Vrrst rrst_in 0 pwl(0 {vddd} {t0+9.5u} {vddd} {t0+9.5u+10n} 0 {t0+266u} 0 {t0+266u+10n} {vddd})
-Vrpre rpre_in 0 pwl(0 0 {t0+9.5u+20n} 0 {t0+9.5u+30n} {vddd} {t0+10u} {vddd} {t0+10u+10n} 0)
-XBsel sel7 sel_in vddd 0 sg13g2_buf_1
-XBrst rst7 rst_in vddd 0 sg13g2_buf_1
-XBrrst ramp_rst rrst_in vddd 0 sg13g2_buf_1
-XBrpre ramp_pre rpre_in vddd 0 sg13g2_buf_1
-XBpd pd_n pdn_in vddd 0 sg13g2_buf_1
-XBlow low 0 vddd 0 sg13g2_buf_1
-Vpdn pdn_in 0 {vddd}
+Xdrive vddd sel7 rst7 ramp_rst ramp_pre pd_n low row_drivers t0={t0}
 
 * LIGHT
 Iph0 sn0 0 {iph}
@@ -53,16 +46,32 @@ Xcol vdda 0 vddd ibias vref_ramp pd_n low
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 
 * SN LEAKAGE
-* A second pixel held as during the count: row on, reset off, SN at 0.55 V, drain pulled low.
+* Xleak is the schematic pixel of build/netlist/pixel.spice, also when the array is extracted.
+* It is held as during the count: row on, reset off, drain pulled low. Its SN source is stepped
+* in DC after the transient, because a moving source would pass C dV/dt, far above the leakage.
 Xleak 0 lramp 0 lsel lsn 0 pixel
 Vlsel lsel 0 {vddd}
 Vlsn lsn 0 0.55
 Vlramp lramp 0 0.3
 
 .tran 0.1u 120u
-.save v(pwm) i(vlsn)
+.save v(pwm) v(sn7) i(vlsn)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'
 .meas tran t_cross_pct_fs param='100*(t_pwm-t0-10u)/256u'
-.meas tran i_leak avg i(vlsn) from=20u to=100u
-.meas tran sn_leak_pa param='-1e12*i_leak'
+
+* LEAKAGE OVER THE COUNT
+* Pixel 7's SN just before the ramp steps is its own trip point, and just after the step the top
+* of the count. The sample times follow t0 = 2 us. quit keeps ngspice -b from running the
+* transient a second time for the .meas lines.
+.control
+run
+meas tran sn_trip_v find v(sn7) at=11.4u
+meas tran sn_top_v find v(sn7) at=12.2u
+let sn_step = (sn_top_v - sn_trip_v) / 40
+dc vlsn $&sn_trip_v $&sn_top_v $&sn_step
+let sn_leak_pa = -1e12 * mean(i(vlsn))
+echo note: sn_leak_pa comes from Xleak, a schematic pixel held in DC over the SN span of pixel 7
+print sn_leak_pa
+quit
+.endc
 .end

@@ -1,29 +1,11 @@
 Salpix power-down: a bright row, then 60 us of power-down
 .include ../design/salpix_col.spice
+.include include/supplies.spice
 
-* SUPPLIES AND REFERENCES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Iref ibias 0 1u
-Rshunt ibias 0 100meg
-Cref ibias 0 1p
-Vref ref 0 0.6
-Rref ref vref_ramp 1k
 .param t0=2u tpd=268u iph=373p
 
 * ROW CONTROLS
-* Kit buffers on vddd drive every line, as the sequencer's row drivers will.
-Vsel sel_in 0 pwl(0 0 {t0} 0 {t0+10n} {vddd} {tpd} {vddd} {tpd+10n} 0)
-Vrst rst_in 0 pwl(0 0 {t0} 0 {t0+10n} {vddd} {t0+9u} {vddd} {t0+9u+10n} 0)
-Vrrst rrst_in 0 pwl(0 {vddd} {t0+9.5u} {vddd} {t0+9.5u+10n} 0 {tpd} 0 {tpd+10n} {vddd})
-Vrpre rpre_in 0 pwl(0 0 {t0+9.5u+20n} 0 {t0+9.5u+30n} {vddd} {t0+10u} {vddd} {t0+10u+10n} 0)
-XBsel sel0 sel_in vddd 0 sg13g2_buf_1
-XBrst rst0 rst_in vddd 0 sg13g2_buf_1
-XBrrst ramp_rst rrst_in vddd 0 sg13g2_buf_1
-XBrpre ramp_pre rpre_in vddd 0 sg13g2_buf_1
-XBpd pd_n pdn_in vddd 0 sg13g2_buf_1
-XBlow low 0 vddd 0 sg13g2_buf_1
-Vpdn pdn_in 0 pwl(0 {vddd} {tpd} {vddd} {tpd+10n} 0)
+Xdrive vddd sel0 rst0 ramp_rst ramp_pre pd_n low row_drivers t0={t0} tend={tpd} tpd={tpd}
 
 * LIGHT
 Iph0 sn0 0 {iph}
@@ -52,6 +34,10 @@ Xcol vdda 0 vddd ibias vref_ramp pd_n low
 + pwm salpix_col
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 
+* Gear stops with a timestep too small in power-down at ss and 0 C, where the ramp sink's inner
+* nodes float on femtoamps. The trapezoidal rule runs through it at 1.08 V, and at 1.32 V the
+* supply branches also need 0.1 pA of abstol, as in the co-simulated decks.
+.option method=trap abstol=1e-13
 .tran 0.1u 328u
 .save i(vdda) i(vddd) v(pwm)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'

@@ -1,15 +1,7 @@
 Salpix wake-up: rows 0 to 2 after power-down, bias against its late value
 .include ../design/salpix_col.spice
 .include include/seq_io.spice
-
-* SUPPLIES AND REFERENCES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Iref ibias 0 1u
-Rshunt ibias 0 100meg
-Cref ibias 0 1p
-Vref ref 0 0.6
-Rref ref vref_ramp 1k
+.include include/supplies.spice
 
 * CLOCK AND SEQUENCER CONTROLS
 Vclk clk 0 pulse(0 {vddd} 0.5u 10n 10n 490n 1u)
@@ -46,25 +38,31 @@ Xcol vdda 0 vddd ibias vref_ramp pd_n wake
 + pwm salpix_col
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 
-.tran 0.1u 0.81m
-.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(pd_n) v(sel2) v(xcol.vbp) v(xcol.vbn) v(xcol.ramp) @n.xcol.xarray.xmpol.nsg13_lv_pmos[gm] @n.xcol.xarray.xmpol.nsg13_lv_pmos[ids] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vds] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vdss] @n.xcol.xramp.xmsink.nsg13_lv_nmos[gm] @n.xcol.xramp.xmsink.nsg13_lv_nmos[ids] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vds] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vdss]
+* At ss_cold the co-simulated run stops in power-down with 'timestep too small' on the supply
+* branches when currents must converge to 10 fA. 0.1 pA passes and leaves the tt codes unchanged.
+.option abstol=1e-13
 
+.tran 0.1u 0.81m
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(pd_n) v(sel2) v(xcol.vbp) v(xcol.vbn) v(xcol.ramp) @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vds] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vdss] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[gm] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[ids] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vds] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss]
+
+* The diodes of col_bias stay schematic and are the mirrors' own unit devices, so their gm/I is
+* that of M_pol and of the ramp sink.
 .control
 run
-linearize code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel2 xcol.vbp xcol.vbn xcol.ramp @n.xcol.xarray.xmpol.nsg13_lv_pmos[gm] @n.xcol.xarray.xmpol.nsg13_lv_pmos[ids] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vds] @n.xcol.xarray.xmpol.nsg13_lv_pmos[vdss] @n.xcol.xramp.xmsink.nsg13_lv_nmos[gm] @n.xcol.xramp.xmsink.nsg13_lv_nmos[ids] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vds] @n.xcol.xramp.xmsink.nsg13_lv_nmos[vdss]
-let mpol_gm = abs(@n.xcol.xarray.xmpol.nsg13_lv_pmos[gm])
-let mpol_ids = abs(@n.xcol.xarray.xmpol.nsg13_lv_pmos[ids])
-let mpol_vds = abs(@n.xcol.xarray.xmpol.nsg13_lv_pmos[vds])
-let mpol_vdss = abs(@n.xcol.xarray.xmpol.nsg13_lv_pmos[vdss])
-let sink_gm = abs(@n.xcol.xramp.xmsink.nsg13_lv_nmos[gm])
-let sink_ids = abs(@n.xcol.xramp.xmsink.nsg13_lv_nmos[ids])
-let sink_vds = abs(@n.xcol.xramp.xmsink.nsg13_lv_nmos[vds])
-let sink_vdss = abs(@n.xcol.xramp.xmsink.nsg13_lv_nmos[vdss])
+linearize code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel2 xcol.vbp xcol.vbn xcol.ramp @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vds] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vdss] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[gm] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[ids] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vds] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss]
+let vbp_diode_gm = abs(@n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm])
+let vbp_diode_ids = abs(@n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids])
+let vbp_diode_vds = abs(@n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vds])
+let vbp_diode_vdss = abs(@n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vdss])
+let vbn_diode_gm = abs(@n.xcol.xbias.xmvbn1.nsg13_lv_nmos[gm])
+let vbn_diode_ids = abs(@n.xcol.xbias.xmvbn1.nsg13_lv_nmos[ids])
+let vbn_diode_vds = abs(@n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vds])
+let vbn_diode_vdss = abs(@n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss])
 let vbp = xcol.vbp
 let vbn = xcol.vbn
 let ramp = xcol.ramp
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel2 vbp vbn ramp mpol_gm mpol_ids mpol_vds mpol_vdss sink_gm sink_ids sink_vds sink_vdss
+wrdata wake.txt code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel2 vbp vbn ramp vbp_diode_gm vbp_diode_ids vbp_diode_vds vbp_diode_vdss vbn_diode_gm vbn_diode_ids vbn_diode_vds vbn_diode_vdss
 .endc
 .end

@@ -22,12 +22,9 @@ Xpix14 col ramp rst14 sel14 sn14 vssa pixel
 Xpix15 col ramp rst15 sel15 sn15 vssa pixel
 
 * COLUMN SOURCE
-* 1 uA from vbp; long L keeps it saturated for col from 0.2 to 0.8 V at ss_cold
-XMpol col vbp vdda vdda sg13_lv_pmos w=5u l=2u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-
-* ESTIMATED WIRING
-* col and ramp run the 130 um height of the array; vbp joins the bias cell
-XCcol col vssa cparasitic C=40f
-XCramp ramp vssa cparasitic C=40f
-XCvbp vbp vdda cparasitic C=20f
+* four units of the mirror pMOS, the vbp diode's own size
+XMpol1 col vbp vdda vdda sg13_lv_pmos w=5u l=8u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMpol2 col vbp vdda vdda sg13_lv_pmos w=5u l=8u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMpol3 col vbp vdda vdda sg13_lv_pmos w=5u l=8u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMpol4 col vbp vdda vdda sg13_lv_pmos w=5u l=8u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 .ends pix_array

@@ -21,13 +21,13 @@ C {lab_pin.sym} 420 -390 0 1 {name=l3 lab=drain}
 C {lab_pin.sym} 420 -420 0 1 {name=l4 lab=vssa}
 T {row switch, 35 mV at 1 uA at ss_cold,
 where its source sits at V_T} 450 -440 0 0 0.2 0.2 {}
-C {sym/lv_nmos.sym} 400 -240 0 0 {name=Mcmp w=0.8u l=0.13u ng=1 m=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u model=sg13_lv_nmos spiceprefix=X}
+C {sym/lv_nmos.sym} 400 -240 0 0 {name=Mcmp w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 1 {name=l5 lab=drain}
 C {lab_pin.sym} 380 -240 0 0 {name=l6 lab=sn}
 C {lab_pin.sym} 420 -210 0 1 {name=l7 lab=vssa}
 C {lab_pin.sym} 420 -240 0 1 {name=l8 lab=vssa}
-T {weak inversion, gm 21 uS at 1 uA;
-short L keeps gate leakage near 1 pA at ff_hot} 450 -260 0 0 0.2 0.2 {}
+T {weak inversion, gm 19 uS at 1 uA (tt); W trades
+SN gate current at ff_hot against headroom at ss_cold} 450 -260 0 0 0.2 0.2 {}
 C {sym/lv_nmos.sym} 700 -420 0 0 {name=Mrst2 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -450 0 1 {name=l9 lab=drain}
 C {lab_pin.sym} 680 -420 0 0 {name=l10 lab=rst}
@@ -52,7 +52,3 @@ C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=Cramp model=cap_cmim w=2.53u l=2.5
 C {lab_pin.sym} 400 -130 0 1 {name=l21 lab=ramp}
 C {lab_pin.sym} 400 -70 0 1 {name=l22 lab=sn}
 T {10 fF, k = 10 / 23} 430 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=Csn model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 700 -130 0 1 {name=l23 lab=sn}
-C {lab_pin.sym} 700 -70 0 1 {name=l24 lab=vssa}
-T {estimated SN wiring} 730 -110 0 0 0.2 0.2 {}

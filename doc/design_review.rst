@@ -3,7 +3,9 @@ Salpix design review
 
 The plan was reviewed before design work by reviewers who had no part in it, with only the
 specification and the plan in hand. They worked concrete cases by hand and reported faults they
-could show. A second reading of the plan added the cases marked S. The table keeps each finding,
+could show. A second reading of the plan added the cases marked S. A reading of the first column's
+netlists, testbenches and sign-off run added the cases marked C, and a reading of the layout and
+corner plan against the sign-off command added the cases marked L. The table keeps each finding,
 what was done about it, and the test or run that covers it now or the work that will.
 
 .. list-table::
@@ -39,8 +41,8 @@ what was done about it, and the test or run that covers it now or the work that 
      - Serious
      - pd_n is active low and enters col_bias through an inverter pair on vdda, so the clamps swing
        to vdda in power-down whatever vddd does.
-     - pd bench (row pd_current). The crossed-supply run is among the runs outside CI, not yet
-       made.
+     - pd bench (row pd_current), and the crossed-supply corners of ``make crossings``
+       (doc/crossings.md).
    * - R4
      - A reference that keeps sinking 1 uA through a clamped diode draws 1000 nA in power-down, and
        its 100 MOhm shunt draws 13 nA.
@@ -61,8 +63,8 @@ what was done about it, and the test or run that covers it now or the work that 
        M_cmp's gate current discharge SN like light and break FPN at ff_hot.
      - Serious
      - The reset is two series nMOS whose middle node is held at the row-select level by a pMOS
-       during the count, so the sense-node switch sits at Vgs = -V_SN. M_cmp is short (0.13 um)
-       because the gate current grows with channel length.
+       during the count, so the sense-node switch sits at Vgs = -V_SN. M_cmp is 0.5/0.13, because
+       its gate current grows with channel length and width (C2).
      - fpn bench, figure sn_leak_pa at each corner, and the fpn rows.
    * - R7
      - The comparator's white noise integrated to 1 GHz or 10 GHz gives 0.85 or 2.7 mV, and adding
@@ -76,9 +78,9 @@ what was done about it, and the test or run that covers it now or the work that 
      - Idle pixels load the ramp with 5.65 fF (floating SN) or 10 fF (clamped SN) each, so the
        slope moves with the scene by about 5 codes at the darkest level on a 2.1 pF ramp.
      - Minor
-     - C_r of at least 4 pF.
-     - The recorded run with the idle pixels all dark and all at 373 pA comes with the corner work,
-       not yet made.
+     - C_r of at least 4 pF (4.35 pF).
+     - The scene runs of ``make crossings`` (doc/crossings.md), with the idle pixels all dark and all
+       at 373 pA.
    * - R9
      - The ramp mirror's devices need about 170 um2 each at 0 C for the 1.5 % slope budget.
      - Minor
@@ -96,3 +98,64 @@ what was done about it, and the test or run that covers it now or the work that 
      - M_pol's gm/I is taken during row 2's reset, with col at V_T, and the sink's where row 2's
        ramp falls through 0.3 V. The bench fails if either device is out of saturation there.
      - Wake bench (row wake_bias) and its measurement tests.
+   * - C1
+     - Mirror pairs of different length (vbp diode 20/8 against M_pol 5/2, vbn diode 20/8 against
+       the sink 5.56/35) let the slope run 15 % fast at ss_cold and 24 % at ff_hot.
+     - Serious
+     - Every mirror pair is built from one unit device. M_pol and the vbp diode are four parallel
+       5/8 pMOS, the vbn branch two of them in series, the vbn diode four parallel 1/40 nMOS and
+       the sink three of them in series. Each diode is saturated at every corner.
+     - Column bench (ramp_slope_v_per_s and sink_na at each corner) and the code rows.
+   * - C2
+     - M_cmp's gate current (0.8/0.13) is 1.2 pA at ff_hot, a quarter of the darkest signal.
+     - Serious
+     - M_cmp is 0.5/0.13, the narrowest size that keeps the stretch FPN row and the reset loop's
+       gain at ss_cold.
+     - fpn bench, sn_leak_pa at every corner.
+   * - C3
+     - ramp_rst and ramp_pre switch on one clock edge and overlap by 0.2 to 0.4 ns.
+     - Minor
+     - The precharge gate closes through a NOR of ramp_pre_n and ramp_rst (break before make).
+     - Column bench, and a scratch run of both lines on one edge noted in the design notes.
+   * - C4
+     - A photodiode drawn smaller than the schematic's 11.2 um2, or a pMOS well beside it, moves
+       C_SN and competes for the light.
+     - Minor
+     - The layout draws Mrst1's source with the schematic's area (11.197 um2 extracted) and keeps
+       the pixel's n-well 2.1 um from it.
+     - LVS of pix_array, and c_sn_ff of the noise bench on the extracted array against the
+       schematic's.
+   * - L1
+     - fpn.sp instantiates ``pixel`` on its own, and the reset-loop bench splits the pixel
+       subcircuit, but an extracted array is flat.
+     - Serious
+     - fpn.sp includes the leaf netlists itself and its leakage pixel is the schematic pixel. The
+       reset-loop bench finds the device gated by rst7 that touches sn7 in whichever netlist it is
+       given and breaks the loop there.
+     - fpn and reset_loop rows on the extracted array, and the flat-netlist case of the reset-loop
+       tests.
+   * - L2
+     - The wake bench reads M_pol's gm/I by device name, which the extracted array renumbers.
+     - Serious
+     - gm/I comes from the vbp and vbn diodes in col_bias, the mirror's own units at the same
+       current density.
+     - Wake rows on the extracted array.
+   * - L3
+     - In kind analog a row whose bench holds a listed cell with no layout fails.
+     - Serious
+     - signoff/pix_array.toml lists pix_array alone, and the fpn deck includes the other leaf
+       netlists.
+     - The fpn row of signoff/pix_array.toml.
+   * - L4
+     - The auto-zero fault patched only the schematic, while the column simulates the array
+       extracted from the unchanged layout.
+     - Serious
+     - The patch changes the pixel schematic, pix_array.spice and the layout script, and its build
+       remakes the netlists and the layout. The ramp-sink patch is cut again against the new sink.
+     - The faults check of ``signoff run``.
+   * - L5
+     - The leakage was read with SN at 0.55 V, though V_T is 0.36 V at ff_hot.
+     - Serious
+     - sn_leak_pa is the mean over SN from that corner's V_T to V_T + k·A, both taken from pixel 7
+       of the same run.
+     - fpn bench, sn_leak_pa at every corner.

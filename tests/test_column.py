@@ -14,10 +14,15 @@ def write(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def column_run(codes, rows=None, power_uw=3.0, rows_run=9):
-    """A synthetic column run: one code_valid pulse per row, with the code and row held from it."""
+def column_run(codes, rows=None, power_uw=3.0, rows_run=9, slope=2344.0, other_slope=4688.0, sink_na=10.0):
+    """A synthetic column run: one code_valid pulse per row, with the code and row held from it.
+
+    Each row's ramp is held at 0 for 10 us, steps to 0.6 V and falls at slope in row 1 and at
+    other_slope elsewhere; the sink carries sink_na in row 1 and twice that elsewhere."""
     time = np.arange(0, rows_run * 266e-6 + 20e-6, STEP)
     columns = {"time": time, "code_valid": np.zeros_like(time), "vdda": np.full_like(time, 1.2)}
+    columns["ramp"] = np.zeros_like(time)
+    columns["sink_ids"] = np.full_like(time, 2 * sink_na * 1e-9)
     columns |= {f"code{bit}": np.zeros_like(time) for bit in range(8)}
     columns |= {f"row{bit}": np.zeros_like(time) for bit in range(4)}
     columns |= {f"sel{row}": np.zeros_like(time) for row in (1, 2)}
@@ -34,6 +39,11 @@ def column_run(codes, rows=None, power_uw=3.0, rows_run=9):
             columns[f"row{bit}"][held] = HIGH * ((rows[row] >> bit) & 1)
         if row in (1, 2):
             columns[f"sel{row}"][(time >= start) & (time < start + 266e-6)] = HIGH
+        count = (time >= start + 10e-6) & (time < start + 266e-6)
+        fall = slope if row == 1 else other_slope
+        columns["ramp"][count] = np.clip(0.6 - fall * (time[count] - start - 10e-6), 0, None)
+        if row == 1:
+            columns["sink_ids"][(time >= start) & (time < start + 266e-6)] = sink_na * 1e-9
     columns["i_vdda"] = np.full_like(time, -power_uw * 1e-6 / 1.2)
     return columns
 
@@ -72,6 +82,42 @@ def test_overlight_code_is_row_zero(tmp_path, monkeypatch):
     assert measure(tmp_path, column_run(codes), monkeypatch)["code_overlight"] == 5
 
 
+def test_ramp_slope_and_sink_of_row_one(tmp_path, monkeypatch):
+    figures = measure(tmp_path, column_run(CODES, slope=2344.0, sink_na=10.0), monkeypatch)
+    assert figures["ramp_slope_v_per_s"] == pytest.approx(2344.0, rel=1e-3)
+    assert figures["sink_na"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_ramp_slope_is_row_one_s_whichever_row_is_faster(tmp_path, monkeypatch):
+    slower = measure(tmp_path, column_run(CODES, slope=2000.0, other_slope=3000.0), monkeypatch)
+    assert slower["ramp_slope_v_per_s"] == pytest.approx(2000.0, rel=1e-3)
+    faster = measure(tmp_path, column_run(CODES, slope=3000.0, other_slope=2000.0), monkeypatch)
+    assert faster["ramp_slope_v_per_s"] == pytest.approx(3000.0, rel=1e-3)
+
+
+def test_rising_ramp_fails(tmp_path, monkeypatch):
+    columns = column_run(CODES)
+    count = (columns["time"] >= 286e-6) & (columns["time"] < 542e-6)
+    columns["ramp"][count] = 0.6 - columns["ramp"][count]
+    with pytest.raises(waveform.WaveError, match="no count"):
+        measure(tmp_path, columns, monkeypatch)
+
+
+def test_ramp_held_low_fails(tmp_path, monkeypatch):
+    columns = column_run(CODES)
+    columns["ramp"][(columns["time"] >= 276e-6) & (columns["time"] < 542e-6)] = 0
+    with pytest.raises(waveform.WaveError, match="never falls through 0.55 V"):
+        measure(tmp_path, columns, monkeypatch)
+
+
+def test_ramp_that_stops_above_the_window_fails(tmp_path, monkeypatch):
+    columns = column_run(CODES)
+    count = (columns["time"] >= 286e-6) & (columns["time"] < 560e-6)
+    columns["ramp"][count] = np.maximum(columns["ramp"][count], 0.3)
+    with pytest.raises(waveform.WaveError, match="through 0.15 V"):
+        measure(tmp_path, columns, monkeypatch)
+
+
 def test_missing_pulse_fails(tmp_path, monkeypatch):
     with pytest.raises(waveform.WaveError, match="code_valid pulses"):
         measure(tmp_path, column_run(CODES[:8], rows_run=8), monkeypatch)
@@ -86,6 +132,10 @@ def test_missing_vector_fails(tmp_path, monkeypatch):
     columns = column_run(CODES)
     del columns["sel2"]
     with pytest.raises(waveform.WaveError, match="sel2"):
+        measure(tmp_path, columns, monkeypatch)
+    columns = column_run(CODES)
+    del columns["sink_ids"]
+    with pytest.raises(waveform.WaveError, match="sink_ids"):
         measure(tmp_path, columns, monkeypatch)
 
 

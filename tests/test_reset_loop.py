@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -58,37 +60,75 @@ def test_middlebrook_recovers_a_loaded_loop():
 
 
 PIXEL = """.subckt pixel col ramp rst sel sn vssa
-XMsel col sel drain vssa sg13_lv_nmos w=0.5u l=0.13u
-XMrst1 mid rst sn vssa sg13_lv_nmos w=0.15u l=0.13u
+*.PININFO col:B ramp:B rst:I sel:I sn:B vssa:B
+XMsel col sel drain vssa sg13_lv_nmos w=2u l=0.13u
 XMcmp drain sn vssa vssa sg13_lv_nmos w=0.8u l=0.13u
+XMrst2 drain rst mid vssa sg13_lv_nmos w=0.15u l=0.13u
+XMrst1 mid rst sn vssa sg13_lv_nmos w=0.15u
++ l=0.13u
+XMhold mid rst sel sel sg13_lv_pmos w=0.15u l=0.13u
+XCramp ramp sn cap_cmim w=2.53u l=2.53u m=1
+XCsn sn vssa cparasitic C=1f
 .ends
 """
 ARRAY = ".subckt pix_array vdda vssa vbp col ramp\n+ " + " ".join(f"rst{row}" for row in range(15, -1, -1)) + "\n" + "".join(
-    f"Xpix{row} col ramp rst{row} sel{row} sn{row} vssa pixel\n" for row in range(16)) + ".ends pix_array\n"
+    f"Xpix{row} col ramp rst{row} sel{row} sn{row} vssa pixel\n" for row in range(16)) + """XMpol1 col vbp vdda vdda sg13_lv_pmos w=5u l=8u
+.ends pix_array
+"""
+FLAT = Path(__file__).parent / "cases" / "pix_array_flat.spice"
 
 
-def test_split_pixel_moves_only_the_reset_switch():
-    split = reset_loop.split_pixel(PIXEL)
-    assert "XMrst1 mid rst sn_drv vssa" in split
-    assert "XMcmp drain sn vssa vssa" in split
-    assert split.splitlines()[0] == ".subckt pixel_loop col ramp rst sel sn vssa sn_drv"
+def device(text, name):
+    return next(line for line in text.splitlines() if line.split()[0] == name)
 
 
-def test_split_pixel_needs_exactly_one_switch():
-    with pytest.raises(waveform.WaveError, match="0 reset switches"):
-        reset_loop.split_pixel(PIXEL.replace("mid rst sn", "mid rst other"))
-    doubled = PIXEL.replace(".ends", "XMrst3 sn rst mid2 vssa sg13_lv_nmos w=0.15u l=0.13u\n.ends")
-    with pytest.raises(waveform.WaveError, match="2 reset switches"):
-        reset_loop.split_pixel(doubled)
+def test_schematic_pixel_seven_is_cut_at_its_reset_switch():
+    loop = reset_loop.loop_array(PIXEL + ARRAY)
+    assert device(loop, "XMrst1_xpix7").startswith("XMrst1_xpix7 xpix7_mid rst7 sn_drv vssa sg13_lv_nmos")
+    assert device(loop, "XMcmp_xpix7").startswith("XMcmp_xpix7 xpix7_drain sn7 vssa vssa")
+    assert device(loop, "XCramp_xpix7").startswith("XCramp_xpix7 ramp sn7 cap_cmim")
+    assert device(loop, "XMrst1_xpix6").startswith("XMrst1_xpix6 xpix6_mid rst6 sn6 vssa")
+    assert device(loop, "XMpol1").startswith("XMpol1 col vbp vdda vdda")
+    assert loop.count("sn_drv") == 2
+    assert loop.splitlines()[0].startswith(".subckt pix_array_loop vdda vssa vbp col ramp rst15")
+    assert loop.splitlines()[0].endswith("rst0 sn_drv")
+    assert loop.splitlines()[-1] == ".ends pix_array_loop"
 
 
-def test_split_array_replaces_pixel_seven():
-    split = reset_loop.split_array(ARRAY)
-    assert "Xpix7 col ramp rst7 sel7 sn7 vssa sn_drv pixel_loop" in split
-    assert "Xpix6 col ramp rst6 sel6 sn6 vssa pixel" in split
-    assert split.splitlines()[0].endswith("rst0 sn_drv")
+def test_flat_netlist_is_cut_on_the_drain_side_too():
+    loop = reset_loop.loop_array(FLAT.read_text())
+    assert device(loop, "X9").startswith("X9 sn_drv rst7 xpix7_mid vssa")
+    assert device(loop, "X3").startswith("X3 sn6 rst6 xpix6_mid vssa")
+    assert device(loop, "X7").startswith("X7 vssa sn7 xpix7_drain vssa")
+    assert device(loop, "C0") == "C0 sn7 vssa 1.21f"
+    assert device(loop, "C1") == "C1 xpix7_mid sn7 0.08f"
+    assert loop.splitlines()[0].endswith("sn1 sn0 sn_drv")
+
+
+def test_source_side_switch_in_a_flat_netlist():
+    text = FLAT.read_text().replace("X9 sn7 rst7 xpix7_mid", "X9 xpix7_mid rst7 sn7")
+    assert device(reset_loop.loop_array(text), "X9").startswith("X9 xpix7_mid rst7 sn_drv vssa")
+
+
+def test_exactly_one_switch_must_reach_the_sense_node():
+    with pytest.raises(waveform.WaveError, match="0 devices gated by rst7 reach sn7"):
+        reset_loop.loop_array(FLAT.read_text().replace("X9 sn7 rst7", "X9 xpix7_other rst7"))
+    doubled = FLAT.read_text().replace("C0 sn7", "X13 xpix7_mid rst7 sn7 vssa sg13_lv_nmos w=0.15u l=0.13u\nC0 sn7")
+    with pytest.raises(waveform.WaveError, match="2 devices gated by rst7 reach sn7"):
+        reset_loop.loop_array(doubled)
 
 
 def test_missing_subcircuit_fails():
     with pytest.raises(waveform.WaveError, match="no .subckt pix_array"):
-        reset_loop.split_array(PIXEL)
+        reset_loop.loop_array(PIXEL)
+
+
+def test_unknown_element_fails():
+    with pytest.raises(waveform.WaveError, match="does not know element"):
+        reset_loop.loop_array(FLAT.read_text().replace("C2 col", "E1 col vssa sn7 vssa 1\nC2 col"))
+
+
+def test_instance_with_a_port_missing_fails():
+    text = PIXEL + ARRAY.replace("Xpix3 col ramp rst3 sel3 sn3 vssa pixel", "Xpix3 col ramp rst3 sel3 sn3 pixel")
+    with pytest.raises(waveform.WaveError, match="Xpix3 does not match"):
+        reset_loop.loop_array(text)

@@ -10,7 +10,7 @@ RELEASE = 5e-6
 ROW = 266e-6
 
 
-def wake_run(vbp_start=0.0, vbn_start=0.0, codes=(214, 150, 213), mpol_vds=0.5, sink_vds=0.3, step=STEP):
+def wake_run(vbp_start=0.0, vbn_start=0.0, codes=(214, 150, 213), vbp_diode_vds=0.5, vbn_diode_vds=0.3, step=STEP):
     """A synthetic wake run: biases that settle exponentially after release, then three rows."""
     time = np.arange(0, RELEASE + 5e-6 + 3 * ROW, step)
     after = np.clip(time - RELEASE, 0, None)
@@ -21,10 +21,10 @@ def wake_run(vbp_start=0.0, vbn_start=0.0, codes=(214, 150, 213), mpol_vds=0.5, 
     columns["sel2"] = HIGH * np.clip((time - row2) / 0.2e-6 + 0.5, 0, 1) * (time < row2 + ROW)
     count = np.clip(time - row2 - 10e-6, 0, None)
     columns["ramp"] = np.where(time > row2 + 10e-6, 0.6 - 2344 * count, 0.0)
-    columns |= {"mpol_gm": np.full_like(time, 16e-6), "mpol_ids": np.full_like(time, 1e-6),
-                "mpol_vds": np.full_like(time, mpol_vds), "mpol_vdss": np.full_like(time, 0.14),
-                "sink_gm": np.full_like(time, 0.3e-6), "sink_ids": np.full_like(time, 10e-9),
-                "sink_vds": np.full_like(time, sink_vds), "sink_vdss": np.full_like(time, 0.1)}
+    columns |= {"vbp_diode_gm": np.full_like(time, 4e-6), "vbp_diode_ids": np.full_like(time, 0.25e-6),
+                "vbp_diode_vds": np.full_like(time, vbp_diode_vds), "vbp_diode_vdss": np.full_like(time, 0.14),
+                "vbn_diode_gm": np.full_like(time, 3e-6), "vbn_diode_ids": np.full_like(time, 100e-9),
+                "vbn_diode_vds": np.full_like(time, vbn_diode_vds), "vbn_diode_vdss": np.full_like(time, 0.1)}
     columns["code_valid"] = np.zeros_like(time)
     columns |= {f"code{bit}": np.zeros_like(time) for bit in range(8)}
     columns |= {f"row{bit}": np.zeros_like(time) for bit in range(4)}
@@ -44,17 +44,17 @@ def test_settled_bias_reads_zero():
     assert figures["code_err_lsb"] == 1
 
 
-def test_vbp_error_through_mpol_gm_over_i():
-    # 10 mV left at release, e^-4.98 of it 20 ns before 5 us, times gm/I = 16 per volt
+def test_vbp_error_through_diode_gm_over_i():
+    # 10 mV left at release, e^-4.9 of it on the last 0.1 us sample before 5 us - 20 ns, times gm/I = 16 per volt
     figures = wake.measure(wake_run(vbp_start=0.010))
-    assert figures["bias_err_vbp_pct"] == pytest.approx(100 * 0.010 * np.exp(-4.98) * 16, rel=0.02)
+    assert figures["bias_err_vbp_pct"] == pytest.approx(100 * 0.010 * np.exp(-4.9) * 16, rel=0.01)
     assert figures["bias_err_pct"] == figures["bias_err_vbp_pct"]
 
 
 def test_worse_of_both_either_way():
     vbn_worse = wake.measure(wake_run(vbp_start=0.001, vbn_start=0.010))
     assert vbn_worse["bias_err_pct"] == pytest.approx(vbn_worse["bias_err_vbn_pct"])
-    assert vbn_worse["bias_err_vbn_pct"] == pytest.approx(100 * 0.010 * np.exp(-4.98) * 30, rel=0.02)
+    assert vbn_worse["bias_err_vbn_pct"] == pytest.approx(100 * 0.010 * np.exp(-4.9) * 30, rel=0.01)
     vbp_worse = wake.measure(wake_run(vbp_start=0.030, vbn_start=0.001))
     assert vbp_worse["bias_err_pct"] == pytest.approx(vbp_worse["bias_err_vbp_pct"])
 
@@ -64,14 +64,14 @@ def test_code_error_is_unsigned():
     assert wake.measure(wake_run(codes=(214, 150, 210)))["code_err_lsb"] == 4
 
 
-def test_mpol_out_of_saturation_fails():
-    with pytest.raises(waveform.WaveError, match="mpol is out of saturation"):
-        wake.measure(wake_run(mpol_vds=0.05))
+def test_vbp_diode_out_of_saturation_fails():
+    with pytest.raises(waveform.WaveError, match="vbp_diode is out of saturation"):
+        wake.measure(wake_run(vbp_diode_vds=0.05))
 
 
-def test_sink_out_of_saturation_fails():
-    with pytest.raises(waveform.WaveError, match="sink is out of saturation"):
-        wake.measure(wake_run(sink_vds=0.05))
+def test_vbn_diode_out_of_saturation_fails():
+    with pytest.raises(waveform.WaveError, match="vbn_diode is out of saturation"):
+        wake.measure(wake_run(vbn_diode_vds=0.05))
 
 
 def test_missing_row_fails():
@@ -93,3 +93,21 @@ def test_row_edge_kick_is_no_wake_error():
         kick = (columns["time"] >= start - 5e-9) & (columns["time"] < start + 0.5e-6)
         columns["vbp"][kick] -= 0.5e-3
     assert wake.measure(columns)["bias_err_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_kick_between_samples_is_no_wake_error():
+    """On the 0.1 us grid of the bench, a kick at row 0's start must not be interpolated back onto the reading."""
+    columns = wake_run()
+    kick = (columns["time"] >= RELEASE + 5e-6 - 1e-9) & (columns["time"] < RELEASE + 5.5e-6)
+    assert np.count_nonzero(kick) > 0
+    columns["vbp"][kick] -= 10e-3
+    assert wake.measure(columns)["bias_err_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_sample_before_takes_no_later_sample():
+    time = np.array([0.0, 1.0, 2.0])
+    signal = np.array([5.0, 7.0, 11.0])
+    assert waveform.sample_before(time, signal, 1.99) == 7.0
+    assert waveform.sample_before(time, signal, 2.0) == 11.0
+    with pytest.raises(waveform.WaveError, match="no sample before"):
+        waveform.sample_before(time, signal, -0.5)

@@ -5,6 +5,8 @@ import numpy as np
 import waveform
 
 ROWS = 9  # row 0 overlit, rows 1 to 8 the eight levels, darkest first
+RAMP_TOP, RAMP_BOTTOM = 0.55, 0.15  # the sink is saturated over this part of the count
+SHORTEST_FALL = 10e-6  # a faster fall is the ramp's reset, not its count
 
 
 def bus(wave_data, prefix, width, moments, high):
@@ -15,8 +17,26 @@ def bus(wave_data, prefix, width, moments, high):
     return value
 
 
+def ramp_slope(data, start, stop):
+    """Rate of fall of the ramp between RAMP_TOP and RAMP_BOTTOM in the row from start to stop, and the sink's mean current there."""
+    time, ramp = data["time"], data["ramp"]
+    inside = lambda moments: moments[(moments > start) & (moments < stop)]
+    top = inside(waveform.rising(time, -ramp, -RAMP_TOP))
+    if len(top) == 0:
+        raise waveform.WaveError(f"the ramp of row 1 never falls through {RAMP_TOP} V")
+    bottom = inside(waveform.rising(time, -ramp, -RAMP_BOTTOM))
+    bottom = bottom[bottom > top[0]]
+    if len(bottom) == 0:
+        raise waveform.WaveError(f"the ramp of row 1 never falls from {RAMP_TOP} V through {RAMP_BOTTOM} V")
+    if bottom[0] - top[0] < SHORTEST_FALL:
+        raise waveform.WaveError(f"the ramp of row 1 falls from {RAMP_TOP} V to {RAMP_BOTTOM} V in under {SHORTEST_FALL * 1e6:g} us, which is no count")
+    window = (time >= top[0]) & (time <= bottom[0])
+    sink = np.trapezoid(data["sink_ids"][window], time[window]) / (time[window][-1] - time[window][0])
+    return (RAMP_TOP - RAMP_BOTTOM) / (bottom[0] - top[0]), sink
+
+
 def measure(data):
-    for name in ["time", "code_valid", "vdda", "i_vdda", "sel1", "sel2"] + [f"code{bit}" for bit in range(8)] + [f"row{bit}" for bit in range(4)]:
+    for name in ["time", "code_valid", "vdda", "i_vdda", "sel1", "sel2", "ramp", "sink_ids"] + [f"code{bit}" for bit in range(8)] + [f"row{bit}" for bit in range(4)]:
         if name not in data:
             raise waveform.WaveError(f"the column waveforms lack {name}")
     time, high = data["time"], float(np.max(data["code_valid"]))
@@ -33,18 +53,21 @@ def measure(data):
     if list(rows) != list(range(ROWS)):
         raise waveform.WaveError(f"codes came from rows {list(rows)}, not 0 to {ROWS - 1}")
 
-    # power over row 1
+    # row 1: power, ramp slope and sink current
     start = waveform.rising(time, data["sel1"], high / 2)
     stop = waveform.rising(time, data["sel2"], high / 2)
     if len(start) == 0 or len(stop) == 0 or stop[0] <= start[0]:
         raise waveform.WaveError("row 1 has no start and end in sel1 and sel2")
     window = (time >= start[0]) & (time <= stop[0])
     power = -np.trapezoid(data["vdda"][window] * data["i_vdda"][window], time[window]) / (stop[0] - start[0])
+    slope, sink = ramp_slope(data, start[0], stop[0])
 
     figures = {"code_overlight": codes[0]}
     figures |= {f"code_{level}": codes[level] for level in range(1, ROWS)}
     figures["min_step_codes"] = int(np.min(codes[1:-1] - codes[2:]))
     figures["p_active_uw"] = power * 1e6
+    figures["ramp_slope_v_per_s"] = slope
+    figures["sink_na"] = sink * 1e9
     return figures
 
 

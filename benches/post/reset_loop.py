@@ -12,49 +12,84 @@ import waveform
 
 ROW = 7
 ROWS = range(15, -1, -1)
+GLOBAL_NETS = {"0", "gnd"}
+TWO_TERMINALS = set("cdilrv")
 
 
-def subcircuit(text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-    if not match:
-        raise waveform.WaveError(f"the netlist has no .subckt {name}")
-    return match[0]
+def subcircuits(text):
+    """Each .subckt of text by lower-case name: its lower-case ports and its body lines, continuations joined."""
+    cells = {}
+    joined = re.sub(r"\n\s*\+", " ", text)
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b[^\n]*", joined):
+        ports = match[2].lower().split()
+        if "params:" in ports or any("=" in port for port in ports):
+            raise waveform.WaveError(f"subcircuit {match[1]} takes parameters, which the loop cut can't carry")
+        body = [line.strip() for line in match[3].splitlines() if line.strip() and not line.lstrip().startswith("*")]
+        cells[match[1].lower()] = (ports, body)
+    return cells
 
 
-def joined(block):
-    return block.replace("\n+", " ")
+def terminals(words):
+    """How many nodes follow the element name, and the model or subcircuit after them (None for a value)."""
+    letter = words[0][0].lower()
+    if letter == "m":
+        return 4, words[5] if len(words) > 5 else None
+    if letter in TWO_TERMINALS:
+        return 2, None
+    if letter == "x":
+        named = [index for index, word in enumerate(words) if "=" in word or word.lower() == "params:"]
+        last = (named[0] if named else len(words)) - 1
+        if last < 1:
+            raise waveform.WaveError(f"no subcircuit name in: {' '.join(words)}")
+        return last - 1, words[last]
+    raise waveform.WaveError(f"the loop cut does not know element {words[0]}")
 
 
-def split_pixel(text):
-    """The pixel with the reset switch's sense-node terminal brought out as sn_drv."""
-    lines = joined(subcircuit(text, "pixel")).splitlines()
-    header = lines[0].split()
-    found = []
-    for index, line in enumerate(lines[1:], 1):
+def expand(cells, lines, rename, prefix):
+    """Lines with every instance of a subcircuit in cells expanded in place; inner nets become INSTANCE_NET, as an extractor names them."""
+    flat = []
+    for line in lines:
         words = line.split()
-        if len(words) > 5 and words[0][0] in "xXmM" and words[2].lower() == "rst" and "sn" in (words[1].lower(), words[3].lower()):
-            found.append(index)
-    if len(found) != 1:
-        raise waveform.WaveError(f"{len(found)} reset switches reach sn in the pixel, one expected")
-    words = lines[found[0]].split()
-    words[1:4] = ["sn_drv" if node.lower() == "sn" else node for node in words[1:4]]
-    lines[found[0]] = " ".join(words)
-    lines[0] = " ".join([".subckt", "pixel_loop", *header[2:], "sn_drv"])
-    lines[-1] = ".ends pixel_loop"
-    return "\n".join(lines)
+        if words[0].startswith("."):
+            raise waveform.WaveError(f"the loop cut can't carry {words[0]} inside a subcircuit")
+        count, model = terminals(words)
+        nodes = [rename(node.lower()) for node in words[1:count + 1]]
+        if words[0][0].lower() == "x" and model.lower() in cells:
+            ports, body = cells[model.lower()]
+            if len(ports) != count or len(words) > count + 2:
+                raise waveform.WaveError(f"{words[0]} does not match subcircuit {model}'s {len(ports)} ports")
+            inner = f"{prefix}{words[0].lower()}_"
+            outer = dict(zip(ports, nodes))
+            flat += expand(cells, body, lambda node, outer=outer, inner=inner: outer.get(node, node if node in GLOBAL_NETS else inner + node), inner)
+        else:
+            name = f"{words[0]}_{prefix[:-1]}" if prefix else words[0]
+            flat.append(" ".join([name, *nodes, *words[count + 1:]]))
+    return flat
 
 
-def split_array(text):
-    """The pixel array with pixel ROW replaced by the split pixel, its sn_drv a new last port."""
-    lines = joined(subcircuit(text, "pix_array")).splitlines()
-    lines[0] = lines[0].replace(lines[0].split()[1], "pix_array_loop", 1) + " sn_drv"
-    hits = [index for index, line in enumerate(lines) if re.match(rf"(?i)x\S*\s+\S+\s+\S+\s+rst{ROW}\s+sel{ROW}\s+sn{ROW}\s", line)]
+def loop_array(text):
+    """pix_array, flat, with the terminal on sn ROW of the one device gated by rst ROW brought out as a new last port sn_drv.
+
+    The same cut serves the schematic netlist, whose pixels are expanded first, and the flat extracted one."""
+    cells = subcircuits(text)
+    if "pix_array" not in cells:
+        raise waveform.WaveError("the netlist has no .subckt pix_array")
+    ports, body = cells["pix_array"]
+    flat = expand(cells, body, lambda node: node, "")
+    sense, gate = f"sn{ROW}", f"rst{ROW}"
+    hits = []
+    for index, line in enumerate(flat):
+        words = line.split()
+        count, model = terminals(words)
+        mos = words[0][0].lower() == "m" or (model is not None and "mos" in model.lower())
+        if mos and count == 4 and words[2] == gate and sense in (words[1], words[3]):
+            hits.append(index)
     if len(hits) != 1:
-        raise waveform.WaveError(f"pixel {ROW} appears {len(hits)} times in pix_array")
-    words = lines[hits[0]].split()
-    lines[hits[0]] = " ".join(words[:-1] + ["sn_drv", "pixel_loop"])
-    lines[-1] = ".ends pix_array_loop"
-    return "\n".join(lines)
+        raise waveform.WaveError(f"{len(hits)} devices gated by {gate} reach {sense} in pix_array, one expected")
+    words = flat[hits[0]].split()
+    words[1], words[3] = ("sn_drv" if node == sense else node for node in (words[1], words[3]))
+    flat[hits[0]] = " ".join(words)
+    return "\n".join([" ".join([".subckt pix_array_loop", *ports, "sn_drv"]), *flat, ".ends pix_array_loop"])
 
 
 def deck(header, netlist):
@@ -116,7 +151,7 @@ def main():
     try:
         folder = waveform.folder()
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        (folder / "loop_cells.spice").write_text(text + "\n" + split_pixel(text) + "\n" + split_array(text) + "\n")
+        (folder / "loop_cells.spice").write_text(text + "\n" + loop_array(text) + "\n")
         (folder / "loop.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], folder / "loop_cells.spice"))
         run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "loop.log").write_text(run.stdout + run.stderr)

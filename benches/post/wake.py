@@ -8,9 +8,10 @@ import waveform
 SETTLE = 5e-6      # release to row 0
 AHEAD = 20e-9      # before row 0's own edges
 RESET_SAMPLE = 8e-6  # into row 2, before its reset opens at 9 us
-RAMP_SAMPLE = 0.3  # the sink is judged as the ramp falls through this level
+RAMP_SAMPLE = 0.3  # vbn and its diode are read as the ramp falls through this level
 
-NAMES = ["time", "code_valid", "pd_n", "sel2", "vbp", "vbn", "ramp"] + [f"{device}_{part}" for device in ("mpol", "sink") for part in ("gm", "ids", "vds", "vdss")]
+DIODES = ("vbp_diode", "vbn_diode")  # col_bias's mirror diodes, each a unit of M_pol or of the ramp sink
+NAMES = ["time", "code_valid", "pd_n", "sel2", "vbp", "vbn", "ramp"] + [f"{device}_{part}" for device in DIODES for part in ("gm", "ids", "vds", "vdss")]
 
 
 def saturated(data, device, moment):
@@ -36,7 +37,8 @@ def measure(data):
         raise waveform.WaveError("no release on pd_n or no row 2 on sel2")
 
     # Row 0 starts exactly 5 us after release, and its own edges kick vbp and vbn through the
-    # mirror devices' gate-drain capacitance as every row's do. The wake-up state is read just ahead of them.
+    # mirror devices' gate-drain capacitance as every row's do. The wake-up state is read just ahead
+    # of them, on the last sample before, because interpolating across a kick would smear it back.
     settled = release[0] + SETTLE - AHEAD
     reset_moment = row2[0] + RESET_SAMPLE
     count = time > row2[0] + 10e-6
@@ -45,13 +47,13 @@ def measure(data):
         raise waveform.WaveError(f"the ramp of row 2 never falls through {RAMP_SAMPLE} V")
     ramp_moment = time[falls[0] + 1]
 
-    # bias error through gm/I, each device in saturation
-    saturated(data, "mpol", reset_moment)
-    saturated(data, "sink", ramp_moment)
-    vbp_error = abs(waveform.value_at(time, data["vbp"], settled) - waveform.value_at(time, data["vbp"], reset_moment))
-    vbn_error = abs(waveform.value_at(time, data["vbn"], settled) - waveform.value_at(time, data["vbn"], ramp_moment))
-    error_vbp = 100 * vbp_error * gm_over_i(data, "mpol", reset_moment)
-    error_vbn = 100 * vbn_error * gm_over_i(data, "sink", ramp_moment)
+    # bias error through the diodes' gm/I, each diode in saturation
+    saturated(data, "vbp_diode", reset_moment)
+    saturated(data, "vbn_diode", ramp_moment)
+    vbp_error = abs(waveform.sample_before(time, data["vbp"], settled) - waveform.value_at(time, data["vbp"], reset_moment))
+    vbn_error = abs(waveform.sample_before(time, data["vbn"], settled) - waveform.value_at(time, data["vbn"], ramp_moment))
+    error_vbp = 100 * vbp_error * gm_over_i(data, "vbp_diode", reset_moment)
+    error_vbn = 100 * vbn_error * gm_over_i(data, "vbn_diode", ramp_moment)
 
     # first row against the third
     edges = waveform.rising(time, data["code_valid"], high / 2)

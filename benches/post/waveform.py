@@ -43,6 +43,14 @@ def value_at(time, signal, moments):
     return np.interp(moments, time, signal)
 
 
+def sample_before(time, signal, moment):
+    """The last sample at or before moment, so that an edge just after it can't leak in through interpolation."""
+    index = np.searchsorted(time, moment, side="right") - 1
+    if index < 0:
+        raise WaveError(f"no sample before {moment:.4g} s")
+    return signal[index]
+
+
 def folder():
     place = os.environ.get("SIGNOFF_DIR")
     if not place:

@@ -11,7 +11,7 @@ comparator's own trip point and its threshold drops out of the crossing time. A 
 capacitor then couples a 0.6 V ramp step onto SN, the ramp falls over 256 us while the photocurrent
 discharges SN, and the column trips when SN is back at the trip point:
 
-    t_x = k A / (k s + I / C_SN),   k = C_ramp / C_SN = 10 fF / 23 fF
+    t_x = k A / (k s + I / C_SN),   k = C_ramp / C_SN = 10 fF / 23 fF (plan)
 
 The sequencer counts 1 MHz clocks from the count start to the synchronised edge, so the code falls
 with light.
@@ -32,43 +32,74 @@ with light.
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet), in one whole
-`signoff run signoff/salpix.toml` (kind models) on a clean clone. Each names its testbench and the
-corner of its worst value. The column runs with the sequencer co-simulated in Icarus.
+The figures below come from one whole `make test` on this tree: `signoff run` of
+signoff/salpix.toml (kind models) and of signoff/pix_array.toml (kind analog). In both, pix_array
+is simulated from the netlist that signoff extracts from the drawn layout (capacitance only), and
+col_bias, wake_bias, ramp_gen and col_out from their schematics. The column runs with the
+sequencer co-simulated in Icarus. signoff's own table labels every figure of kind models "on the
+schematic"; the run decks hold the flat extracted pix_array.
 
-| row | testbench | limit | worst value | corner | other corners |
-|---|---|---|---|---|---|
-| code_step_tt | column | at least 4 codes | 12 codes | tt | |
-| code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt and ss_cold |
-| fpn | fpn (30 fixed-seed samples) | at most 1.0 % FS sigma | 0.243 % FS | tt | 0.238 at ss_cold, 0.234 at ff_hot |
-| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.550 mV | ff_hot | 0.526 at tt, 0.480 at ss_cold |
-| pd_current | pd | at most 100 nA | 2.97 nA | ff_hot | 0.28 at tt, 0.05 at ss_cold |
-| wake_bias | wake | at most 1 % | 0.565 % | ff_hot | 0.521 at tt, 0.499 at ss_cold |
-| wake_code | wake | at most 1 LSB | 0 LSB | all | |
-| active_power | column | at most 6 uW | 2.53 uW | tt | |
-| reset_loop_pm | reset_loop | at least 45 deg | 62.6 deg | ss_cold | 91.2 at tt, 93.8 at ff_hot |
+| row | testbench | limit | worst value | corner | other corners | pix_array |
+|---|---|---|---|---|---|---|
+| code_step_tt | column | at least 4 codes | 12 codes | tt | | extracted |
+| code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt, 13 at ss_cold | extracted |
+| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.478 % FS | ss_cold | 0.243 at tt, 0.272 at ff_hot | extracted |
+| fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.478 % FS | ss_cold | as above | extracted |
+| fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.243 % FS | tt | the row is set at tt alone | extracted |
+| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.594 mV | ff_hot | 0.573 at tt, 0.494 at ss_cold | extracted |
+| pd_current | pd | at most 100 nA | 3.22 nA | ff_hot | 0.28 at tt, 0.05 at ss_cold | extracted |
+| wake_bias | wake | at most 1 % | 0.432 % | ff_hot | 0.368 at tt, 0.395 at ss_cold | extracted |
+| wake_code | wake | at most 1 LSB | 0 LSB | all | | extracted |
+| active_power | column | at most 6 uW | 3.18 uW | tt | | extracted |
+| reset_loop_pm | reset_loop | at least 45 deg | 85.0 deg | ss_cold | 90.7 at tt, 93.5 at ff_hot | extracted |
+
+pix_array.toml also passes DRC (the kit's KLayout deck, zero errors), LVS (netgen, a match) and
+extraction, and its planted layout slip fails LVS as it must. Its verdict is SIGNOFF PASS. The
+verdict of salpix.toml is SIGNOFF OPEN, with every open item in signoff/pending.
 
 The eight codes of the column testbench, darkest level first (row 0, lit at 6 nA, reads 0 at every
-corner):
+corner), with the ramp slope and the sink current that the same bench measures over row 1's count:
 
-| corner | 4.64 pA | 8.69 | 16.3 | 30.4 | 56.9 | 106.6 | 199.5 | 373 pA | power |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 220 | 190 | 152 | 112 | 75 | 46 | 26 | 14 | 2.53 uW |
-| ss_cold | 190 | 168 | 138 | 105 | 73 | 46 | 27 | 15 | 2.14 uW |
-| ff_hot | 190 | 164 | 134 | 100 | 68 | 42 | 24 | 13 | 2.91 uW |
+| corner | 4.64 pA | 8.69 | 16.3 | 30.4 | 56.9 | 106.6 | 199.5 | 373 pA | slope (V/s) | sink (nA) | power |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 218 | 190 | 153 | 113 | 76 | 47 | 27 | 15 | 2343 | 10.55 | 3.18 uW |
+| ss_cold | 231 | 201 | 162 | 120 | 80 | 49 | 28 | 15 | 2095 | 10.37 | 2.84 uW |
+| ff_hot | 202 | 174 | 141 | 105 | 71 | 44 | 25 | 14 | 2646 | 10.74 | 3.65 uW |
 
-The same run prints more figures. The sense-node leakage (fpn testbench, sn_leak_pa) is 0.19 pA
-mean at tt and 1.23 pA mean at ff_hot, against a 0.5 pA budget. The noise testbench gives a C_SN
-of 28.6 fF at tt (Miller capacitance included) and a v_cmp of 0.13 mV. The model, the sequencer's
-own bench and flow, and the layout are not built yet, so their rows are open in signoff/pending,
-which also lists the budgets not yet met. The verdict of that run is SIGNOFF OPEN.
+The sink current stays within 1.8 % of its tt value, so the slope moves mainly with the MIM
+capacitor's own corner. The sense-node leakage (fpn testbench, sn_leak_pa, from a schematic pixel
+held over the span from V_T to V_T + k A of pixel 7 in the same run) has a mean over the 30
+samples of 0.179 pA at tt, 0.074 pA at ss_cold and 0.479 pA at ff_hot, against a 0.5 pA budget.
+The noise testbench gives a C_SN of 29.9 fF at tt on the extracted array (Miller capacitance
+included) against 25.1 fF on the schematic (a separate `signoff sim ... noise --corner tt`, with
+and without `--schematic`).
+
+The crossing corners that the specification's ranges allow (supply against temperature, devices
+against passives, crossed vdda and vddd, and the ramp's scene load) are run outside CI by
+`make crossings`, which writes doc/crossings.md.
+
+The model, the sequencer's own bench and flow, and the datasheet are not built yet, so their rows
+are open in signoff/pending, which also lists the budgets not yet met.
+
+## Layout
+
+![pix_array as drawn](doc/pix_array.png)
+
+pix_array is drawn by layout/pix_array.tcl, a Magic script that places the kit's device
+generators: sixteen identical pixels at an 8 um pitch in one orientation, a dummy pixel at each
+end, and M_pol as four 5/8 units in one n-well at the foot. The array is 10.2 um by 167.6 um.
+Each pixel's sense node runs on Metal3 between vssa lines under a Metal4 vssa shield, away from
+col and sel. The photodiode is Mrst1's source diffusion with the schematic's area, and the
+pixel's n-well (Mhold, body on sel) sits 2.1 um from it. Every pixel has a substrate tie.
+layout/kit_rules.py measures two kit rules on the built GDS (LU.b and the spaces beside wide
+metal), and layout/render.py draws the picture above.
 
 ## Cells
 
 | cell | file | ports |
 |---|---|---|
 | pixel | design/pixel.sch | col ramp rst sel sn vssa |
-| pix_array | design/pix_array.spice | vdda vssa vbp col ramp rst15..rst0 sel15..sel0 sn15..sn0 |
+| pix_array | design/pix_array.spice, layout/pix_array.tcl | vdda vssa vbp col ramp rst15..rst0 sel15..sel0 sn15..sn0 |
 | col_bias | design/col_bias.sch | vdda vssa ibias pd_n vbp vbn col |
 | wake_bias | design/wake_bias.sch | vdda vssa wake vbp vbn |
 | ramp_gen | design/ramp_gen.sch | vdda vssa vbn vref_ramp ramp_rst ramp_pre ramp |
@@ -77,30 +108,44 @@ which also lists the budgets not yet met. The verdict of that run is SIGNOFF OPE
 | salpix_seq | rtl/salpix_seq.sv | clk rst_n pd_req pwm, out pd_n wake rst sel ramp_rst ramp_pre code code_row code_valid |
 
 The leaf cells are xschem schematics, netlisted by the Makefile. The levels above are hand-written
-SPICE. Testbenches are plain ngspice decks in benches/, with their measurement scripts in
+SPICE, and design/pix_array.spice is the schematic that LVS compares with the layout. Every mirror
+pair is built from one unit device: a 5/8 pMOS for M_pol, the vbp diode and the vbn branch, and a
+1/40 nMOS for the vbn diode and the ramp sink. Testbenches are plain ngspice decks in benches/,
+with their shared supplies and row drivers in benches/include/, their measurement scripts in
 benches/post/ and those scripts' tests in tests/.
 
 ## Running it
 
-The tools come with the machine: xschem, ngspice 45, Icarus Verilog 13, Yosys and the IHP SG13G2
-PDK under `$PDK_ROOT`. A make target stops with a message when one is missing.
+The tools come with the machine: xschem, ngspice 45, Icarus Verilog 13, Yosys, Magic, netgen,
+KLayout (with its Python module under `$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. A
+make target stops with a message when one is missing.
 
 - The main job, the column testbench at tt with the sequencer in the loop, printing the eight codes:
 
       make column
 
-- Every test: build the netlists and the co-simulated sequencer from source, run our own unit
-  tests, then `signoff run` on each configuration in signoff/:
+- Every test: build the netlists, the layout and the co-simulated sequencer from source, measure
+  the two kit rules on the GDS, run our own unit tests, then `signoff run` on each configuration in
+  signoff/ (about 12 minutes on 8 cores):
 
       make test
 
   `.ci/run` installs what it needs (pytest, numpy, and make, patch and rsync where they are absent)
   and calls `make test`, then prints signoff/pending.
 
+- The crossing corners, outside CI (about 3 minutes on 8 cores), writing doc/crossings.md:
+
+      make crossings
+
+- `make layout` builds build/layout/pix_array.gds, `make kit-rules` measures it, and
+  `make layout-png` redraws doc/pix_array.png.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on these machines. It runs our testbenches
-at the corners and holds each figure to the specification's locked limits
-(signoff/salpix.limits.toml, an equal copy of the lock). Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed, with its
-reason, in signoff/pending.
+at the corners and holds each figure to the specification's locked limits. signoff/salpix.toml
+(kind models) covers the whole column and includes signoff/salpix.limits.toml. signoff/pix_array.toml
+(kind analog) covers the drawn array alone, with DRC, LVS, extraction and the fpn row, and
+includes signoff/pix_array.limits.toml. Both limit files are equal copies of the lock. The last
+line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed, with its reason, in signoff/pending.

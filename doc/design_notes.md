@@ -17,9 +17,11 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Seen: at ff_hot with 0.5 V on the gate, an lv nMOS of 0.5/0.13 takes 0.35 pA of gate current,
   0.6/0.2 takes 2 pA and 1/0.3 takes 7.8 pA (scratch operating points, not kept).
 - Cause: the 2.24 nm oxide tunnels, and the current is not set by gate area alone.
-- Fix: M_cmp is 0.8/0.13, which keeps gm at 21 uS at 1 uA (tt) with about 1.1 pA of gate current at
-  ff_hot and 0.55 V. The 0.5 pA sense-node leakage budget is therefore still missed at ff_hot; the
-  fpn bench prints the figure (sn_leak_pa) and the corners work closes it.
+- Fix: M_cmp stays at the minimum length and is narrowed to 0.5/0.13. Over the count at ff_hot
+  (SN from that corner's V_T up to V_T + k·A) scratch operating points gave 0.34, 0.45, 0.55, 0.63
+  and 0.75 pA for W of 0.3, 0.4, 0.5, 0.6 and 0.8 um, about 0.09 pA of each from the photodiode
+  and Mrst1. The fpn bench now reads sn_leak_pa over that span (see "Leakage read at the wrong
+  bias" below).
 
 ## Floating gate in the first pixel schematic
 
@@ -35,8 +37,9 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   and wake_bias with a model sink, tt, ss_cold and ff_hot, not kept).
 - Cause: a wide, long diode at 100 nA is in deep weak inversion, and the long-channel Vth of the lv
   nMOS is near 0.2 V.
-- Fix: none yet. The sink is sized on the real chain at tt, so the slope is right there. A diode of
-  lower W/L (same area) moves vbn up and is part of the corners work.
+- Fix: the vbn diode is four parallel 1/40 nMOS units (W/L 0.1, 160 um2) fed 0.125 uA by two
+  series units of M_pol's pMOS. It keeps 40 mV above vdss at ff_hot, 111 mV at tt and 164 mV at
+  ss_cold (scratch DC block bench of col_bias, ramp_gen and four M_pol units, not kept).
 
 ## Row switch too weak at ss_cold
 
@@ -56,9 +59,10 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   from the top of the ramp to the bottom, through the sink's output conductance.
 - Cause: the vbn diode and the sink differ in length, and long lv nMOS change their threshold with
   length differently at each corner. The diode also leaves saturation at ff_hot (see above).
-- Fix: none yet. The ±10 % slope budget is not a locked row, and the codes still step by at least
-  4 at each corner (column bench, whole signoff run). Building the diode from the sink's own unit device at a higher
-  current density is the planned fix. The model must carry the ramp's curvature.
+- Fix: every mirror pair is built from one unit device. The sink is three of the vbn diode's 1/40
+  units in series, a twelfth of the diode's current. The sink current is 10.55 nA at tt, -1.7 % at
+  ss_cold and +1.8 % at ff_hot (column bench, sink_na), so the slope moves mainly with C_r's own
+  corner. The model must still carry the ramp's curvature.
 
 ## pwm edge on a slow column
 
@@ -75,8 +79,11 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   the two lines overlap by 0.2 to 0.4 ns (scratch co-simulation of the sequencer through the kit buffers,
   all three corners, not kept).
 - Cause: one 1 MHz clock gives no finer step than half a period at 9.5 us.
-- Fix: none yet. During the overlap vref_ramp sees the two minimum reset devices in series through
-  its 1 kOhm, which draws a few fC. A break-before-make inside ramp_gen is the clean fix.
+- Fix: ramp_gen closes the precharge gate through a NOR of ramp_pre_n and ramp_rst, whose long
+  series pMOS hold its output low until ramp_rst is well down. With both lines switched on one
+  edge through the kit buffers, the nMOS gate of the precharge passes 10 % of the supply 0.54 to
+  0.77 ns after ramp_rst has fallen below 10 %, so the overlap became a gap (scratch bench at tt,
+  ss_cold and ff_hot, not kept). Precharge still ends 0.18 mV short of vref_ramp at ss_cold.
 
 ## Codes 253 and 254 never occur
 
@@ -114,3 +121,99 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   was 1 ps, although it carries on.
 - Fix: the sequencer's timescale is 1 ns / 1 ns. It holds no delays of its own, and its outputs
   pass through 10 ns bridge edges, so a 1 ns tick costs nothing.
+
+## Long sink stack too slow for the wake-up
+
+- Seen: with a 4/40 vbn diode and ten 4/40 units in series for the sink, vbn was still 21 mV low
+  5 us after release, a 37 % current error; with 2/40 units (two for the diode, five in series) it
+  was 15 % (scratch wake block bench, tt, not kept).
+- Cause: a sink of a tenth of the diode's W/L is one 400 um channel, and its gate charge enters
+  through that channel with a time constant of tens of microseconds.
+- Fix: the narrow 1/40 unit, four in parallel for the diode and three in series for the sink, so
+  the sink's channel is 120 um long and the diode keeps the W/L and area that the review proposed.
+
+## Boost switch-off kicked vbp
+
+- Seen: as wake fell, vbp jumped 5 to 10 mV and vbn sagged 9 mV by the start of row 0 (scratch
+  wake block bench, tt, not kept).
+- Cause: the boost pMOS went from saturation into triode when its drain rose to vdda, and its gate
+  charge came out of vbp.
+- Fix: the fast charge is a replica (two M_pol units at 0.5 uA into sixteen vbn units) that runs
+  all the time, and only a small switch with a half-size dummy joins it to vbn while wake is high.
+  Active power rose from 2.53 to 3.18 uW at tt (column bench).
+
+## Sink out of saturation at the bottom of the ramp
+
+- Seen: at ramp = 0.1 V the top sink unit has Vds of 0.054 to 0.059 V against vdss of 0.11 to
+  0.14 V, and the sink carries 8 to 11 % less than at 0.3 V (2 to 3 % less at 0.15 V) (scratch DC
+  block bench, three corners, not kept).
+- Cause: a mirror at 10 nA in weak to moderate inversion needs about 4 U_T across it, and at 70 C
+  0.1 V is only 3.4 U_T. A lower current density softens the knee but takes the diode out of
+  saturation at ff_hot.
+- Tried: stacks of ten 4/40, 8/40, 8/20, 10/20 and 16/16 units, 2/40 (two and five), 1/40 (four and
+  three) and 1/50 (five and two). The 1/40 pair keeps the diode 40 mV into saturation at ff_hot.
+- Fix: none. The budget stays open in signoff/pending. The darkest level crosses near the knee,
+  where the slope loss of a few percent moves its code by a few LSB at every corner alike.
+
+## Co-simulated benches stop at ss_cold in power-down
+
+- Seen: the column and wake benches stopped at ss_cold between 0.1 and 1 us, during power-down,
+  with 'timestep too small, trouble with node vddd#branch' (signoff sim, column and wake, ss_cold,
+  with the new four-unit M_pol; the pd bench stopped the same way).
+- Cause: the supply branches must converge to the 10 fA abstol while the power-down nodes float
+  on femtoamps. Extra Newton iterations, rshunt, trtol, vntol, gmin, chgtol, trap integration and
+  an RC on vddd did not help (scratch copies of the ss_cold column deck, 30 us each, not kept).
+- Fix: the column and wake decks set abstol to 0.1 pA, which runs every corner and gives the same
+  codes at tt. The fpn, noise and reset-loop benches keep 10 fA, because the leakage figure moved
+  by 3 % at 0.1 pA. The pd bench runs with the trapezoidal rule, which agrees with gear within
+  0.06 % at tt.
+
+## Wake figure read across row 0's kick
+
+- Seen: with the four-unit M_pol the wake bench reported a vbp error of 4.6 to 4.8 %.
+- Cause: row 0's own edges kick vbp by 10 mV, and interpolating the 0.1 us output grid at release
+  + 5 us - 20 ns pulled the kick back onto the reading.
+- Fix: the bench reads the last sample at or before that moment, and a unit test covers it. The
+  vbp error is then 0.007 % at tt.
+
+## fpn ran its transient twice
+
+- Seen: with a .control section beside the deck-level .meas lines, ngspice -b ran the transient a
+  second time, and that run lost t_cross_pct_fs.
+- Fix: the control section ends with quit.
+
+## Leakage read at the wrong bias
+
+- Seen: the fpn bench held the leakage pixel's SN at 0.55 V, but V_T is 0.36 V at ff_hot and SN
+  runs from V_T + k·A down to V_T during the count.
+- Fix: the bench takes V_T and V_T + k·A from pixel 7 of the same run and steps the schematic
+  leakage pixel's SN through that span in DC, averaging 40 points. A moving source would have
+  passed C·dV/dt, far above the leakage. At ff_hot the 30-sample mean lies 8 to 11 % above the
+  nominal sample, because the gate current grows exponentially with SN, so M_cmp was sized on the
+  mean.
+
+## Narrow comparator loses headroom at ss_cold
+
+- Seen: at 0.4/0.13 the fpn sigma at ss_cold rose to 0.688 % FS and the reset loop's gain fell to
+  15.8 dB (fpn bench on the extracted array, 30 samples, and reset_loop bench, scratch copies).
+- Cause: V_T rises to 0.556 V at ss_cold and squeezes the column stack of M_cmp, Msel and M_pol.
+- Fix: 0.5/0.13, with 0.478 % FS and 22.7 dB at ss_cold and 0.479 pA mean leakage at ff_hot. Both
+  the stretch FPN row and the leakage budget are met there by about 4 %.
+
+## First drawn array failed DRC
+
+- Seen: the first Magic script failed Metal1 space and area, pSD.j, Gat.b and an M2 notch in the
+  dummy pixel (KLayout deck through signoff's drc check).
+- Cause: the kit's MOS generator centres the gate-contact metal and shifts the diffusion 0.095 um
+  when only the top contact is drawn, so the gate-contact islands fell under the Metal1 area rule,
+  M_pol's poly heads came 0.05 um apart at a 5.6 um pitch, and the substrate tie was small and
+  close to M_cmp.
+- Fix: M_cmp re-placed, the islands grown, M_pol's pitch 5.8 um, and a 0.5 um square tie placed
+  from M_cmp's width.
+
+## Wide-line space measured on the whole edge
+
+- Seen: the first kit-rule script reported 0.27 um beside the col bus, because a 1 um wide tie in
+  the dummy pixel made the whole bus edge count as wide.
+- Fix: the space is measured from the metal to its wide part, with the run taken along the wide
+  part only, as the kit's own deck does.
