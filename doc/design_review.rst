@@ -124,7 +124,8 @@ what was done about it, and the test or run that covers it now or the work that 
      - The layout draws Mrst1's source with the schematic's area (11.197 um2 extracted) and keeps
        the pixel's n-well 2.1 um from it.
      - LVS of pix_array, and c_sn_ff of the noise bench on the extracted array against the
-       schematic's.
+       schematic's. They lie 19 % apart at tt, against 10 %, because of the sense node's shielded
+       wiring, and the figure stands in signoff/pending.
    * - L1
      - fpn.sp instantiates ``pixel`` on its own, and the reset-loop bench splits the pixel
        subcircuit, but an extracted array is flat.

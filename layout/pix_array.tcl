@@ -13,7 +13,7 @@ snap internal
 drc off
 crashbackups stop
 
-# HELPERS
+# PROCEDURES
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer

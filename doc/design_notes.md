@@ -217,3 +217,17 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   the dummy pixel made the whole bus edge count as wide.
 - Fix: the space is measured from the metal to its wide part, with the run taken along the wide
   part only, as the kit's own deck does.
+
+## Sense-node capacitance of the drawn array
+
+- Seen: the noise bench gives c_sn_ff of 29.9 fF at tt on the extracted array and 25.1 fF on the
+  schematic, 19 % apart against the 10 % that the photodiode check allows (signoff sim, noise, tt,
+  with and without --schematic).
+- Cause: the drawn photodiode matches (11.197 um2 extracted), but the sense node's wiring adds
+  3.98 fF, 3.09 fF of it to vssa through the Metal3 lines and the Metal4 shield, and the extracted
+  devices about 0.8 fF more. The schematic carries no estimated wire load now.
+- Tried, on scratch copies of the layout script: dropping the sense-node line to the array edge
+  (wiring 3.00 fF), removing the Metal4 shield as well (28.56 fF, and the Miller coupling to
+  M_cmp's drain grew from 0.12 to 0.16 fF), and cutting the shield to a strip beside col and sel
+  (28.60 fF).
+- Fix: none kept. The shielded layout stays, and the figure is listed in signoff/pending.
