@@ -46,7 +46,6 @@ ARRAY_GDS := build/layout/pix_array.gds
 layout: tools $(ARRAY_GDS)
 
 $(ARRAY_GDS): layout/pix_array.tcl
-	@command -v magic >/dev/null || { echo "error: magic is not on PATH"; exit 1; }
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pix_array.tcl </dev/null >build/layout/magic.log 2>&1
