@@ -80,4 +80,4 @@ CROSSING_OUT ?= build/signoff/crossings
 
 crossings: all
 	signoff run crossings/crossings.toml -j $(CROSSING_JOBS) --out $(CROSSING_OUT); status=$$?; \
-	$(PYTHON) crossings/table.py crossings/crossings.toml $(CROSSING_OUT)/spec/values.csv doc/crossings.md --report $(CROSSING_OUT)/report.json && exit $$status
+	$(PYTHON) crossings/table.py crossings/crossings.toml $(CROSSING_OUT)/spec/values.csv doc/crossings.md $(CROSSING_OUT)/report.json && exit $$status

@@ -1,15 +1,7 @@
 Salpix FPN: one row of pixel 7 at mid light, stopped after its edge
 .include ../design/salpix_col.spice
 
-* LEAF CELLS
-* signoff puts the cells it lists ahead of these, and ngspice keeps a subcircuit's first
-* definition, so the copies here serve only where pix_array alone is listed. The pixel copy gives
-* Xleak a schematic pixel once the array is extracted.
-.include ../build/netlist/pixel.spice
-.include ../build/netlist/col_bias.spice
-.include ../build/netlist/wake_bias.spice
-.include ../build/netlist/ramp_gen.spice
-.include ../build/netlist/col_out.spice
+.include include/leaf_cells.spice
 
 .include include/supplies.spice
 

@@ -1,14 +1,7 @@
 Salpix scene load: pixel 7 at the darkest level, the fifteen idle pixels at iph_idle
 .include ../design/salpix_col.spice
 
-* LEAF CELLS
-* signoff puts the cells it lists ahead of these, and ngspice keeps a subcircuit's first
-* definition, so the copies here serve only where pix_array alone is listed.
-.include ../build/netlist/pixel.spice
-.include ../build/netlist/col_bias.spice
-.include ../build/netlist/wake_bias.spice
-.include ../build/netlist/ramp_gen.spice
-.include ../build/netlist/col_out.spice
+.include include/leaf_cells.spice
 
 .include include/supplies.spice
 

@@ -1,8 +1,9 @@
-"""Writes doc/crossings.md from the crossing configuration and the spec/values.csv of its signoff run."""
+"""Writes doc/crossings.md from the crossing configuration and the spec/values.csv and report.json of its signoff run."""
 
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -44,8 +45,8 @@ def load_values(path):
     return values
 
 
-def load_findings(path):
-    """signoff's own words on each row of its spec check that did not pass, from report.json."""
+def load_verdicts(path):
+    """signoff's verdict and words on each row of its spec check, from report.json."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
@@ -56,7 +57,17 @@ def load_findings(path):
     spec = checks.get("spec") if isinstance(checks, dict) else next((check for check in checks if check.get("name") == "spec"), None)
     if not spec or "items" not in spec:
         raise TableError(f"{path}: no spec check")
-    return [(item["name"], item["status"], item["text"]) for item in spec["items"] if item.get("status") != "pass"]
+    try:
+        verdicts = {item["name"]: (item["status"], item["text"]) for item in spec["items"]}
+    except (KeyError, TypeError) as error:
+        raise TableError(f"{path}: unreadable spec item ({error})") from None
+
+    # A stretch row with no limit has no item, only a note.
+    for note in spec.get("notes", []):
+        match = re.match(r"stretch row (\w+), (.*)", str(note))
+        if match:
+            verdicts.setdefault(match[1], ("printed", match[2]))
+    return verdicts
 
 
 def limit_text(row):
@@ -68,16 +79,6 @@ def limit_text(row):
     return " and ".join(parts) if parts else "none"
 
 
-def status(row, value):
-    if "min" not in row and "max" not in row:
-        return "no limit"
-    if "min" in row and value < row["min"]:
-        return "missed"
-    if "max" in row and value > row["max"]:
-        return "missed"
-    return "met"
-
-
 def corner_of(where, corners):
     """The corner that a where entry names ahead of its settings, as in "ff_hot_low temp=70"."""
     words = where.split()
@@ -87,7 +88,7 @@ def corner_of(where, corners):
 
 
 def results(config, values):
-    """Every value of every row with its status, then one line for each corner of a row that has none."""
+    """Every value of every row, then one line for each corner of a row that has none."""
     corners = [corner["name"] for corner in config["corner"]]
     rows = {row["name"]: row for row in config["spec"]}
     table, seen = [], set()
@@ -97,35 +98,38 @@ def results(config, values):
         row = rows[name]
         corner = corner_of(where, corners)
         seen.add((name, corner))
-        table.append((name, limit_text(row), where, value, unit or row.get("unit", ""), netlist, status(row, value)))
+        table.append((name, limit_text(row), where, value, unit or row.get("unit", ""), netlist))
     for row in config["spec"]:
         for corner in row.get("corners", corners):
             if (row["name"], corner) not in seen:
-                table.append((row["name"], limit_text(row), corner, None, row.get("unit", ""), "", "no value: the run failed or was not made"))
+                table.append((row["name"], limit_text(row), corner, None, row.get("unit", ""), ""))
     order = {name: index for index, name in enumerate(rows)}
     table.sort(key=lambda entry: (order[entry[0]], corners.index(corner_of(entry[2], corners)), entry[2]))
     return table
 
 
-def document(config, table, findings=()):
+def verdict_lines(config, verdicts):
+    lines = ["| row | limit | verdict | signoff's words |", "|---|---|---|---|"]
+    for row in config["spec"]:
+        if row["name"] not in verdicts:
+            raise TableError(f"the report gives no verdict on row {row['name']!r}")
+        verdict, text = verdicts[row["name"]]
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row['name']} | {limit_text(row)}{stretch} | {verdict} | {text} |")
+    return lines
+
+
+def document(config, table, verdicts):
     corner_lines = ["| corner | process | vdda | vddd | temperature | res, cap, hbt |", "|---|---|---|---|---|---|"]
     for corner in config["corner"]:
         vddd = corner.get("params", {}).get("vddd", corner["vdd"])
         passives = ", ".join(corner.get(part, "typical") for part in ("res", "cap", "hbt"))
         corner_lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {vddd:g} V | {corner['temp']:g} C | {passives} |")
 
-    result_lines = ["| row | limit | where | value | unit | netlist | status |", "|---|---|---|---|---|---|---|"]
-    for name, limit, where, value, unit, netlist, verdict in table:
-        shown = "" if value is None else f"{value:.4g}"
-        result_lines.append(f"| {name} | {limit} | {where} | {shown} | {unit} | {netlist} | {verdict} |")
-
-    misses = [entry for entry in table if entry[6] != "met" and entry[6] != "no limit"]
-    if misses:
-        miss_lines = [f"- {name} at {where}: {'no value' if value is None else f'{value:.4g} {unit}'} against {limit}" for name, limit, where, value, unit, _, _ in misses]
-    else:
-        miss_lines = ["- none"]
-
-    finding_lines = [f"- {name} ({verdict}): {text}" for name, verdict, text in findings] or ["- none"]
+    result_lines = ["| row | limit | where | value | unit | netlist |", "|---|---|---|---|---|---|"]
+    for name, limit, where, value, unit, netlist in table:
+        shown = "no value" if value is None else f"{value:.4g}"
+        result_lines.append(f"| {name} | {limit} | {where} | {shown} | {unit} | {netlist} |")
 
     about = "\n".join(f"- {row['name']}: {row.get('about', '')}" for row in config["spec"])
     return "\n".join([
@@ -149,19 +153,15 @@ def document(config, table, findings=()):
         "",
         about,
         "",
-        "## Results",
+        "## Verdicts",
+        "",
+        "Each row's verdict and words are signoff's own, from the report.json of the same run.",
+        "",
+        *verdict_lines(config, verdicts),
+        "",
+        "## Values",
         "",
         *result_lines,
-        "",
-        "## Misses",
-        "",
-        *miss_lines,
-        "",
-        "## Findings of signoff",
-        "",
-        "signoff's own words on each row that did not pass, from its report.json.",
-        "",
-        *finding_lines,
         "",
     ])
 
@@ -171,13 +171,12 @@ def main(argv=None):
     parser.add_argument("config")
     parser.add_argument("values")
     parser.add_argument("output")
-    parser.add_argument("--report", help="signoff's report.json of the same run")
+    parser.add_argument("report", help="signoff's report.json of the same run")
     arguments = parser.parse_args(argv)
     try:
         config = load_config(arguments.config)
         table = results(config, load_values(arguments.values))
-        findings = load_findings(arguments.report) if arguments.report else ()
-        Path(arguments.output).write_text(document(config, table, findings))
+        Path(arguments.output).write_text(document(config, table, load_verdicts(arguments.report)))
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
