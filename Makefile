@@ -32,6 +32,21 @@ $(SEQ_VVP): rtl/salpix_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ $<
 
+# SEQUENCER BENCHES
+.PHONY: seq-bench
+
+seq-bench: tools
+	$(PYTHON) verif/run.py tb --work build/seq/tb
+	$(PYTHON) verif/run.py reset --work build/seq/reset
+
+# FLOW
+# The stock OpenROAD flow on the sequencer, then its own DRC and timing at the slow and fast corners
+FLOW_OUT ?= build/flow
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run_flow.py $(FLOW_OUT)
+
 # MAIN JOB
 column: all
 	signoff sim signoff/salpix.toml column --corner tt
@@ -81,3 +96,15 @@ CROSSING_OUT ?= build/signoff/crossings
 crossings: all
 	signoff run crossings/crossings.toml -j $(CROSSING_JOBS) --out $(CROSSING_OUT); status=$$?; \
 	$(PYTHON) crossings/table.py crossings/crossings.toml $(CROSSING_OUT)/spec/values.csv doc/crossings.md $(CROSSING_OUT)/report.json && exit $$status
+
+# MODEL RECORDS
+# Outside CI. The model bench runs once at each corner. The records are written from its figures
+# whatever the verdict, and the run's own exit status is kept.
+MODEL_JOBS ?= 1
+MODEL_OUT ?= build/signoff/model_records
+
+.PHONY: model-records
+
+model-records: all
+	signoff sim signoff/salpix.toml model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) --out $(MODEL_OUT); status=$$?; \
+	$(PYTHON) model/records.py $(MODEL_OUT) doc/model_records.md doc/model && exit $$status

@@ -24,9 +24,10 @@ what was done about it, and the test or run that covers it now or the work that 
      - Both circuit faults aim at code_step_tt. The auto-zero fault returns the reset switch to
        vdda, so SN resets far above V_T and the darkest codes saturate at 255. The model fault
        gives the ramp sink four parallel copies, so the slope grows fourfold.
-     - The faults check of ``signoff run``: ``autozero_lost`` is caught. ``ramp_sink_four_fingers``
-       is missed (code_step_tt still steps by 6 codes) and stands in signoff/pending until the
-       model's agreement row is built.
+     - The faults check of ``signoff run``: ``autozero_lost`` is caught by code_step_tt.
+       ``ramp_sink_four_fingers`` is missed by code_step_tt (it still steps by 6 codes), so it is
+       aimed at model_agreement, where the model's slope moves fourfold and the model leaves the
+       column by 2.73 % FS (scratch copy of the tree at tt).
    * - R2
      - Five microseconds after release no row has started, so M_pol and the sink carry no current
        and a current-based wake figure reads about 100 %.
@@ -56,8 +57,10 @@ what was done about it, and the test or run that covers it now or the work that 
      - Serious
      - The sequencer arms its edge detector at the count start and gives code 0 when the
        synchronised pwm is already high then. Earlier edges are ignored.
-     - Column bench, row 0 lit at 6 nA, figure code_overlight (must be 0). The case in the
-       sequencer's self-checking bench comes with that bench, not yet built.
+     - Column bench, row 0 lit at 6 nA, figure code_overlight (must be 0), and the directed
+       rows of the sequencer's self-checking bench (row seq_bench): pwm high since the previous
+       row, an edge 1 ns before the count start and a glitch across it read 0, and a glitch over
+       the 9 us sample with no edge reads 255.
    * - R6
      - With M_rst at Vgs = 0 and up to 0.7 V across it during the count, its off current plus
        M_cmp's gate current discharge SN like light and break FPN at ff_hot.
@@ -160,3 +163,12 @@ what was done about it, and the test or run that covers it now or the work that 
      - sn_leak_pa is the mean over SN from that corner's V_T to V_T + k·A, both taken from pixel 7
        of the same run.
      - fpn bench, sn_leak_pa at every corner.
+   * - C5
+     - The plan took the comparator's delay from the column's charge, 1.6 us at the darkest level.
+       M_cmp at minimum length has a gain of about 15 into the column, so col follows SN almost
+       statically and pwm rises about 14 mV of SN past V_T, 12 us late at the darkest level.
+     - Minor
+     - The model carries the finite gain through the trip level (V_inv − V_T)/A_v, the Miller
+       charge on M_cmp's drain and the reset injection, each taken from block runs at the same
+       corner.
+     - The model's agreement row (model bench at tt).

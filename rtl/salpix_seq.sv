@@ -22,7 +22,7 @@ module salpix_seq #(
 
     // ROW TIMING (clocks from the row start)
     localparam int RESET_END    = 9;    // rst[r] falls, precharge at the next falling edge
-    localparam int COUNT_START  = 10;   // ramp_pre falls, counter starts
+    localparam int COUNT_START  = 10;   // ramp_pre falls, the count starts
     localparam int ROW_END      = 265;  // last clock of a 266-clock row
     localparam int SYNC_LATENCY = 2;    // clocks from a pwm sample to pwm_sync
 
@@ -49,6 +49,7 @@ module salpix_seq #(
     logic        precharge, precharge_late;
 
     logic        in_row;
+    logic        last_look;
     logic        rising;
     logic        issue;
     logic [7:0]  latched;
@@ -116,15 +117,18 @@ module salpix_seq #(
     // EDGE DETECTOR
     // The first look at pwm_sync takes its level, so a pixel that is already high at the
     // count start reads 0 and any edge before it is ignored. Later looks need a rising edge.
-    // Taking the synchroniser latency off the count gives code = floor((t_pwm - t_count) / 1 us).
-    // An edge more than 253 us into the count is seen too late for its row and reads 255.
-    assign rising  = pwm_sync && (!pwm_last || tick == 9'(FIRST_SAMPLE));
-    assign issue   = waiting && !pd_sync && (rising || tick == 9'(ROW_END - 1));
-    assign latched = !rising ? 8'd255 :
-                     (count < 8'(SYNC_LATENCY)) ? 8'd0 : count - 8'(SYNC_LATENCY);
+    // The counter starts SYNC_LATENCY clocks after the count start, so it holds the code of the
+    // sample that pwm_sync shows, code = floor((t_pwm - t_count) / 1 us).
+    // The row's last sample reaches pwm_sync at tick 0 of the next row. The window closes
+    // there, and its code belongs to the previous row.
+    assign last_look = (tick == '0);
+    assign rising    = pwm_sync && (!pwm_last || tick == 9'(FIRST_SAMPLE));
+    assign issue     = waiting && !pd_sync && (rising || last_look);
+    assign latched   = !rising ? 8'd255 :
+                       (tick == 9'(FIRST_SAMPLE)) ? 8'd0 : count;
 
     always_comb begin
-        if (tick_next == 9'(COUNT_START))
+        if (tick_next == 9'(COUNT_START + SYNC_LATENCY))
             count_next = '0;
         else if (count != 8'd255)
             count_next = count + 8'd1;
@@ -171,7 +175,7 @@ module salpix_seq #(
             code_valid <= issue;
             if (issue) begin
                 code     <= latched;
-                code_row <= row;
+                code_row <= last_look ? row - 4'd1 : row;
             end
         end
     end

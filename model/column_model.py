@@ -1,0 +1,241 @@
+"""Crossing time, code, gain error, residual FPN and sense-node noise of the Salpix column."""
+
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CLOCK = 1e-6
+FULL_SCALE = 256
+LAST_EDGE = 253  # an edge later into the count is seen after the row's last look and reads 255
+NO_EDGE = 255
+
+
+class ModelError(Exception):
+    pass
+
+
+# PARAMETERS
+@dataclass(frozen=True)
+class Parameters:
+    k: float  # C_ramp / C_SN
+    a: float  # ramp step at the count start (V)
+    s: float  # ramp slope at the count start (V/s)
+    c_sn: float  # sense-node capacitance over the count (F)
+    i_leak: float = 0.0  # mean sense-node leakage over the count (A)
+    v_inj: float = 0.0  # SN below V_T after the reset opens (V)
+    dv_trip: float = 0.0  # SN below V_T where col reaches V_inv, (V_inv - V_T) / A_v (V)
+    dv_miller: float = 0.0  # M_cmp's drain swing from release to trip through C_gd, referred to SN (V)
+    droop: float = 0.0  # the slope's loss per volt of ramp fall, s(V) = s (1 - droop (A - V)) (1/V)
+    lead: float = 1e-6  # photocurrent integrates from the reset release, this long before the count start (s)
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"parameter {field.name} is {value!r}, not a finite number")
+        for name in ("k", "a", "s", "c_sn"):
+            if getattr(self, name) <= 0:
+                raise ModelError(f"parameter {name} must be positive, not {getattr(self, name)}")
+        if self.lead < 0 or self.i_leak < 0:
+            raise ModelError("lead and i_leak can't be negative")
+
+    @classmethod
+    def from_figures(cls, figures, prefix=""):
+        """Parameters from printed figures, in the bench's units (fF, pA, mV, V/s, us)."""
+        scale = {"k": ("k", 1), "a": ("ramp_step_v", 1), "s": ("slope_v_per_s", 1), "c_sn": ("c_sn_ff", 1e-15),
+                 "i_leak": ("i_leak_pa", 1e-12), "v_inj": ("v_inj_mv", 1e-3), "dv_trip": ("dv_trip_mv", 1e-3),
+                 "dv_miller": ("dv_miller_mv", 1e-3), "droop": ("droop_per_v", 1)}
+        values = {}
+        for field, (name, unit) in scale.items():
+            key = prefix + name
+            if key not in figures:
+                raise ModelError(f"no figure {key}")
+            try:
+                values[field] = float(figures[key]) * unit
+            except (TypeError, ValueError):
+                raise ModelError(f"figure {key} is {figures[key]!r}, not a number") from None
+        return cls(**values)
+
+    def figures(self, prefix=""):
+        return {prefix + "k": self.k, prefix + "ramp_step_v": self.a, prefix + "slope_v_per_s": self.s,
+                prefix + "c_sn_ff": self.c_sn * 1e15, prefix + "i_leak_pa": self.i_leak * 1e12,
+                prefix + "v_inj_mv": self.v_inj * 1e3, prefix + "dv_trip_mv": self.dv_trip * 1e3,
+                prefix + "dv_miller_mv": self.dv_miller * 1e3, prefix + "droop_per_v": self.droop}
+
+
+def plan_parameters():
+    """The plan's column: C_ramp 10 fF on 23 fF, a 0.6 V ramp over 256 us, no injection, infinite gain."""
+    return Parameters(k=10 / 23, a=0.6, s=0.6 / 256e-6, c_sn=23e-15, lead=0.0)
+
+
+# CROSSING AND CODE
+HORIZON = 300e-6  # latest crossing searched for, past the row's last look
+BISECTIONS = 60
+
+
+def fall(tau, s, droop):
+    """Ramp fall tau after the count start, for a slope that loses droop per volt of fall."""
+    tau = np.asarray(tau, dtype=float)
+    rate = s * droop
+    small = np.abs(rate * tau) < 1e-9
+    safe = np.where(small, 1.0, droop)
+    return np.where(small, s * tau, -np.expm1(-rate * tau) / safe)
+
+
+def margin(tau, light, k, a, s, droop, c_sn, i_leak, v_inj, dv_trip, dv_miller, lead):
+    """SN above its trip level tau after the count start (V)."""
+    discharge = (light + i_leak) / c_sn
+    return k * (a - fall(tau, s, droop)) - v_inj + dv_trip + dv_miller - discharge * (tau + lead)
+
+
+def solve(light, **values):
+    """Crossing times by bisection, element by element; inf where SN is still above its trip level at HORIZON."""
+    light = np.asarray(light, dtype=float)
+    if np.any(~np.isfinite(light)) or np.any(light < 0):
+        raise ModelError("light must be finite and not negative")
+    shape = np.broadcast(light, *values.values()).shape
+    low, high = np.zeros(shape), np.full(shape, HORIZON)
+    start = margin(low, light, **values)
+    end = margin(high, light, **values)
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        above = margin(middle, light, **values) > 0
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    # already high at the count start: how long before it, on the slope at the start
+    speed = values["k"] * values["s"] + (light + values["i_leak"]) / values["c_sn"]
+    result = np.where(start <= 0, start / speed, (low + high) / 2)
+    return np.where(end > 0, np.inf, result)
+
+
+def crossing(params, light):
+    """Time from the count start to pwm's rising edge (s); negative when pwm is already high at the start."""
+    return solve(light, k=params.k, a=params.a, s=params.s, droop=params.droop, c_sn=params.c_sn, i_leak=params.i_leak,
+                 v_inj=params.v_inj, dv_trip=params.dv_trip, dv_miller=params.dv_miller, lead=params.lead)
+
+
+def code(crossing_time):
+    """The sequencer's code for pwm rising crossing_time after the count start.
+
+    pwm is sampled on each clock edge and the synchroniser latency is taken off, so an edge
+    between n and n + 1 us reads n. A pixel already high at the count start reads 0."""
+    t = np.asarray(crossing_time, dtype=float) / CLOCK
+    if np.any(np.isnan(t)):
+        raise ModelError("crossing time is not a number")
+    clocks = np.ceil(np.clip(t, -1, LAST_EDGE + 1)) - 1
+    result = np.where(t <= 0, 0, np.where(t > LAST_EDGE, NO_EDGE, clocks))
+    return result.astype(int)
+
+
+def codes(params, light):
+    return code(crossing(params, light))
+
+
+def ideal_crossing(light, params=None):
+    """The ideal law t_x = k A / (k s + I / C_SN) with the plan's values."""
+    plan = params or plan_parameters()
+    return plan.k * plan.a / (plan.k * plan.s + np.asarray(light, dtype=float) / plan.c_sn)
+
+
+def gain_error_pct_fs(params, light):
+    """Crossing time against the ideal law, in % of the 256 us full scale."""
+    return 100 * (crossing(params, light) - ideal_crossing(light)) / (FULL_SCALE * CLOCK)
+
+
+def agreement_pct_fs(model_codes, column_codes):
+    """Largest code difference over the levels, in % of full scale."""
+    model_codes, column_codes = np.asarray(model_codes), np.asarray(column_codes)
+    if model_codes.shape != column_codes.shape or model_codes.size == 0:
+        raise ModelError(f"{model_codes.size} model codes against {column_codes.size} column codes")
+    return 100 * float(np.max(np.abs(model_codes - column_codes))) / FULL_SCALE
+
+
+# RESIDUAL FPN
+@dataclass(frozen=True)
+class Spreads:
+    """Sigma of each parameter: per pixel, and per column for the ramp slope and the inverter.
+
+    i_leak and dv_trip_pixel both follow M_cmp's threshold, so they are drawn together."""
+    k_rel: float  # C_ramp, per pixel
+    v_inj: float  # V, per pixel
+    i_leak: float  # A, per pixel, for a threshold one sigma up
+    dv_trip_pixel: float  # V, M_cmp's threshold through the finite gain
+    dv_trip_column: float  # V, col_out's threshold through the finite gain
+    s_rel: float  # per column
+
+
+def kit_spreads(params, gm_over_id_sink, gm_over_id_mirror, gain_reset, gain_trip, leak_per_volt):
+    """Spreads from the kit's mismatch figures on the drawn sizes.
+
+    sigma(Vth) = 3.9 mV um / sqrt(W L) for the lv nMOS and 2.2 mV um for the lv pMOS, and
+    cap_cmim 1 %/sqrt(area in um2). The gm/I of the mirror devices and the leakage's slope
+    against V_SN come from block runs."""
+    nmos = lambda area: 3.9e-3 / math.sqrt(area)
+    pmos = lambda area: 2.2e-3 / math.sqrt(area)
+    c_ramp_area = 2.53 * 2.53
+    k_rel = 0.01 / math.sqrt(c_ramp_area)
+
+    # injection: half of M_rst1's channel charge follows its threshold
+    oxide = 3.9 * 8.854e-12 / 2.24e-9  # F/m2
+    channel = 0.15e-6 * 0.13e-6 * oxide
+    v_inj = 0.5 * channel / params.c_sn * nmos(0.15 * 0.13)
+
+    # M_cmp's threshold moves the trip through the finite gain at the reset point, and the leakage
+    v_t_sigma = nmos(0.5 * 0.13)
+    dv_trip_pixel = v_t_sigma / (1 + gain_reset)
+    i_leak = leak_per_volt * v_t_sigma
+
+    # col_out's first stage: the twelve-high nMOS stack against its pMOS
+    inverter = math.hypot(nmos(12 * 0.15 * 0.13), pmos(0.6 * 1.5))
+    dv_trip_column = inverter / gain_trip
+
+    # slope: the vbp diode (four units) against the vbn branch (two in series), then the vbn diode
+    # (four units) against the sink (three in series), each unit 5/8 pMOS or 1/40 nMOS
+    branch = gm_over_id_mirror * math.hypot(pmos(4 * 40), pmos(2 * 40))
+    sink = gm_over_id_sink * math.hypot(nmos(4 * 40), nmos(3 * 40))
+    capacitor = 0.01 / math.sqrt(53.8 * 53.8)
+    s_rel = math.sqrt(branch ** 2 + sink ** 2 + capacitor ** 2)
+    return Spreads(k_rel, v_inj, i_leak, dv_trip_pixel, dv_trip_column, s_rel)
+
+
+def draw(params, spreads, pixels, columns, seed):
+    """Parameters of a pixels by columns array with fixed-seed mismatch: arrays of shape (pixels, columns)."""
+    rng = np.random.default_rng(seed)
+    shape = (pixels, columns)
+    pixel = lambda: rng.standard_normal(shape)
+    column = lambda: np.broadcast_to(rng.standard_normal((1, columns)), shape)
+    threshold = pixel()  # M_cmp's: a higher V_T leaks more and leaves less swing to V_inv
+    return {
+        "k": params.k * (1 + spreads.k_rel * pixel()),
+        "v_inj": params.v_inj + spreads.v_inj * pixel(),
+        "i_leak": np.maximum(params.i_leak + spreads.i_leak * threshold, 0.0),
+        "dv_trip": params.dv_trip - spreads.dv_trip_pixel * threshold + spreads.dv_trip_column * column(),
+        "s": params.s * (1 + spreads.s_rel * column()),
+    }
+
+
+def array_crossing(params, sample, light):
+    return solve(light, k=sample["k"], a=params.a, s=sample["s"], droop=params.droop, c_sn=params.c_sn,
+                 i_leak=sample["i_leak"], v_inj=sample["v_inj"], dv_trip=sample["dv_trip"], dv_miller=params.dv_miller,
+                 lead=params.lead)
+
+
+def fpn_pct_fs(params, spreads, light, samples=2000, seed=1):
+    """Sigma of the crossing time over columns of one pixel each, in % of full scale."""
+    times = array_crossing(params, draw(params, spreads, 1, samples, seed), light)
+    return 100 * float(np.std(times)) / (FULL_SCALE * CLOCK)
+
+
+# NOISE
+def noise(params, temp_c, gm_cmp, gm_pol, c_col, a_v, gamma=2 / 3):
+    """Sense-node noise (V rms): reset kT/C, and the comparator's thermal noise referred to SN.
+
+    The reset part is kT/C_SN. The comparator's channel noise, (gm_cmp + gm_pol) at col, is
+    integrated over col's own pole and divided by the gain squared."""
+    if min(gm_cmp, c_col, a_v) <= 0 or gm_pol < 0:
+        raise ModelError("gm_cmp, c_col and a_v must be positive")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    v_reset = math.sqrt(kt / params.c_sn)
+    v_cmp = math.sqrt(gamma * kt * (1 + gm_pol / gm_cmp) / (a_v * c_col))
+    return {"v_reset": v_reset, "v_cmp": v_cmp, "v_sense": math.hypot(v_reset, v_cmp)}

@@ -1,0 +1,459 @@
+"""Model bench: block runs give the model's parameters, the model predicts the column's eight codes, and one column run checks them."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import column  # noqa: E402
+import column_model  # noqa: E402
+import waveform  # noqa: E402
+
+LEVELS = [4.64e-12, 8.69e-12, 16.3e-12, 30.4e-12, 56.9e-12, 106.6e-12, 199.5e-12, 373e-12]
+IDLE_LIGHT = [6e-9, None] + LEVELS[1:] + [41e-12] * 7  # the column bench's light, pixel 1 measured dark
+PIXEL = 1  # the darkest level's pixel, read in the same row as the column's first scored row
+T0 = 2e-6
+ROW_END = T0 + 265e-6
+LEAK_POINTS = 24
+CELLS = ["pix_array", "col_bias", "wake_bias", "ramp_gen", "col_out"]
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|interrupted due to error|timestep too small|no such command|unable to open")
+
+
+class BenchError(Exception):
+    pass
+
+
+# NETLISTS
+def subcircuit_names(text):
+    return [name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)]
+
+
+def kit_cell(name):
+    """One standard cell's transistor netlist from the kit."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(pdk) / STDCELL
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", path.read_text())
+    if not match:
+        raise BenchError(f"the kit's standard cells hold no {name}")
+    return match[0]
+
+
+def cells(netlist_text):
+    """signoff's netlist of the leaf cells, with the kit buffer that the benches' drivers use."""
+    names = subcircuit_names(netlist_text)
+    missing = [cell for cell in CELLS if cell not in names]
+    if missing:
+        raise BenchError(f"the netlist has no {', '.join(missing)}")
+    if "sg13g2_buf_1" not in names:
+        netlist_text += "\n" + kit_cell("sg13g2_buf_1") + "\n"
+    return netlist_text
+
+
+def resolve(deck_path, root, seen=()):
+    """A deck's text with its .include lines replaced by the files, and $ROOT by root."""
+    deck_path = Path(deck_path)
+    if not deck_path.is_file():
+        raise BenchError(f"{deck_path}: no such deck")
+    if deck_path.resolve() in seen:
+        raise BenchError(f"{deck_path} includes itself")
+    lines = []
+    for line in deck_path.read_text().splitlines():
+        match = re.match(r"(?i)^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line)
+        if match:
+            target = Path(match[1].replace("$ROOT", str(root)))
+            target = target if target.is_absolute() else deck_path.parent / target
+            lines.append(resolve(target, root, seen + (deck_path.resolve(),)))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
+def column_deck(header, cells_path, root):
+    """benches/column.sp as signoff runs it: the header and the cells first, then the deck's own lines."""
+    text = resolve(root / "benches" / "column.sp", root)
+    title, _, body = text.partition("\n")
+    names = subcircuit_names(body) + subcircuit_names(Path(cells_path).read_text())
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise BenchError(f"the column deck defines {', '.join(twice)} more than once")
+    vvp = re.findall(r"sim_args=\[\"([^\"]+)\"\]", body)
+    for path in vvp:
+        if not Path(path).is_file():
+            raise BenchError(f"{path}: no such sequencer build (make seq)")
+    return f'{title}\n.include "{header}"\n.include "{cells_path}"\n{body}\n'
+
+
+def ports(selected, signal, idle):
+    """Row ports of salpix_col and pix_array, 15 down to 0."""
+    return " ".join(signal if row == selected else idle for row in range(15, -1, -1))
+
+
+def row_deck(header, cells_path, root):
+    light = "\n".join(f"Iph{row} sn{row} 0 {0 if current is None else current:.4g}" for row, current in enumerate(IDLE_LIGHT))
+    sense = " ".join(f"sn{row}" for row in range(15, -1, -1))
+    return f"""* model block run: one row of pixel {PIXEL} in the column, ramp and sense node
+.include "{header}"
+.include "{cells_path}"
+.include "{root}/design/salpix_col.spice"
+.include "{root}/benches/include/supplies.spice"
+Xdrive vddd sel rst ramp_rst ramp_pre pd_n low row_drivers t0={T0:g}
+{light}
+Xcol vdda 0 vddd ibias vref_ramp pd_n low
++ {ports(PIXEL, 'rst', 'low')}
++ {ports(PIXEL, 'sel', 'low')}
++ ramp_rst ramp_pre
++ {sense}
++ pwm salpix_col
+XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
+.option abstol=1e-13
+.tran 20n {ROW_END:g}
+.save v(sn{PIXEL}) v(xcol.ramp) v(xcol.col)
+.control
+run
+linearize sn{PIXEL} xcol.ramp xcol.col
+let sn = sn{PIXEL}
+let ramp = xcol.ramp
+let col = xcol.col
+set wr_singlescale
+set wr_vecnames
+wrdata row.txt sn ramp col
+quit
+.endc
+.end
+"""
+
+
+def column_set(name, reset):
+    """Leaf cells wired as in salpix_col, pixel PIXEL selected, the idle sense nodes at vssa."""
+    control = "vddd" if reset else "0"
+    return f"""Iref_{name} ibias_{name} 0 1u
+Rshunt_{name} ibias_{name} 0 100meg
+Vref_{name} ref_{name} 0 0.6
+Rref_{name} ref_{name} vref_{name} 1k
+Xbias_{name} vdda 0 ibias_{name} vddd vbp_{name} vbn_{name} col_{name} col_bias
+Xwake_{name} vdda 0 0 vbp_{name} vbn_{name} wake_bias
+Xramp_{name} vdda 0 vbn_{name} vref_{name} {control} 0 ramp_{name} ramp_gen
+Xarray_{name} vdda 0 vbp_{name} col_{name} ramp_{name} {ports(PIXEL, control, '0')} {ports(PIXEL, 'vddd', '0')} {ports(PIXEL, f'sn_{name}', '0')} pix_array
+Xout_{name} vdda 0 col_{name} pwm_{name} col_out
+XBpwm_{name} pwmd_{name} pwm_{name} vddd 0 sg13g2_buf_1
+"""
+
+
+def static_deck(header, cells_path, vdd, span, ramp_top):
+    """DC and AC block runs: the pixel in reset for V_T, and copies in their count with SN, col or ramp held.
+
+    The held nodes follow the reset copy's V_T and col through controlled sources outside the
+    cells, so that one operating point serves every analysis. Each analysis makes a new plot, so
+    every figure is printed at once."""
+    return f"""* model block runs: V_T, trip point, gain, V_inv, capacitances, gm and leakage
+.include "{header}"
+.include "{cells_path}"
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vddd}}
+
+* RESET
+{column_set('r', True)}
+* COUNT, COL FREE
+{column_set('c', False)}
+Esn_c sn_c_dc 0 sn_r 0 1
+Vsn_c sn_c sn_c_dc dc 0 ac 1
+Vramp_c ramp_c 0 dc 0.3 ac 0
+
+* COUNT, COL HELD
+{column_set('h', False)}
+Esn_h sn_h_dc 0 sn_r 0 1
+Vsn_h sn_h sn_h_dc dc 0 ac 1
+Ecol_h col_h_dc 0 col_r 0 1
+Vcol_h col_h col_h_dc dc 0 ac 0
+Vramp_h ramp_h 0 dc 0.3
+
+* OUTPUT CHAIN ALONE
+Vcol_o col_o 0 dc 0
+Xout_o vdda 0 col_o pwm_o col_out
+XBpwm_o pwmd_o pwm_o vddd 0 sg13g2_buf_1
+
+.option itl1=500 gminsteps=50
+.control
+op
+let v_t = v(sn_r)
+let col_t = v(col_r)
+let col_free = v(col_c)
+let gm_over_id_sink = abs(@n.xramp_c.xmsink1.nsg13_lv_nmos[gm] / @n.xramp_c.xmsink1.nsg13_lv_nmos[ids])
+let gm_over_id_mirror = abs(@n.xbias_c.xmdiode1.nsg13_lv_pmos[gm] / @n.xbias_c.xmdiode1.nsg13_lv_pmos[ids])
+let gm_pol = 4 * abs(@n.xbias_c.xmdiode1.nsg13_lv_pmos[gm])
+print v_t col_t col_free gm_over_id_sink gm_over_id_mirror gm_pol
+
+* sense node at the trip point with col free and with col held, and M_cmp's gm
+ac lin 1 100k 100k
+let c_sn_free = abs(imag(i(vsn_c))) / (2 * pi * 100k)
+let c_sn = abs(imag(i(vsn_h))) / (2 * pi * 100k)
+let gain_ac = abs(v(col_c))
+let gm_cmp = abs(real(i(vcol_h)))
+print c_sn_free c_sn gain_ac gm_cmp
+
+* col and the ramp capacitor, with SN held
+alter @vsn_h[acmag] = 0
+alter @vcol_h[acmag] = 1
+alter @vsn_c[acmag] = 0
+alter @vramp_c[acmag] = 1
+ac lin 1 100k 100k
+let c_col = abs(imag(i(vcol_h))) / (2 * pi * 100k)
+let c_ramp = abs(imag(i(vsn_c))) / (2 * pi * 100k)
+let g_out = abs(real(i(vcol_h)))
+print c_col c_ramp g_out
+
+set wr_singlescale
+set wr_vecnames
+
+* comparator into the loaded column, SN from V_T - 80 mV to V_T + 20 mV
+dc vsn_c -0.08 0.02 0.0005
+let sn = v(sn_c)
+let col = v(col_c)
+wrdata transfer.txt sn col
+
+* col_out alone
+dc vcol_o 0 {vdd:g} 0.004
+let col_in = v(col_o)
+let pwm = v(pwm_o)
+wrdata output.txt col_in pwm
+
+* ramp sink against the ramp's level
+dc vramp_c 0.02 {ramp_top:.3f} 0.01
+let ramp = v(ramp_c)
+let sink = -i(vramp_c)
+wrdata sink.txt ramp sink
+
+* leakage over the count's span
+dc vsn_c 0 {span:.5f} {span / LEAK_POINTS:.6f}
+let sn = v(sn_c)
+let leak = -i(vsn_c)
+wrdata leak.txt sn leak
+quit
+.endc
+.end
+"""
+
+
+# MEASUREMENTS
+def window_mean(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise waveform.WaveError(f"fewer than two samples from {start * 1e6:.3g} to {stop * 1e6:.3g} us")
+    return float(np.mean(signal[inside]))
+
+
+def ramp_fit(time, ramp, count_start):
+    """Step A, slope s and droop of the ramp where the sink is saturated, as a fall from count_start.
+
+    The window is the one the column bench times its slope over. Below it the sink leaves
+    saturation, which the model leaves out."""
+    after = time > count_start
+    top = waveform.rising(time[after], -ramp[after], -column.RAMP_TOP)
+    bottom = waveform.rising(time[after], -ramp[after], -column.RAMP_BOTTOM)
+    if len(top) == 0 or len(bottom) == 0 or bottom[0] <= top[0]:
+        raise waveform.WaveError(f"the ramp does not fall from {column.RAMP_TOP} V through {column.RAMP_BOTTOM} V during the count")
+    inside = (time >= top[0]) & (time <= bottom[0])
+    if np.count_nonzero(inside) < 10:
+        raise waveform.WaveError("fewer than ten ramp samples in the saturated span")
+    micro, level = (time[inside] - count_start) * 1e6, ramp[inside]
+    slope, start = np.polyfit(micro, level, 1)
+    if slope >= 0:
+        raise waveform.WaveError("the ramp does not fall during the count")
+    shape = lambda micro, step, s, droop: step - column_model.fall(micro, s, droop)
+    (step, s, droop), _ = curve_fit(shape, micro, level, p0=[start, -slope, 0.0])
+    return float(step), float(s) * 1e6, float(droop)
+
+
+def row_figures(data, t0):
+    """V_T, injection, k from the step, and the ramp's step, slope and droop, of one row starting at t0."""
+    for name in ("time", "sn", "ramp", "col"):
+        if name not in data:
+            raise waveform.WaveError(f"the row waveforms lack {name}")
+    time, sn, ramp = data["time"], data["sn"], data["ramp"]
+    v_t = window_mean(time, sn, t0 + 8.0e-6, t0 + 8.9e-6)
+    released = window_mean(time, sn, t0 + 9.3e-6, t0 + 9.45e-6)
+    col_released = window_mean(time, data["col"], t0 + 9.3e-6, t0 + 9.45e-6)
+    ramp_base = window_mean(time, ramp, t0 + 9.3e-6, t0 + 9.45e-6)
+    stepped = window_mean(time, sn, t0 + 9.9e-6, t0 + 9.98e-6)
+    ramp_top = window_mean(time, ramp, t0 + 9.9e-6, t0 + 9.98e-6)
+    if ramp_top - ramp_base < 0.1:
+        raise waveform.WaveError(f"the ramp steps by {ramp_top - ramp_base:.3g} V at the precharge")
+    step, slope, droop = ramp_fit(time, ramp, t0 + 10e-6)
+    return {"v_t": v_t, "v_inj": v_t - released, "col_release": col_released, "k_step": (stepped - released) / (ramp_top - ramp_base),
+            "ramp_step": step - ramp_base, "slope": slope, "droop": droop}
+
+
+def threshold(data):
+    """col_out's threshold: col where pwm crosses half its swing."""
+    for name in ("col_in", "pwm"):
+        if name not in data:
+            raise waveform.WaveError(f"the output sweep lacks {name}")
+    pwm = data["pwm"]
+    low, high = float(np.min(pwm)), float(np.max(pwm))
+    if high - low < 0.5:
+        raise waveform.WaveError(f"pwm swings only {high - low:.3g} V")
+    rises = waveform.rising(data["col_in"], pwm, (low + high) / 2)
+    if len(rises) != 1:
+        raise waveform.WaveError(f"pwm crosses half its swing {len(rises)} times, once expected")
+    return float(rises[0])
+
+
+def trip(data, v_t, v_inv):
+    """SN below V_T at which col falls through v_inv, and the gain at V_T and at that point.
+
+    dv_trip is negative where col already sits above V_inv with SN at V_T, as at ss_cold, where
+    M_sel cascodes M_cmp and col is not tied to V_T during the reset."""
+    for name in ("sn", "col"):
+        if name not in data:
+            raise waveform.WaveError(f"the transfer sweep lacks {name}")
+    sn, col = data["sn"], data["col"]
+    if not sn[0] < v_t < sn[-1]:
+        raise waveform.WaveError(f"the transfer sweep does not span V_T = {v_t:.4f} V")
+    falls = waveform.rising(sn, -col, -v_inv)
+    if len(falls) != 1:
+        raise waveform.WaveError(f"col falls through V_inv = {v_inv:.4f} V {len(falls)} times, once expected")
+    gain = -np.gradient(col, sn)
+    gain_reset = float(np.interp(v_t, sn, gain))
+    gain_trip = float(np.interp(falls[0], sn, gain))
+    if gain_reset <= 0:
+        raise waveform.WaveError("col does not fall as SN rises at V_T, so the comparator does not invert")
+    return {"dv_trip": v_t - float(falls[0]), "a_v_trip": gain_trip, "a_v_small": gain_reset, "col_t": float(np.interp(v_t, sn, col))}
+
+
+def leakage(data):
+    """Mean sense-node leakage over the span, and the slope of its logarithm against V_SN."""
+    for name in ("sn", "leak"):
+        if name not in data:
+            raise waveform.WaveError(f"the leakage sweep lacks {name}")
+    sn, leak = data["sn"], data["leak"]
+    mean = float(np.trapezoid(leak, sn) / (sn[-1] - sn[0]))
+    positive = leak > 0
+    if np.count_nonzero(positive) < 3:
+        raise waveform.WaveError("the sense node does not leak towards vssa over the span")
+    slope = float(np.polyfit(sn[positive], np.log(leak[positive]), 1)[0])
+    return {"i_leak": mean, "leak_log_slope": slope}
+
+
+def printed(log_path, names):
+    values = waveform.printed(log_path)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise waveform.WaveError(f"{log_path} printed no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+# RUNS
+def start(deck_text, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck_text)
+    log = open(folder / f"{name}.log", "w")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment), log
+
+
+def finish(process, log, folder, name):
+    status = process.wait()
+    log.close()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if status != 0 or FAILED.search(text):
+        raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+
+
+def run(deck_text, folder, name):
+    finish(*start(deck_text, folder, name), folder, name)
+
+
+def parameters(row, static, transfer, leak):
+    c_sn = static["c_sn"]
+    k = static["c_ramp"] / c_sn
+    # M_cmp's drain swings with SN from the release to the trip and pulls on SN through C_gd
+    dv_miller = (static["c_sn_free"] - c_sn) / c_sn * (transfer["dv_trip"] - row["v_inj"])
+    return column_model.Parameters(k=k, a=row["ramp_step"], s=row["slope"], droop=row["droop"], c_sn=c_sn, i_leak=max(leak["i_leak"], 0.0),
+                                   v_inj=row["v_inj"], dv_trip=transfer["dv_trip"], dv_miller=dv_miller)
+
+
+def blocks(folder, header, cells_path, vdd):
+    """The model's parameters from the block runs, with the side figures that the noise and FPN parts need."""
+    run(row_deck(header, cells_path, ROOT), folder / "row", "row")
+    row = row_figures(waveform.read(folder / "row" / "row.txt"), T0)
+    span = row["k_step"] * row["ramp_step"] - row["v_inj"]
+    run(static_deck(header, cells_path, vdd, span, row["ramp_step"]), folder / "static", "static")
+    static = printed(folder / "static" / "static.log", ["v_t", "col_t", "c_sn_free", "c_sn", "gain_ac", "gm_cmp", "c_col",
+                                                        "c_ramp", "g_out", "gm_pol", "gm_over_id_sink", "gm_over_id_mirror"])
+    static["v_inv"] = threshold(waveform.read(folder / "static" / "output.txt"))
+    transfer = trip(waveform.read(folder / "static" / "transfer.txt"), static["v_t"], static["v_inv"])
+    leak = leakage(waveform.read(folder / "static" / "leak.txt"))
+    params = parameters(row, static, transfer, leak)
+    side = {"k_step": row["k_step"], "c_ramp_ff": static["c_ramp"] * 1e15, "c_sn_free_ff": static["c_sn_free"] * 1e15,
+            "v_t_v": static["v_t"], "v_t_row_v": row["v_t"], "v_inv_v": static["v_inv"], "col_t_v": transfer["col_t"], "col_release_v": row["col_release"],
+            "a_v_small": transfer["a_v_small"], "a_v_trip": transfer["a_v_trip"], "gm_cmp_us": static["gm_cmp"] * 1e6,
+            "gm_pol_us": static["gm_pol"] * 1e6, "c_col_ff": static["c_col"] * 1e15, "gm_over_id_sink": static["gm_over_id_sink"],
+            "gm_over_id_mirror": static["gm_over_id_mirror"], "leak_log_slope_per_v": leak["leak_log_slope"]}
+    return params, side
+
+
+def estimates(params, side):
+    """The model's noise at 70 C and FPN at mid light, from the same parameters."""
+    noise = column_model.noise(params, 70.0, side["gm_cmp_us"] * 1e-6, side["gm_pol_us"] * 1e-6, side["c_col_ff"] * 1e-15, side["a_v_small"])
+    spreads = column_model.kit_spreads(params, side["gm_over_id_sink"], side["gm_over_id_mirror"], side["a_v_small"], side["a_v_trip"],
+                                       side["leak_log_slope_per_v"] * params.i_leak)
+    return {"model_fpn_pct_fs": column_model.fpn_pct_fs(params, spreads, 41e-12), "model_noise_mv": noise["v_sense"] * 1e3,
+            "model_v_reset_mv": noise["v_reset"] * 1e3, "model_v_cmp_mv": noise["v_cmp"] * 1e3, "sigma_k_pct": spreads.k_rel * 100,
+            "sigma_slope_pct": spreads.s_rel * 100, "sigma_v_inj_mv": spreads.v_inj * 1e3, "sigma_i_leak_pa": abs(spreads.i_leak) * 1e12,
+            "sigma_dv_trip_pixel_mv": spreads.dv_trip_pixel * 1e3, "sigma_dv_trip_column_mv": spreads.dv_trip_column * 1e3}
+
+
+def main():
+    try:
+        folder = waveform.folder()
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not np.isfinite(vdd):
+            raise BenchError("SIGNOFF_VDD must be set")
+        cells_path = folder / "model_cells.spice"
+        cells_path.write_text(cells(Path(netlist).read_text()))
+
+        # The column runs beside the block runs, and is stopped if they fail.
+        column_folder = folder / "column"
+        process, log = start(column_deck(header, cells_path, ROOT), column_folder, "column")
+        try:
+            params, side = blocks(folder, header, cells_path, vdd)
+        except BaseException:
+            process.kill()
+            raise
+        model_codes = column_model.codes(params, LEVELS)
+
+        finish(process, log, column_folder, "column")
+        measured = column.measure(waveform.read(column_folder / "column.txt"))
+        column_codes = np.array([measured[f"code_{level}"] for level in range(1, 9)])
+
+        figures = {"err_pct_fs": column_model.agreement_pct_fs(model_codes, column_codes)}
+        figures |= params.figures() | side | {"column_slope_v_per_s": measured["ramp_slope_v_per_s"]}
+        figures |= {f"model_code_{level}": value for level, value in enumerate(model_codes, 1)}
+        figures |= {f"column_code_{level}": value for level, value in enumerate(column_codes, 1)}
+        figures |= estimates(params, side)
+        waveform.report(figures)
+    except (BenchError, waveform.WaveError, column_model.ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

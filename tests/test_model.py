@@ -1,0 +1,403 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import column_model  # noqa: E402
+import model_bench  # noqa: E402
+import records  # noqa: E402
+import waveform  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+LEVELS = model_bench.LEVELS
+PLAN_TABLE = [213.7, 186.8, 151.1, 111.3, 74.6, 46.1, 26.9, 15.1]  # us, the plan's crossing table
+# The plan's table is rounded: its own formula gives 150.99 us at 16.3 pA and 111.45 us at 30.4 pA.
+PLAN_ROUNDED = {2: "the plan's table gives 151.1 us, its formula 150.99 us", 3: "the plan's table gives 111.3 us, its formula 111.45 us"}
+
+
+def plan(**changes):
+    return column_model.Parameters(**({"k": 10 / 23, "a": 0.6, "s": 0.6 / 256e-6, "c_sn": 23e-15, "lead": 0.0} | changes))
+
+
+# CROSSING
+@pytest.mark.parametrize("index", [
+    pytest.param(index, marks=pytest.mark.xfail(strict=True, reason=PLAN_ROUNDED[index])) if index in PLAN_ROUNDED else index
+    for index in range(8)])
+def test_plan_crossing_table(index):
+    assert column_model.crossing(plan(), LEVELS[index]) * 1e6 == pytest.approx(PLAN_TABLE[index], abs=0.1)
+
+
+@pytest.mark.parametrize("change", [{"c_sn": 46e-15}, {"c_sn": 11.5e-15}, {"s": 1.2 / 256e-6}, {"s": 0.3 / 256e-6}])
+def test_factor_of_two_leaves_the_table(change):
+    times = column_model.crossing(plan(**change), LEVELS) * 1e6
+    assert np.max(np.abs(times - PLAN_TABLE)) > 5
+
+
+def test_closed_form_without_droop():
+    params = plan(v_inj=5e-3, dv_trip=12e-3, lead=1e-6, i_leak=0.2e-12)
+    light = np.array(LEVELS)
+    discharge = (light + params.i_leak) / params.c_sn
+    expected = (params.k * params.a - params.v_inj + params.dv_trip - discharge * params.lead) / (params.k * params.s + discharge)
+    assert column_model.crossing(params, light) == pytest.approx(expected, rel=1e-6)
+
+
+def test_offsets_move_the_crossing_their_own_way():
+    base = column_model.crossing(plan(), 4.64e-12)
+    rate = plan().k * plan().s + 4.64e-12 / 23e-15
+    assert column_model.crossing(plan(v_inj=5e-3), 4.64e-12) == pytest.approx(base - 5e-3 / rate, rel=1e-6)
+    assert column_model.crossing(plan(dv_trip=12e-3), 4.64e-12) == pytest.approx(base + 12e-3 / rate, rel=1e-6)
+    assert column_model.crossing(plan(lead=1e-6), 4.64e-12) < base
+    assert column_model.crossing(plan(i_leak=1e-12), 4.64e-12) < base
+
+
+def test_droop_slows_the_ramp():
+    fall = column_model.fall(200e-6, 2400.0, 0.2)
+    assert fall == pytest.approx((1 - math.exp(-2400 * 0.2 * 200e-6)) / 0.2, rel=1e-9)
+    assert fall < 2400 * 200e-6
+    assert column_model.crossing(plan(droop=0.2), 4.64e-12) > column_model.crossing(plan(), 4.64e-12) + 5e-6
+
+
+# CODE
+@pytest.mark.parametrize("time_us, expected", [(-3, 0), (0, 0), (0.5, 0), (0.999, 0), (1.5, 1), (99.2, 99), (252.5, 252),
+                                              (252.999, 252), (253.5, 255), (400, 255), (math.inf, 255)])
+def test_code_from_crossing(time_us, expected):
+    assert column_model.code(time_us * 1e-6) == expected
+
+
+def test_counter_saturates_at_both_ends():
+    assert column_model.codes(plan(lead=1e-6), 6e-9) == 0
+    assert column_model.codes(plan(s=0.3 / 256e-6), 0.0) == 255
+    assert column_model.codes(plan(dv_trip=20e-3), 0.0) == 255
+    assert list(column_model.codes(plan(), LEVELS)) == [213, 186, 150, 111, 74, 46, 26, 15]
+
+
+def test_garbled_crossing_fails():
+    with pytest.raises(column_model.ModelError):
+        column_model.code(float("nan"))
+    with pytest.raises(column_model.ModelError):
+        column_model.crossing(plan(), -1e-12)
+
+
+# PARAMETERS
+FIGURES = {"k": "0.428", "ramp_step_v": "0.597", "slope_v_per_s": "2464", "c_sn_ff": "24.4", "i_leak_pa": "0.154",
+           "v_inj_mv": "7.78", "dv_trip_mv": "11.28", "dv_miller_mv": "1.21", "droop_per_v": "0.194"}
+
+
+def test_parameters_from_figures():
+    params = column_model.Parameters.from_figures(FIGURES)
+    assert params.c_sn == pytest.approx(24.4e-15)
+    assert params.i_leak == pytest.approx(0.154e-12)
+    assert params.v_inj == pytest.approx(7.78e-3)
+    again = column_model.Parameters.from_figures({name: str(value) for name, value in params.figures().items()})
+    assert again == params
+
+
+@pytest.mark.parametrize("name", sorted(FIGURES))
+def test_missing_parameter_fails(name):
+    figures = {key: value for key, value in FIGURES.items() if key != name}
+    with pytest.raises(column_model.ModelError):
+        column_model.Parameters.from_figures(figures)
+
+
+@pytest.mark.parametrize("value", ["2.4e", "", "nan", "inf", None])
+def test_garbled_parameter_fails(value):
+    with pytest.raises(column_model.ModelError):
+        column_model.Parameters.from_figures(FIGURES | {"slope_v_per_s": value})
+
+
+@pytest.mark.parametrize("change", [{"c_sn": 0.0}, {"k": -0.4}, {"s": 0.0}, {"i_leak": -1e-12}, {"a": float("nan")}])
+def test_impossible_parameter_fails(change):
+    with pytest.raises(column_model.ModelError):
+        plan(**change)
+
+
+# AGREEMENT, GAIN ERROR, FPN, NOISE
+def test_agreement_takes_the_worst_level_either_way():
+    assert column_model.agreement_pct_fs([218, 190, 150], [217, 190, 153]) == pytest.approx(100 * 3 / 256)
+    assert column_model.agreement_pct_fs([217, 190, 153], [218, 190, 150]) == pytest.approx(100 * 3 / 256)
+    assert column_model.agreement_pct_fs([210, 190], [218, 189]) == pytest.approx(100 * 8 / 256)
+    assert column_model.agreement_pct_fs([218, 182], [217, 190]) == pytest.approx(100 * 8 / 256)
+
+
+def test_agreement_needs_equal_code_sets():
+    with pytest.raises(column_model.ModelError):
+        column_model.agreement_pct_fs([218, 190], [218])
+    with pytest.raises(column_model.ModelError):
+        column_model.agreement_pct_fs([], [])
+
+
+def test_gain_error_is_zero_on_the_ideal_law_and_signed():
+    assert np.max(np.abs(column_model.gain_error_pct_fs(plan(), LEVELS))) < 1e-9
+    late = column_model.gain_error_pct_fs(plan(dv_trip=12e-3), LEVELS)
+    assert np.all(late > 0)
+    assert late[0] == pytest.approx(100 * 12e-3 / (plan().k * plan().s + 4.64e-12 / 23e-15) / 256e-6, rel=1e-6)
+
+
+def test_fpn_of_the_ramp_capacitor_alone():
+    spreads = column_model.Spreads(k_rel=0.01, v_inj=0, i_leak=0, dv_trip_pixel=0, dv_trip_column=0, s_rel=0)
+    params = plan()
+    light = 41e-12
+    time = column_model.crossing(params, light)
+    share = (light / params.c_sn) / (params.k * params.s + light / params.c_sn)
+    expected = 100 * time * 0.01 * share / 256e-6
+    assert column_model.fpn_pct_fs(params, spreads, light, samples=4000) == pytest.approx(expected, rel=0.05)
+    none = column_model.Spreads(0, 0, 0, 0, 0, 0)
+    assert column_model.fpn_pct_fs(params, none, light) == pytest.approx(0, abs=1e-9)
+
+
+def test_kit_spreads_follow_the_drawn_sizes():
+    spread = lambda **changes: column_model.kit_spreads(plan(), **({"gm_over_id_sink": 25.0, "gm_over_id_mirror": 15.0, "gain_reset": 15.0,
+                                                                     "gain_trip": 20.0, "leak_per_volt": 2e-12} | changes))
+    spreads = spread()
+    assert spreads.k_rel == pytest.approx(0.01 / 2.53, rel=1e-6)
+    assert spreads.dv_trip_pixel == pytest.approx(3.9e-3 / math.sqrt(0.065) / 16, rel=1e-6)
+    assert spreads.i_leak == pytest.approx(2e-12 * 3.9e-3 / math.sqrt(0.065), rel=1e-6)
+    assert spread(gain_trip=40.0).dv_trip_column == pytest.approx(spreads.dv_trip_column / 2, rel=1e-6)
+    assert spread(gm_over_id_sink=50.0).s_rel > 1.8 * spreads.s_rel
+    assert spread(leak_per_volt=-2e-12).i_leak == pytest.approx(-spreads.i_leak)
+
+
+def test_noise_known_answer():
+    parts = column_model.noise(plan(c_sn=25e-15), 27.0, gm_cmp=20e-6, gm_pol=10e-6, c_col=100e-15, a_v=15.0)
+    kt = column_model.BOLTZMANN * 300.15
+    assert parts["v_reset"] == pytest.approx(math.sqrt(kt / 25e-15), rel=1e-9)
+    assert parts["v_cmp"] == pytest.approx(math.sqrt(2 / 3 * kt * 1.5 / (15 * 100e-15)), rel=1e-9)
+    assert parts["v_sense"] == pytest.approx(math.hypot(parts["v_reset"], parts["v_cmp"]), rel=1e-9)
+    larger = column_model.noise(plan(c_sn=50e-15), 27.0, gm_cmp=20e-6, gm_pol=10e-6, c_col=100e-15, a_v=15.0)
+    assert larger["v_reset"] == pytest.approx(parts["v_reset"] / math.sqrt(2), rel=1e-9)
+    with pytest.raises(column_model.ModelError):
+        column_model.noise(plan(), 27.0, gm_cmp=0.0, gm_pol=10e-6, c_col=100e-15, a_v=15.0)
+
+
+# BENCH MEASUREMENTS
+def ramp_wave(time, count, step=0.597, s=2460.0, droop=0.19, base=0.0):
+    tau = np.clip(time - count, 0, None)
+    level = base + step - column_model.fall(tau, s, droop)
+    # a sink that leaves saturation below 0.12 V
+    return np.where(level < 0.12, 0.12 * np.exp((level - 0.12) / 0.12), level)
+
+
+def row_wave(v_t=0.46, v_inj=7.8e-3, k=0.42, step=0.597, s=2460.0, droop=0.19, t0=2e-6):
+    time = np.arange(0, t0 + 262e-6, 20e-9)
+    ramp = np.where(time < t0 + 9.5e-6, 0.0, np.where(time < t0 + 10e-6, step, ramp_wave(time, t0 + 10e-6, step, s, droop)))
+    sn = np.where(time < t0 + 9e-6, v_t, v_t - v_inj) + k * ramp
+    col = np.where(time < t0 + 9e-6, v_t, v_t + 15 * v_inj)
+    return {"time": time, "sn": sn, "ramp": ramp, "col": col}
+
+
+def test_row_figures_known_answer():
+    figures = model_bench.row_figures(row_wave(), 2e-6)
+    assert figures["v_t"] == pytest.approx(0.46, abs=1e-6)
+    assert figures["v_inj"] == pytest.approx(7.8e-3, abs=1e-6)
+    assert figures["k_step"] == pytest.approx(0.42, rel=1e-4)
+    assert figures["ramp_step"] == pytest.approx(0.597, abs=1e-4)
+    assert figures["slope"] == pytest.approx(2460.0, rel=2e-3)
+    assert figures["droop"] == pytest.approx(0.19, abs=0.01)
+    assert figures["col_release"] == pytest.approx(0.46 + 15 * 7.8e-3, abs=1e-6)
+
+
+def test_row_figures_catch_a_factor_of_two_and_a_sign():
+    assert model_bench.row_figures(row_wave(s=4920.0), 2e-6)["slope"] == pytest.approx(4920.0, rel=5e-3)
+    assert model_bench.row_figures(row_wave(v_inj=-7.8e-3), 2e-6)["v_inj"] == pytest.approx(-7.8e-3, abs=1e-6)
+    assert model_bench.row_figures(row_wave(k=0.21), 2e-6)["k_step"] == pytest.approx(0.21, rel=1e-4)
+
+
+def test_row_figures_fail_on_missing_or_flat_waves():
+    wave = row_wave()
+    with pytest.raises(waveform.WaveError):
+        model_bench.row_figures({name: value for name, value in wave.items() if name != "col"}, 2e-6)
+    with pytest.raises(waveform.WaveError):
+        model_bench.row_figures(wave | {"ramp": np.zeros_like(wave["time"])}, 2e-6)
+    with pytest.raises(waveform.WaveError):
+        model_bench.row_figures({name: value[:2000] for name, value in wave.items()}, 2e-6)
+
+
+def inverter(col_in, v_inv=0.674, vdd=1.2):
+    return vdd / (1 + np.exp(-(col_in - v_inv) / 0.01))
+
+
+def test_threshold_known_answer():
+    col_in = np.linspace(0, 1.2, 301)
+    assert model_bench.threshold({"col_in": col_in, "pwm": inverter(col_in)}) == pytest.approx(0.674, abs=1e-4)
+    assert model_bench.threshold({"col_in": col_in, "pwm": inverter(col_in, 0.337)}) == pytest.approx(0.337, abs=1e-4)
+
+
+def test_threshold_fails_on_a_dead_or_missing_output():
+    col_in = np.linspace(0, 1.2, 301)
+    with pytest.raises(waveform.WaveError):
+        model_bench.threshold({"col_in": col_in, "pwm": np.full_like(col_in, 0.6)})
+    with pytest.raises(waveform.WaveError):
+        model_bench.threshold({"col_in": col_in, "pwm": 1.2 - inverter(col_in)})
+    with pytest.raises(waveform.WaveError):
+        model_bench.threshold({"col_in": col_in})
+
+
+def comparator(sn, v_t=0.462, gain=15.0):
+    return np.clip(v_t + gain * (v_t - sn), 0.0, 1.2)
+
+
+def test_trip_known_answer():
+    sn = np.arange(0.382, 0.482, 0.0005)
+    figures = model_bench.trip({"sn": sn, "col": comparator(sn)}, 0.462, 0.674)
+    assert figures["dv_trip"] == pytest.approx((0.674 - 0.462) / 15, rel=1e-3)
+    assert figures["a_v_trip"] == pytest.approx(15.0, rel=1e-3)
+    assert figures["a_v_small"] == pytest.approx(15.0, rel=1e-3)
+    doubled = model_bench.trip({"sn": sn, "col": comparator(sn, gain=30.0)}, 0.462, 0.674)
+    assert doubled["dv_trip"] == pytest.approx(figures["dv_trip"] / 2, rel=1e-3)
+
+
+def test_trip_above_v_t_when_col_rests_above_v_inv():
+    sn = np.arange(0.382, 0.482, 0.0005)
+    figures = model_bench.trip({"sn": sn, "col": comparator(sn) + 0.3}, 0.462, 0.674)
+    assert figures["dv_trip"] == pytest.approx((0.674 - 0.762) / 15, rel=1e-3)
+    assert figures["dv_trip"] < 0
+
+
+def test_trip_fails_on_a_follower_or_a_short_sweep():
+    sn = np.arange(0.382, 0.482, 0.0005)
+    with pytest.raises(waveform.WaveError):
+        model_bench.trip({"sn": sn, "col": 0.924 - comparator(sn)}, 0.462, 0.674)
+    with pytest.raises(waveform.WaveError):
+        model_bench.trip({"sn": sn[:100], "col": comparator(sn[:100])}, 0.462, 0.674)
+    with pytest.raises(waveform.WaveError):
+        model_bench.trip({"sn": sn}, 0.462, 0.674)
+
+
+def test_leakage_known_answer():
+    sn = np.linspace(0.46, 0.72, 25)
+    leak = 0.05e-12 * np.exp(12 * (sn - 0.46))
+    figures = model_bench.leakage({"sn": sn, "leak": leak})
+    expected = 0.05e-12 * (math.exp(12 * 0.26) - 1) / 12 / 0.26
+    assert figures["i_leak"] == pytest.approx(expected, rel=5e-3)
+    assert figures["leak_log_slope"] == pytest.approx(12.0, rel=1e-6)
+    assert model_bench.leakage({"sn": sn, "leak": 2 * leak})["i_leak"] == pytest.approx(2 * expected, rel=5e-3)
+
+
+def test_leakage_fails_when_the_node_charges_or_data_is_missing():
+    sn = np.linspace(0.46, 0.72, 25)
+    with pytest.raises(waveform.WaveError):
+        model_bench.leakage({"sn": sn, "leak": -0.1e-12 * np.ones_like(sn)})
+    with pytest.raises(waveform.WaveError):
+        model_bench.leakage({"leak": np.ones_like(sn)})
+
+
+def test_parameters_from_block_figures():
+    row = {"v_inj": 7.8e-3, "ramp_step": 0.597, "slope": 2460.0, "droop": 0.19}
+    static = {"c_sn": 24.4e-15, "c_ramp": 10.4e-15, "c_sn_free": 30.1e-15}
+    params = model_bench.parameters(row, static, {"dv_trip": 11.3e-3}, {"i_leak": 0.15e-12})
+    assert params.k == pytest.approx(10.4 / 24.4)
+    assert params.dv_miller == pytest.approx((30.1 - 24.4) / 24.4 * (11.3e-3 - 7.8e-3), rel=1e-9)
+    assert model_bench.parameters(row, static, {"dv_trip": -0.7e-3}, {"i_leak": 0.15e-12}).dv_miller < 0
+
+
+# DECKS
+def test_resolve_inlines_includes_and_root(tmp_path):
+    (tmp_path / "include").mkdir()
+    (tmp_path / "include" / "inner.spice").write_text(".subckt inner a b\nR1 a b 1k\n.ends inner\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include include/inner.spice\n.model m d_cosim sim_args=[\"$ROOT/seq.vvp\"]\n")
+    text = model_bench.resolve(deck, tmp_path)
+    assert ".subckt inner a b" in text
+    assert ".include" not in text
+    assert f'"{tmp_path}/seq.vvp"' in text
+
+
+def test_resolve_fails_on_a_missing_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include nowhere.spice\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.resolve(deck, tmp_path)
+
+
+def test_column_deck_is_the_bench_deck_after_header_and_cells(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in model_bench.CELLS + ["sg13g2_buf_1"]))
+    vvp = root / "build" / "seq" / "salpix_seq.vvp"
+    if not vvp.is_file():
+        with pytest.raises(model_bench.BenchError):
+            model_bench.column_deck("header.spice", cells, root)
+        return
+    text = model_bench.column_deck("header.spice", cells, root)
+    lines = text.splitlines()
+    assert lines[0] == (root / "benches" / "column.sp").read_text().splitlines()[0]
+    assert lines[1:3] == ['.include "header.spice"', f'.include "{cells}"']
+    assert "$ROOT" not in text and str(vvp) in text
+    assert ".subckt salpix_col" in text and ".subckt row_drivers" in text
+
+
+def test_column_deck_fails_on_a_cell_defined_twice(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt salpix_col a b\n.ends salpix_col\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.column_deck("header.spice", cells, Path(__file__).resolve().parents[1])
+
+
+def test_cells_add_the_kit_buffer_once(tmp_path, monkeypatch):
+    library = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    library.mkdir(parents=True)
+    (library / "sg13g2_stdcell.spice").write_text(".subckt sg13g2_buf_1 X A VDD VSS\nR1 X A 1\n.ends\n.subckt sg13g2_buf_2 X A VDD VSS\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    leaves = "".join(f".subckt {name} a\n.ends\n" for name in model_bench.CELLS)
+    text = model_bench.cells(leaves)
+    assert model_bench.subcircuit_names(text).count("sg13g2_buf_1") == 1
+    assert "sg13g2_buf_2" not in text
+    assert model_bench.cells(text) == text
+    with pytest.raises(model_bench.BenchError):
+        model_bench.cells(leaves.replace("ramp_gen", "ramp_other"))
+
+
+# RECORDS
+
+def test_records_read_the_bench_log():
+    figures = records.read_figures(CASES / "command_tt.log")
+    assert figures["err_pct_fs"] == pytest.approx(0.78125)
+    assert figures["column_code_1"] == 218
+    params = column_model.Parameters.from_figures(figures)
+    assert list(column_model.codes(params, LEVELS)) == [int(figures[f"model_code_{level}"]) for level in range(1, 9)]
+
+
+def test_records_fail_on_a_missing_or_garbled_figure(tmp_path):
+    text = (CASES / "command_tt.log").read_text()
+    (tmp_path / "short.log").write_text(text.replace("gm_cmp_us = ", "gm_cmp = "))
+    with pytest.raises(records.RecordError):
+        records.read_figures(tmp_path / "short.log")
+    (tmp_path / "garbled.log").write_text(text.replace("c_col_ff = 110.704", "c_col_ff = 110.7.04"))
+    with pytest.raises(records.RecordError):
+        records.read_figures(tmp_path / "garbled.log")
+    with pytest.raises(records.RecordError):
+        records.read_figures(tmp_path / "none.log")
+    with pytest.raises(records.RecordError):
+        records.corner_logs(tmp_path)
+
+
+def test_records_transfer_curve_on_the_ideal_law():
+    rows = records.transfer_rows(plan())
+    assert len(rows) == len(records.CURVE)
+    assert all(row[2] == row[3] for row in rows)
+    assert all(abs(float(row[4])) < 1e-6 for row in rows)
+    codes = [row[2] for row in rows]
+    assert codes == sorted(codes, reverse=True) and codes[-1] == 0
+
+
+def test_records_array_fpn_splits_pixels_and_columns():
+    figures = records.read_figures(CASES / "command_tt.log")
+    params = column_model.Parameters.from_figures(figures)
+    fpn = records.array_fpn(params, figures)
+    assert fpn["all"] ** 2 == pytest.approx(fpn["within"] ** 2 + fpn["between"] ** 2, rel=0.05)
+    assert records.array_fpn(params, figures) == fpn
+    flat = figures | {"gm_over_id_sink": 0.0, "gm_over_id_mirror": 0.0}
+    assert records.array_fpn(params, flat)["between"] < fpn["between"]
+
+
+def test_printed_figures_must_all_be_there(tmp_path):
+    log = tmp_path / "static.log"
+    log.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nv_t = 4.62e-01\nc_sn = 2.43e-14\n")
+    assert model_bench.printed(log, ["v_t", "c_sn"]) == {"v_t": pytest.approx(0.462), "c_sn": pytest.approx(2.43e-14)}
+    with pytest.raises(waveform.WaveError):
+        model_bench.printed(log, ["v_t", "c_col"])
+    with pytest.raises(waveform.WaveError):
+        model_bench.printed(tmp_path / "none.log", ["v_t"])

@@ -87,8 +87,29 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 
 ## Codes 253 and 254 never occur
 
-- The synchroniser's two clocks of latency leave no time in the row for an edge after 253 us to be
-  reported, so it reads 255. The darkest test level crosses near 215 us, so no row is affected.
+- Seen: the sequencer's self-checking bench on the first RTL read 255 for an edge 253.5 us into
+  the count, where the row timing gives 253 (2437 failures in all).
+- Cause: the edge window closed at tick 264, but the samples taken at 264 and 265 us reach the
+  synchroniser's output only at tick 265 and at tick 0 of the next row.
+- Fix: the window closes at tick 0 of the next row, and that last look reports the previous row in
+  code_row. The code counter starts two clocks after the count start, so it holds the code of the
+  sample that the synchroniser shows. A row with no edge now pulses code_valid 1 us after the next
+  row starts. The column and wake codes at tt did not move (scratch runs of both benches with the
+  new RTL).
+
+## Icarus crashes on queues in automatic tasks
+
+- Seen: vvp stopped with a segmentation fault at start-up when a queue was declared inside an
+  automatic task, and a queue of structs was rejected at compile time.
+- Fix: the sequencer bench keeps its queues at module level, one queue for each field.
+
+## Bench inputs on sampling edges
+
+- Seen: the first directed rows of the sequencer bench disagreed with their written-down codes by
+  one code for pwm edges at 80000 and 200000 ns.
+- Cause: those edges coincided with rising clock edges, so Icarus decided whether the synchroniser
+  saw the old or the new level.
+- Fix: every planned input edge is checked to lie off a rising clock edge.
 
 ## Simulator tolerances too coarse for picoamp nodes
 
@@ -231,3 +252,80 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   M_cmp's drain grew from 0.12 to 0.16 fF), and cutting the shield to a strip beside col and sel
   (28.60 fF).
 - Fix: none kept. The shielded layout stays, and the figure is listed in signoff/pending.
+
+## Clock root over the fanout limit
+
+- Seen: with CTS_BUF_DISTANCE at 100 um on the 165 um sequencer block, the clock root drove all 16
+  leaf buffers, twice the Liberty fanout limit of 8.
+- Cause: no wire was long enough for the tree builder to add a level.
+- Fix: 50 um adds a level, and the largest fanout in the tree is 6. The flow script prints the
+  slew, capacitance and fanout violations at each corner.
+
+## Global density rules on a block
+
+- Seen: the stock flow's DRC target reports 15 errors on the routed sequencer, every one a global
+  density rule (Activ, GatPoly, Metal1 to Metal5 and TopMetal coverage).
+- Cause: the density windows are 800 um, larger than the 165 um block. The stock metal fill
+  cleared only the TopMetal rules, and the flow has no Activ or GatPoly fill.
+- Fix: none in the block. The violation count runs the flow's deck without its density rules and
+  adds the kit's main deck, and the density errors are printed on their own and listed in
+  signoff/pending for the chip's fill.
+
+## Asynchronous inputs with only a path bound
+
+- Seen: with only set_max_delay on pd_req and pwm, check_setup reported missing input delays and
+  the first synchroniser flops as unconstrained.
+- Fix: an input delay of 0 on clk gives the bound its start point. The bound replaces the setup
+  check, and the hold check is removed for those two inputs.
+
+## Extraction rules of the kit and of the flow disagree
+
+- Seen: the kit's OpenRCX rules derived from Magic give 3.26, 3.72 and 4.14 pF over the sequencer's
+  467 nets, the flow's nominal rules 1.56 pF.
+- Fix: the timing script uses the flow's nominal rules, scaled by 1.11 at the slow corner and 0.89
+  at the fast one. The factor is an estimate, not kit data.
+
+## Model bench hid signoff's start-up file
+
+- Seen: the first block runs of the model bench stopped with "Unknown model type psp103va".
+- Cause: the bench wrote a .spiceinit of its own into its run folders, which took the place of
+  the start-up file that signoff provides, so the kit's PSP models were never loaded.
+- Fix: the bench writes no start-up file and runs ngspice in signoff's environment.
+
+## Slow DC and AC block deck
+
+- Seen: the model's DC and AC deck took 116 s, because every alter forced a new operating point of
+  a netlist holding three extracted arrays (about 6 s each).
+- Fix: the held nodes follow the reset copy through controlled sources in the testbench, so one
+  operating point serves every analysis (55 s).
+
+## Ramp slope falls over the count
+
+- Seen: the loaded ramp falls at 2513 V/s just after the count start and at 2267 V/s near 0.17 V
+  (model bench, tt), while the sink current follows its own DC curve within 0.3 %. A constant
+  slope taken at the top put the darkest level about 9 codes early.
+- Cause: not found. The effective load grows from 4.31 to 4.56 pF over the count.
+- Fix: the model's ramp run covers the whole row, and a loss of slope per volt of fall (droop) is
+  fitted from 0.55 V to 0.15 V, within 0.15 mV. The sink's knee below 0.15 V is left out, so the
+  model reads the darkest level about 2 codes early.
+
+## pwm high through reset at ss_cold
+
+- Seen: at ss_cold col rests at 0.736 V during reset with V_T at 0.541 V, above col_out's V_inv of
+  0.626 V, so pwm is high through every reset and the trip comes 0.72 mV above V_T (model bench,
+  ss_cold).
+- Cause: M_sel (2/0.13, gate at 1.08 V) cascodes M_cmp during reset, so col sits well above SN.
+- Fix: none needed in the circuit, because the sequencer ignores pwm before the count start. The
+  model bench reads the trip level from the DC transfer of col against SN instead of rejecting a
+  negative one.
+
+## Miller charge taken from the wrong node
+
+- Seen: the first Miller term of the model followed col's swing, which rails at release at ss_cold
+  while M_cmp's drain does not.
+- Fix: the term is (C_SN with col free - C_SN with col held) / C_SN times (dV_trip - V_inj).
+
+## Column run left behind by a failed block run
+
+- Seen: when a block run of the model bench failed, the column's ngspice went on running.
+- Fix: the bench starts the column first and stops it when any block run fails.
