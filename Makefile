@@ -108,3 +108,13 @@ MODEL_OUT ?= build/signoff/model_records
 model-records: all
 	signoff sim signoff/salpix.toml model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) --out $(MODEL_OUT); status=$$?; \
 	$(PYTHON) model/records.py $(MODEL_OUT) doc/model_records.md doc/model && exit $$status
+
+# DATASHEET PLOTS
+# Outside CI, after a whole run: doc/codes.png, doc/fpn.png and doc/wake.png from that run's folder
+# and the model's records. matplotlib is needed here alone.
+PLOT_RUN ?= build/signoff/salpix
+
+.PHONY: plots
+
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUN) doc/model doc

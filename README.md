@@ -32,30 +32,41 @@ with light.
 
 ## Results
 
-The figures below come from one whole `make test` on this tree: `signoff run` of
-signoff/salpix.toml (kind models) and of signoff/pix_array.toml (kind analog). In both, pix_array
-is simulated from the netlist that signoff extracts from the drawn layout (capacitance only), and
-col_bias, wake_bias, ramp_gen and col_out from their schematics. The column runs with the
-sequencer co-simulated in Icarus. signoff's own table labels every figure of kind models "on the
-schematic"; the run decks hold the flat extracted pix_array.
+The figures below come from one CI run (`.ci/run` on a clean clone, which calls `make test`):
+`signoff run` of signoff/salpix.toml (kind models) and of signoff/pix_array.toml (kind analog). In
+both, pix_array is simulated from the netlist that signoff extracts from the drawn layout
+(capacitance only), and col_bias, wake_bias, ramp_gen and col_out from their schematics. The column
+runs with the sequencer co-simulated in Icarus. signoff's own table labels every figure of kind
+models "on the schematic"; the run decks hold the flat extracted pix_array.
 
-| row | testbench | limit | worst value | corner | other corners | pix_array |
+| row | testbench | limit | worst value | corner | other corners | source |
 |---|---|---|---|---|---|---|
-| code_step_tt | column | at least 4 codes | 12 codes | tt | | extracted |
-| code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt, 13 at ss_cold | extracted |
-| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.478 % FS | ss_cold | 0.243 at tt, 0.272 at ff_hot | extracted |
-| fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.478 % FS | ss_cold | as above | extracted |
-| fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.243 % FS | tt | the row is set at tt alone | extracted |
-| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.594 mV | ff_hot | 0.573 at tt, 0.494 at ss_cold | extracted |
-| pd_current | pd | at most 100 nA | 3.22 nA | ff_hot | 0.28 at tt, 0.05 at ss_cold | extracted |
-| wake_bias | wake | at most 1 % | 0.432 % | ff_hot | 0.368 at tt, 0.395 at ss_cold | extracted |
-| wake_code | wake | at most 1 LSB | 0 LSB | all | | extracted |
-| active_power | column | at most 6 uW | 3.18 uW | tt | | extracted |
-| reset_loop_pm | reset_loop | at least 45 deg | 85.0 deg | ss_cold | 90.7 at tt, 93.5 at ff_hot | extracted |
+| code_step_tt | column | at least 4 codes | 12 codes | tt | | extracted array |
+| code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt, 13 at ss_cold | extracted array |
+| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.478 % FS | ss_cold | 0.243 at tt, 0.272 at ff_hot | extracted array |
+| fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.478 % FS | ss_cold | as above | extracted array |
+| fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.243 % FS | tt | the row is set at tt alone | extracted array |
+| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.594 mV | ff_hot | 0.573 at tt, 0.494 at ss_cold | extracted array |
+| pd_current | pd | at most 100 nA | 3.22 nA | ff_hot | 0.28 at tt, 0.05 at ss_cold | extracted array |
+| pd_current_stretch | pd | at most 20 nA (stretch) | 3.22 nA | ff_hot | as above | extracted array |
+| wake_bias | wake | at most 1 % | 0.432 % | ff_hot | 0.368 at tt, 0.395 at ss_cold | extracted array |
+| wake_code | wake | at most 1 LSB | 0 LSB | all | | extracted array |
+| active_power | column | at most 6 uW | 3.18 uW | tt | | extracted array |
+| reset_loop_pm | reset_loop | at least 45 deg | 85.0 deg | ss_cold | 90.7 at tt, 93.5 at ff_hot | extracted array |
+| model_agreement | model | at most 2 % FS | 0.78 % FS | tt | | model against the extracted array |
+| seq_bench | seq_tb | 0 failures | 0 | none bears on it | | RTL in Icarus |
+| seq_reset | seq_reset | 0 unknown outputs | 0 | none bears on it | | RTL in Icarus |
+| seq_route | seq_flow | 0 violations | 0 | routed once | 15 density errors left to the chip's fill | routed block |
+| seq_setup_slow | seq_flow | at least 0 ns | 19.159 ns | slow Liberty, 5 % derate | | routed block |
+| seq_hold_slow | seq_flow | at least 0 ns | 0.311 ns | slow Liberty, 5 % derate | | routed block |
+| seq_setup_fast | seq_flow | at least 0 ns | 19.547 ns | fast Liberty, 5 % derate | | routed block |
+| seq_hold_fast | seq_flow | at least 0 ns | 0.089 ns | fast Liberty, 5 % derate | | routed block |
 
 pix_array.toml also passes DRC (the kit's KLayout deck, zero errors), LVS (netgen, a match) and
 extraction, and its planted layout slip fails LVS as it must. Its verdict is SIGNOFF PASS. The
-verdict of salpix.toml is SIGNOFF OPEN, with every open item in signoff/pending.
+verdict of salpix.toml is SIGNOFF OPEN, with every open item in signoff/pending. Its three planted
+faults are caught: the lost auto-zero by code_step_tt, the ramp sink with four times its current
+by model_agreement, and the counter slip by seq_bench.
 
 The eight codes of the column testbench, darkest level first (row 0, lit at 6 nA, reads 0 at every
 corner), with the ramp slope and the sink current that the same bench measures over row 1's count:
@@ -74,12 +85,20 @@ The noise testbench gives a C_SN of 29.9 fF at tt on the extracted array (Miller
 included) against 25.1 fF on the schematic (a separate `signoff sim ... noise --corner tt`, with
 and without `--schematic`).
 
+The model (model/column_model.py) predicts the eight codes from block runs of the same netlists at
+the same corner, and its command bench compares them with one column run: 216 189 153 113 76 47 27
+14 at tt. Records too long for CI come from the model alone and are written by `make
+model-records` into doc/model_records.md and doc/model/: the transfer curve from 1 pA to 10 nA at
+each corner, the FPN of a 128-column array of 16 rows, and the noise from 0 to 70 C.
+
 The crossing corners that the specification's ranges allow (supply against temperature, devices
 against passives, crossed vdda and vddd, and the ramp's scene load) are run outside CI by
 `make crossings`, which writes doc/crossings.md.
 
-The model, the sequencer's own bench and flow, and the datasheet are not built yet, so their rows
-are open in signoff/pending, which also lists the budgets not yet met.
+doc/datasheet.md describes the macro for its users. signoff/pending lists what is still unmet:
+the extracted sense-node capacitance, the sink's saturation at 0.1 V, pwm's edge on a slow column,
+the density rules that the sequencer block leaves to the chip's fill, and two listed misses of the
+model's own tests.
 
 ## Layout
 
@@ -111,34 +130,43 @@ The leaf cells are xschem schematics, netlisted by the Makefile. The levels abov
 SPICE, and design/pix_array.spice is the schematic that LVS compares with the layout. Every mirror
 pair is built from one unit device: a 5/8 pMOS for M_pol, the vbp diode and the vbn branch, and a
 1/40 nMOS for the vbn diode and the ramp sink. Testbenches are plain ngspice decks in benches/,
-with their shared supplies and row drivers in benches/include/, their measurement scripts in
-benches/post/ and those scripts' tests in tests/.
+with their shared supplies, row drivers and leaf-cell includes in benches/include/, their
+measurement scripts in benches/post/ and those scripts' tests in tests/. The model and its command
+bench are in model/, the sequencer's testbenches and reference model in verif/, and its OpenROAD
+configuration and flow script in flow/.
 
 ## Running it
 
-The tools come with the machine: xschem, ngspice 45, Icarus Verilog 13, Yosys, Magic, netgen,
-KLayout (with its Python module under `$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. A
-make target stops with a message when one is missing.
+The tools come with the machine: xschem, ngspice 45, Icarus Verilog 13, Yosys, OpenROAD with the
+stock flow under `$FLOW_HOME`, Magic, netgen, KLayout (with its Python module under
+`$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. A make target stops with a message when
+one is missing. The model needs numpy and scipy, and the plots matplotlib.
 
-- The main job, the column testbench at tt with the sequencer in the loop, printing the eight codes:
+- The main job, the column testbench at tt with the sequencer in the loop, printing the eight codes
+  (about 6.5 minutes, and it prints nothing until the end):
 
       make column
 
 - Every test: build the netlists, the layout and the co-simulated sequencer from source, measure
   the two kit rules on the GDS, run our own unit tests, then `signoff run` on each configuration in
-  signoff/ (about 12 minutes on 8 cores):
+  signoff/ (about 18 minutes on 8 cores, the model bench and the faults check being the longest parts):
 
       make test
 
-  `.ci/run` installs what it needs (pytest, numpy, and make, patch and rsync where they are absent)
-  and calls `make test`, then prints signoff/pending.
+  `.ci/run` installs what it needs (pytest, numpy, scipy, and make, patch and rsync where they are
+  absent) and calls `make test`, then prints signoff/pending.
 
-- The crossing corners, outside CI (about 3 minutes on 8 cores), writing doc/crossings.md:
-
-      make crossings
-
-- `make layout` builds build/layout/pix_array.gds, `make kit-rules` measures it, and
-  `make layout-png` redraws doc/pix_array.png.
+- Outside CI:
+  - `make crossings` runs the crossing corners (about 3 minutes on 8 cores) and writes
+    doc/crossings.md.
+  - `make model-records` runs the model bench at the three corners (about 25 minutes) and writes
+    doc/model_records.md and doc/model/.
+  - `make plots` draws doc/codes.png, doc/fpn.png and doc/wake.png from the folder of the last
+    whole run (PLOT_RUN, build/signoff/salpix by default) and the model's records.
+  - `make flow` runs the sequencer's OpenROAD flow and timing into build/flow (about 3 minutes),
+    and `make seq-bench` its Icarus testbenches.
+  - `make layout` builds build/layout/pix_array.gds, `make kit-rules` measures it, and
+    `make layout-png` redraws doc/pix_array.png.
 
 ## Sign-off
 

@@ -1,0 +1,221 @@
+# Salpix pixel column
+
+Salpix is one pulse-width-modulated pixel column for a low-power always-on imaging chip, delivered
+as a hard macro on IHP SG13G2. Sixteen pixels share a column bias with power-down and wake-up, a
+ramp generator and a two-inverter output chain. A SystemVerilog sequencer drives the rows, times
+the column's output edge and holds the 8-bit code. Every MOS device is sg13_lv at 1.2 V.
+
+Each pixel's comparator M_cmp is a common-source nMOS whose gate is the sense node SN and whose load
+is the column source M_pol. During reset the reset switch ties SN to M_cmp's drain, so SN settles at
+the comparator's own trip point V_T and its threshold drops out of the crossing time. A 10 fF ramp
+capacitor then couples a step of A = 0.6 V onto SN, the ramp falls at s = A / 256 us, and the
+photocurrent I discharges SN. The column trips when SN is back at V_T:
+
+    t_x = k A / (k s + I / C_SN),   k = C_ramp / C_SN
+
+The sequencer counts 1 MHz clocks from the count start to the synchronised edge, so the code falls
+with light. Fixed-pattern noise is below 1 % of full scale with no trim.
+
+## Block diagram
+
+```
+ ibias (1 uA sink) --> col_bias ----- vbp ------------------------+
+ pd_n ---------------> mirror, PD clamps -- vbn --+               |
+ wake ---------------> wake_bias (fast charge)    |               v
+                                                  v         M_pol (foot of pix_array)
+ vref_ramp (0.6 V) --> ramp_gen --- ramp -----> pixel x16 --- col --> col_out --> pwm
+ ramp_rst, ramp_pre ->  C_r, nMOS sink            ^                   2 inverters   |
+ rst[15:0], sel[15:0] ----------------------------+                                 |
+ clk (1 MHz), pd_req --> salpix_seq (SystemVerilog) <-------------------------------+
+                          +--> pd_n, wake, rst, sel, ramp_rst, ramp_pre, code, code_row, code_valid
+```
+
+## Pins
+
+The analog macro, salpix_col:
+
+| pin | direction | supply | function |
+|---|---|---|---|
+| vdda | supply | | analog supply, 1.08 to 1.32 V |
+| vssa | supply | | analog ground |
+| vddd | supply | | supply of the row drivers and the sequencer, 1.08 to 1.32 V |
+| ibias | input | vdda | reference current, drawn by a 1 uA sink to vssa; opened and parked at vssa in power-down |
+| vref_ramp | input | vdda | ramp top, 0.6 V |
+| pd_n | input | vddd | power-down, active low |
+| wake | input | vddd | fast charge of the bias after power-down |
+| rst[15:0] | input | vddd | reset of each row |
+| sel[15:0] | input | vddd | select of each row |
+| ramp_rst | input | vddd | holds the ramp at vssa |
+| ramp_pre | input | vddd | precharges the ramp to vref_ramp |
+| sn[15:0] | inout | vdda | sense nodes, brought out only so that a testbench can inject the photocurrent |
+| pwm | output | vdda | column output, rises when the selected pixel crosses |
+
+The sequencer, salpix_seq:
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | 1 MHz clock |
+| rst_n | input | asynchronous reset, active low, released on clk |
+| pd_req | input | power-down request, synchronised |
+| pwm | input | column output, synchronised by two flops |
+| pd_n, wake, rst[15:0], sel[15:0], ramp_rst, ramp_pre | output | controls of salpix_col |
+| code[7:0] | output | code of the last row read |
+| code_row[3:0] | output | row of that code |
+| code_valid | output | one-clock pulse with each new code |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdda, vddd | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 70 | C |
+| ibias (sink) | | 1 | | uA |
+| vref_ramp (behind 1 kOhm) | | 0.6 | | V |
+| clk | | 1 | | MHz |
+| photocurrent (16 pW to 1.28 nW at 0.29 A/W) | 4.6 | 41 | 373 | pA |
+
+The corners of the specification are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and
+ff_hot (ff, 1.32 V, 70 C, passives bcs).
+
+## Row timing
+
+At 1 MHz, with t from the row start:
+
+| t (us) | event |
+|---|---|
+| 0 | sel[r] and rst[r] rise, and ramp_rst holds the ramp at vssa |
+| 9.0 | rst[r] falls; SN holds V_T less the reset injection |
+| 9.5 | ramp_rst falls and ramp_pre rises, so the ramp steps to A and SN to V_T + k A |
+| 10.0 | ramp_pre falls, the ramp starts to fall and the count starts |
+| 10 + t_x + t_d | pwm rises; the code is floor((t_pwm - t_count) / 1 us), and code_valid pulses 2 to 3 us later |
+| 266 | sel[r] falls and the next row starts |
+
+A pixel whose pwm is already high at the count start reads 0, and an edge before the count start is
+ignored. A row with no edge reads 255, and its code_valid comes 1 us into the next row. A row takes
+266 us, so 128 rows would give 29.4 frames/s.
+
+## Power-down and wake-up
+
+pd_req aborts the row two to three clocks after it rises. pd_n falls, every rst and sel line falls,
+and ramp_rst rises. col_bias then clamps vbp to vdda, vbn and col to vssa, and opens the ibias port,
+so a reference that stays on draws nothing from vdda.
+
+At release pd_n rises, wake is high for 3 clocks and 2 more clocks pass, so row 0 starts 5 us after
+release. By then the bias is within 1 % of its settled current, and the first row's code equals a
+settled row's.
+
+![Bias at wake-up](wake.png)
+
+The plot shows vbp and vbn at tt around the release of pd_n, from the wake testbench of the CI run.
+
+## Electrical characteristics
+
+Every figure below comes from one CI run (`.ci/run` on a clean clone, which calls `make test` and
+with it `signoff run` of signoff/salpix.toml and signoff/pix_array.toml), unless its row names
+another run. In that run pix_array is simulated from the netlist that signoff extracts from the
+drawn layout (capacitance only), and col_bias, wake_bias, ramp_gen and col_out from their
+schematics. signoff's own table labels every figure of signoff/salpix.toml "on the schematic",
+because that configuration is of kind models, although its decks hold the extracted array.
+
+| parameter | tt | ss_cold | ff_hot | limit | testbench | source |
+|---|---|---|---|---|---|---|
+| code at 4.64, 8.69, 16.3, 30.4 pA | 218, 190, 153, 113 | 231, 201, 162, 120 | 202, 174, 141, 105 | | column | extracted array |
+| code at 56.9, 106.6, 199.5, 373 pA | 76, 47, 27, 15 | 80, 49, 28, 15 | 71, 44, 25, 14 | | column | extracted array |
+| least step between adjacent levels (codes) | 12 | 13 | 11 | at least 4 | column | extracted array |
+| code at 6 nA (overlit row) | 0 | 0 | 0 | 0 | column | extracted array |
+| ramp slope (V/s) | 2343 | 2095 | 2646 | | column | extracted array |
+| ramp sink current (nA) | 10.55 | 10.37 | 10.74 | | column | extracted array |
+| active power, vdda with ibias (uW) | 3.18 | 2.84 | 3.65 | at most 6 at tt | column | extracted array |
+| FPN at 41 pA, sigma of 30 samples (% FS) | 0.243 | 0.478 | 0.272 | at most 1.0 (0.5 stretch) | fpn | extracted array |
+| sense-node leakage, mean of 30 samples (pA) | 0.179 | 0.074 | 0.479 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
+| sense-node noise at 70 C, estimate (mV rms) | 0.573 | 0.494 | 0.594 | at most 1.2 | noise | extracted array |
+| power-down current of vdda (nA) | 0.28 | 0.05 | 3.22 | at most 100 (20 stretch) | pd | extracted array |
+| bias error 5 us after release (%) | 0.368 | 0.395 | 0.432 | at most 1 | wake | extracted array |
+| first row's code against a settled row's (LSB) | 0 | 0 | 0 | at most 1 | wake | extracted array |
+| phase margin of the auto-zero loop (deg) | 90.7 | 85.0 | 93.5 | at least 45 | reset_loop | extracted array |
+| model against the column, largest difference (% FS) | 0.78 | | | at most 2 at tt | model | model against the extracted array |
+
+The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise
+analysis. pix_array.toml holds the drawn array to its own fpn row at tt, 0.243 % FS in the same run,
+with zero DRC errors and an LVS match.
+
+The codes against light at the three corners: the points are the column testbench's codes of the
+CI run, the lines the model's transfer curves from `make model-records`, and the dashed line the
+ideal law with the plan's values (k = 10/23, C_SN = 23 fF, s = A / 256 us).
+
+![Codes against light](codes.png)
+
+The crossing time of pixel 7 at 41 pA for each of the 30 mismatch samples of the CI run's fpn
+testbench, less its mean:
+
+![FPN samples](fpn.png)
+
+## Model
+
+A Python model (model/column_model.py) gives the code of any light level from the crossing law with
+the photocurrent's start at the reset release, the reset injection, the comparator's finite gain,
+the Miller charge on M_cmp's drain, the ramp's loss of slope over the count, the sense-node leakage
+and the counter's quantisation and saturation. Its parameters come from block runs of the extracted
+array with the schematic cells at the same corner, and its command bench runs the column once to
+compare. The records below come from the model alone, written by `make model-records` into
+doc/model_records.md and doc/model/:
+
+| record | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model against the column in the same run, largest difference (% FS) | 0.78 | 0.78 | 1.56 |
+| gain error against the ideal law at 4.64 pA (% FS) | 1.24 | 6.22 | -5.94 |
+| gain error at 41 pA (% FS) | 0.74 | 2.49 | -1.96 |
+| code 0 from (nA) | 3.16 | 3.55 | 3.16 |
+| FPN of a 128-column, 16-row array at 41 pA (% FS) | 0.239 | 0.207 | 0.240 |
+
+The model's FPN takes its spreads from the kit's mismatch figures on the drawn sizes and leaves out
+the current-factor mismatch, so it agrees with the fpn testbench at tt (0.239 against 0.243 % FS)
+but reads less than half of the testbench's figure at ss_cold. Its noise at 70 C (0.445 mV rms at
+tt, kT/C and the comparator's white noise) leaves out flicker noise and lies below the testbench's
+0.573 mV.
+
+## Sequencer
+
+In the CI run salpix_seq passes its self-checking testbench against a reference model written
+from the row timing (row seq_bench, 0 failures in 431963 checks) and its reset test in Icarus (row
+seq_reset, no unknown output after reset). The stock OpenROAD flow routes it on ihp-sg13g2 at 1 MHz, and flow/run_flow.py times
+the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 %
+derate (seq_flow testbench of the CI run, 2.5 minutes of flow):
+
+| figure | value | limit |
+|---|---|---|
+| routing, DRC and antenna violations | 0 | 0 |
+| setup slack, slow (ns) | 19.159 | at least 0 |
+| hold slack, slow (ns) | 0.311 | at least 0 |
+| setup slack, fast (ns) | 19.547 | at least 0 |
+| hold slack, fast (ns) | 0.089 | at least 0 |
+| cells, of which flops | 497, 82 | |
+| cell area, utilisation | 8373 um2, 50.3 % | |
+| die | 165.28 um x 165.28 um | |
+
+## Layout
+
+![pix_array as drawn](pix_array.png)
+
+pix_array is drawn by a Magic script as sixteen identical pixels at an 8 um pitch with a dummy
+pixel at each end and M_pol at the foot, 10.2 um by 167.6 um. Each sense node runs on Metal3
+between vssa lines under a Metal4 shield, and every pixel has a substrate tie.
+
+## Unmet figures and open items
+
+These stand in signoff/pending, each with its reason:
+
+- C_SN of the drawn array is 29.9 fF at tt on the extracted netlist against 25.1 fF on the
+  schematic (noise testbench), 19 % apart against the 10 % that the photodiode check allows. The
+  sense node's shielded wiring adds about 4 fF. Three recorded layout attempts reached 28.56 fF at
+  best, and the row stands as out of reach.
+- The ramp sink leaves saturation near 0.1 V: its current at a ramp of 0.1 V is 0.92, 0.93 and 0.89
+  of that at 0.3 V (tt, ss_cold, ff_hot, scratch block run) against the plan's "saturated down to
+  0.1 V". Eight unit sizes and stack heights were tried.
+- pwm's edge is 25 ns at ff_hot with col rising at 0.05 V/us (scratch block run of col_out) against
+  the 20 ns budget. A tripping pixel moves col at about 1 V/us, where the edge is 3 to 5 ns.
+- The sequencer's violation count leaves out the kit's global density rules. The stock flow's DRC
+  reports 15 density errors on the 165 um block, whose 800 um windows the chip's own fill must
+  meet.
+- Two cases of the model's own tests fail as listed misses, because the plan's crossing table is
+  rounded (151.1 us against 150.99 us at 16.3 pA and 111.3 against 111.45 us at 30.4 pA).
