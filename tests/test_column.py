@@ -148,3 +148,51 @@ def test_garbled_file_fails(tmp_path):
 def test_absent_file_fails(tmp_path):
     with pytest.raises(waveform.WaveError, match="no such"):
         waveform.read(tmp_path / "column.txt")
+
+
+# PWM EDGE
+def edge_run(rise_ns=4.0, pulse_in_reset=True, high_at_start=False, row_edge_us=230.0):
+    """pwm over rows 0 to 2 at 1 ns steps near its edges: row 1 (sel1) starts at 300 us."""
+    start = 300e-6
+    time = np.concatenate([np.arange(0, 700e-6, 50e-9), start + row_edge_us * 1e-6 + np.arange(-50e-9, 200e-9, 1e-9)])
+    time = np.unique(time)
+    sel = np.where((time >= start) & (time < start + 266e-6), HIGH, 0.0)
+    pwm = np.zeros_like(time)
+    if pulse_in_reset:
+        pwm[(time >= start + 9.0e-6) & (time < start + 9.5e-6)] = HIGH
+    if high_at_start:
+        pwm[(time >= start) & (time < start + 9.5e-6)] = HIGH
+    edge = start + row_edge_us * 1e-6
+    ramp = np.clip((time - edge) / (rise_ns * 1e-9 / 0.8) + 0.1, 0, 1)
+    pwm = np.maximum(pwm, np.where((time >= edge - 0.1 * rise_ns * 1e-9 / 0.8) & (time < start + 266e-6), HIGH * ramp, 0.0))
+    return {"time": time, "pwm": pwm, "sel1": sel}
+
+
+def test_pwm_edge_known_rise_time():
+    assert column.pwm_edge(edge_run(4.0)) == pytest.approx(4.0, abs=0.1)
+    assert column.pwm_edge(edge_run(8.0)) == pytest.approx(8.0, abs=0.1)
+
+
+def test_pwm_edge_ignores_the_reset_and_a_high_start():
+    assert column.pwm_edge(edge_run(4.0, pulse_in_reset=True, high_at_start=True)) == pytest.approx(4.0, abs=0.1)
+
+
+def test_pwm_edge_without_an_edge_in_row_one_fails():
+    data = edge_run(4.0)
+    data["pwm"] = np.where(data["time"] > 310e-6, 0.0, data["pwm"])
+    with pytest.raises(waveform.WaveError, match="no rising edge"):
+        column.pwm_edge(data)
+
+
+def test_pwm_edge_missing_vector_fails():
+    data = edge_run(4.0)
+    del data["sel1"]
+    with pytest.raises(waveform.WaveError, match="lack sel1"):
+        column.pwm_edge(data)
+
+
+def test_run_without_edge_file_fails(tmp_path, monkeypatch):
+    write(tmp_path / "column.txt", column_run(CODES))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waveform.WaveError, match="no such waveform file"):
+        column.measure_run(waveform.read(tmp_path / "column.txt"))

@@ -7,6 +7,7 @@ import waveform
 ROWS = 9  # row 0 overlit, rows 1 to 8 the eight levels, darkest first
 RAMP_TOP, RAMP_BOTTOM = 0.55, 0.15  # the sink is saturated over this part of the count
 SHORTEST_FALL = 10e-6  # a faster fall is the ramp's reset, not its count
+EDGE_SETTLED = 10.5e-6  # into the row: the count has started and pwm's pulses of the reset are over
 
 
 def bus(wave_data, prefix, width, moments, high):
@@ -71,5 +72,35 @@ def measure(data):
     return figures
 
 
+def pwm_edge(data):
+    """10 to 90 % rise time of pwm's first edge in row 1's count, the darkest level, where col moves slowest."""
+    for name in ("time", "pwm", "sel1"):
+        if name not in data:
+            raise waveform.WaveError(f"the pwm edge waveforms lack {name}")
+    time, pwm, sel = data["time"], data["pwm"], data["sel1"]
+    high = float(np.max(sel))
+    start = waveform.rising(time, sel, high / 2)
+    stop = waveform.rising(time, -sel, -high / 2)
+    if len(start) == 0 or len(stop) == 0 or stop[-1] <= start[0]:
+        raise waveform.WaveError("row 1 has no start and end in sel1")
+    stop = stop[stop > start[0]][0]
+    swing = float(np.max(pwm))
+    low_crossings = waveform.rising(time, pwm, 0.1 * swing)
+    low_crossings = low_crossings[(low_crossings > start[0] + EDGE_SETTLED) & (low_crossings < stop)]
+    if len(low_crossings) == 0:
+        raise waveform.WaveError("pwm has no rising edge in row 1's count")
+    high_crossings = waveform.rising(time, pwm, 0.9 * swing)
+    high_crossings = high_crossings[high_crossings > low_crossings[0]]
+    if len(high_crossings) == 0 or high_crossings[0] > stop:
+        raise waveform.WaveError("pwm's edge in row 1 never reaches 90 %")
+    return (high_crossings[0] - low_crossings[0]) * 1e9
+
+
+def measure_run(data):
+    figures = measure(data)
+    figures["pwm_edge_ns"] = pwm_edge(waveform.read(waveform.folder() / "pwm_edge.txt"))
+    return figures
+
+
 if __name__ == "__main__":
-    waveform.main(measure, "column.txt")
+    waveform.main(measure_run, "column.txt")

@@ -2,8 +2,8 @@
 
 Salpix is a pulse-width-modulated pixel column for a low-power always-on imaging chip, delivered as
 a hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V). Sixteen auto-zeroed pixels share a column bias
-with power-down and wake-up, a ramp generator and a two-inverter output chain. A SystemVerilog
-sequencer drives the rows and holds the 8-bit counter.
+with power-down and wake-up, a ramp generator and an output chain of a starved inverter and a
+Schmitt trigger. A SystemVerilog sequencer drives the rows and holds the 8-bit counter.
 
 Each pixel's comparator M_cmp is a common-source nMOS loaded by the column source M_pol. During
 reset the reset switch ties M_cmp's gate (the sense node SN) to its drain, so SN settles at the
@@ -24,7 +24,7 @@ with light.
  wake ---------------> wake_bias (fast charge)    |               v
                                                   v         M_pol (foot of pix_array)
  vref_ramp (0.6 V) --> ramp_gen --- ramp -----> pixel x16 --- col --> col_out --> pwm
- ramp_rst, ramp_pre ->  C_r, nMOS sink            ^                   2 inverters   |
+ ramp_rst, ramp_pre ->  C_r, nMOS sink            ^                   inv+Schmitt   |
  rst[15:0], sel[15:0] ----------------------------+                                 |
  clk (1 MHz), pd_req --> salpix_seq (SystemVerilog) <-------------------------------+
                           +--> pd_n, wake, rst, sel, ramp_rst, ramp_pre, code, code_row, code_valid
@@ -96,9 +96,8 @@ against passives, crossed vdda and vddd, and the ramp's scene load) are run outs
 `make crossings`, which writes doc/crossings.md.
 
 doc/datasheet.md describes the macro for its users. signoff/pending lists what is still unmet:
-the extracted sense-node capacitance, the sink's saturation at 0.1 V, pwm's edge on a slow column,
-the density rules that the sequencer block leaves to the chip's fill, and two listed misses of the
-model's own tests.
+the extracted sense-node capacitance, the sink's saturation at 0.1 V, the density rules that the
+sequencer block leaves to the chip's fill, and two listed misses of the model's own tests.
 
 ## Layout
 

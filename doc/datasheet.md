@@ -2,8 +2,9 @@
 
 Salpix is one pulse-width-modulated pixel column for a low-power always-on imaging chip, delivered
 as a hard macro on IHP SG13G2. Sixteen pixels share a column bias with power-down and wake-up, a
-ramp generator and a two-inverter output chain. A SystemVerilog sequencer drives the rows, times
-the column's output edge and holds the 8-bit code. Every MOS device is sg13_lv at 1.2 V.
+ramp generator and an output chain of a starved inverter and a Schmitt trigger. A SystemVerilog
+sequencer drives the rows, times the column's output edge and holds the 8-bit code. Every MOS
+device is sg13_lv at 1.2 V.
 
 Each pixel's comparator M_cmp is a common-source nMOS whose gate is the sense node SN and whose load
 is the column source M_pol. During reset the reset switch ties SN to M_cmp's drain, so SN settles at
@@ -24,7 +25,7 @@ with light. Fixed-pattern noise is below 1 % of full scale with no trim.
  wake ---------------> wake_bias (fast charge)    |               v
                                                   v         M_pol (foot of pix_array)
  vref_ramp (0.6 V) --> ramp_gen --- ramp -----> pixel x16 --- col --> col_out --> pwm
- ramp_rst, ramp_pre ->  C_r, nMOS sink            ^                   2 inverters   |
+ ramp_rst, ramp_pre ->  C_r, nMOS sink            ^                   inv+Schmitt   |
  rst[15:0], sel[15:0] ----------------------------+                                 |
  clk (1 MHz), pd_req --> salpix_seq (SystemVerilog) <-------------------------------+
                           +--> pd_n, wake, rst, sel, ramp_rst, ramp_pre, code, code_row, code_valid
@@ -125,6 +126,7 @@ because that configuration is of kind models, although its decks hold the extrac
 | code at 6 nA (overlit row) | 0 | 0 | 0 | 0 | column | extracted array |
 | ramp slope (V/s) | 2343 | 2095 | 2646 | | column | extracted array |
 | ramp sink current (nA) | 10.55 | 10.37 | 10.74 | | column | extracted array |
+| pwm rise time, 10 to 90 %, darkest level (ns) | 3.24 | 3.71 | 2.98 | budget 20 | column | extracted array |
 | active power, vdda with ibias (uW) | 3.18 | 2.84 | 3.65 | at most 6 at tt | column | extracted array |
 | FPN at 41 pA, sigma of 30 samples (% FS) | 0.243 | 0.478 | 0.272 | at most 1.0 (0.5 stretch) | fpn | extracted array |
 | sense-node leakage, mean of 30 samples (pA) | 0.179 | 0.074 | 0.479 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
@@ -212,8 +214,6 @@ These stand in signoff/pending, each with its reason:
 - The ramp sink leaves saturation near 0.1 V: its current at a ramp of 0.1 V is 0.92, 0.93 and 0.89
   of that at 0.3 V (tt, ss_cold, ff_hot, scratch block run) against the plan's "saturated down to
   0.1 V". Eight unit sizes and stack heights were tried.
-- pwm's edge is 25 ns at ff_hot with col rising at 0.05 V/us (scratch block run of col_out) against
-  the 20 ns budget. A tripping pixel moves col at about 1 V/us, where the edge is 3 to 5 ns.
 - The sequencer's violation count leaves out the kit's global density rules. The stock flow's DRC
   reports 15 density errors on the 165 um block, whose 800 um windows the chip's own fill must
   meet.

@@ -66,12 +66,18 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 
 ## pwm edge on a slow column
 
-- Seen: with col rising at 0.05 V/us, pwm's edge is 25 ns at ff_hot, against the 20 ns budget. At
-  1 V/us, the rate a tripping pixel gives, it is 3 to 5 ns at every
-  corner (scratch block bench of col_out, not kept).
-- Cause: two inverters, the first starved to 37 nA at ff_hot, have a gain of only 1000 to 1500.
-- Fix: none yet. The column charges at about 1 V/us when a pixel trips, so the slow case is a
-  margin case.
+- Seen: in the whole column, col of the darkest pixel (row 1, 4.64 pA) rises at only 0.015 to 0.019
+  V/us through col_out's threshold, and pwm's 10 to 90 % edge took 30 ns at tt, 65 ns at ff_hot and
+  13.9 ns at ss_cold against the 20 ns budget (scratch column runs, not kept).
+- Cause: col_out is two inverters, the first starved to tens of nA; their gain of 1000 to 1500 turns
+  a col that slow into an edge of tens of ns, with nothing to regenerate it.
+- Fix: two minimum devices, Mpf and Mnf, fed back from pwm to the inner nodes of the second stage's
+  stacks make it a Schmitt trigger, so pwm snaps over once it starts to move. The hysteresis on col
+  is 2.19, 2.76 and 2.04 mV at tt, ff_hot and ss_cold (scratch block run of col_out under a 2 mV/us
+  triangle, not kept). The column bench now measures the edge of row 1 (pwm_edge_ns): 3.24 ns at tt, 2.98 ns
+  at ff_hot and 3.71 ns at ss_cold, with every code as before (scratch `signoff sim` runs of the
+  column bench at each corner). The model bench at tt agrees within 0.39 % FS in the same scratch
+  way, and power-down at ff_hot draws 4.05 nA (pd bench).
 
 ## ramp_rst and ramp_pre switch on one clock edge
 
