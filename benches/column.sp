@@ -43,14 +43,14 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 .option abstol=1e-13
 
 .tran 0.1u 2.2m
-.save v(pwm) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(sel1) v(sel2) v(vdda) i(vdda) v(xcol.ramp) @n.xcol.xramp.xmsink1.nsg13_lv_nmos[ids]
+.save v(pwm) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(vdda) i(vdda) v(xcol.ramp) @n.xcol.xramp.xmsink1.nsg13_lv_nmos[ids]
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 * pwm's edge needs the simulator's own time points, so it is written before the grid is made even
-wrdata pwm_edge.txt pwm sel1
+wrdata pwm_edge.txt pwm sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 linearize code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid sel1 sel2 vdda vdda#branch xcol.ramp @n.xcol.xramp.xmsink1.nsg13_lv_nmos[ids]
 let i_vdda = vdda#branch
 let ramp = xcol.ramp

@@ -151,43 +151,67 @@ def test_absent_file_fails(tmp_path):
 
 
 # PWM EDGE
-def edge_run(rise_ns=4.0, pulse_in_reset=True, high_at_start=False, row_edge_us=230.0):
-    """pwm over rows 0 to 2 at 1 ns steps near its edges: row 1 (sel1) starts at 300 us."""
-    start = 300e-6
-    time = np.concatenate([np.arange(0, 700e-6, 50e-9), start + row_edge_us * 1e-6 + np.arange(-50e-9, 200e-9, 1e-9)])
-    time = np.unique(time)
-    sel = np.where((time >= start) & (time < start + 266e-6), HIGH, 0.0)
+ROW_START, ROW_LENGTH = 300e-6, 266e-6  # row 1 (sel1) starts at 300 us, row r at ROW_START + (r - 1) * ROW_LENGTH
+
+
+def edge_run(edges={1: (230.0, 4.0)}, pulse_in_reset=True, high_at_start=(), reach=1.0):
+    """pwm over rows 1 to 8: edges maps a row to its edge's time into the row (us) and its 10 to 90 % rise (ns).
+    A linear rise that stops at reach of the swing; 1 ns steps near each edge."""
+    pieces = [np.arange(0, ROW_START + 8 * ROW_LENGTH + 50e-6, 50e-9)]
+    for row, (at_us, rise_ns) in edges.items():
+        pieces.append(ROW_START + (row - 1) * ROW_LENGTH + at_us * 1e-6 + np.arange(-50e-9, 200e-9, 1e-9))
+    time = np.unique(np.concatenate(pieces))
+    data = {"time": time}
     pwm = np.zeros_like(time)
-    if pulse_in_reset:
-        pwm[(time >= start + 9.0e-6) & (time < start + 9.5e-6)] = HIGH
-    if high_at_start:
-        pwm[(time >= start) & (time < start + 9.5e-6)] = HIGH
-    edge = start + row_edge_us * 1e-6
-    ramp = np.clip((time - edge) / (rise_ns * 1e-9 / 0.8) + 0.1, 0, 1)
-    pwm = np.maximum(pwm, np.where((time >= edge - 0.1 * rise_ns * 1e-9 / 0.8) & (time < start + 266e-6), HIGH * ramp, 0.0))
-    return {"time": time, "pwm": pwm, "sel1": sel}
+    for row in range(1, 9):
+        start = ROW_START + (row - 1) * ROW_LENGTH
+        inside = (time >= start) & (time < start + ROW_LENGTH)
+        data[f"sel{row}"] = np.where(inside, HIGH, 0.0)
+        if pulse_in_reset:
+            pwm[(time >= start + 9.0e-6) & (time < start + 9.5e-6)] = HIGH
+        if row in high_at_start:
+            pwm[(time >= start) & (time < start + ROW_LENGTH)] = HIGH
+        if row in edges:
+            at_us, rise_ns = edges[row]
+            edge = start + at_us * 1e-6
+            ramp = np.clip((time - edge) / (rise_ns * 1e-9 / 0.8) + 0.1, 0, reach)
+            later = (time >= edge - 0.1 * rise_ns * 1e-9 / 0.8) & (time < start + ROW_LENGTH)
+            pwm = np.maximum(pwm, np.where(later, HIGH * ramp, 0.0))
+    if reach < 1.0:
+        pwm[-1] = HIGH  # the swing is set by a later full pulse
+    data["pwm"] = pwm
+    return data
 
 
 def test_pwm_edge_known_rise_time():
-    assert column.pwm_edge(edge_run(4.0)) == pytest.approx(4.0, abs=0.1)
-    assert column.pwm_edge(edge_run(8.0)) == pytest.approx(8.0, abs=0.1)
+    assert column.pwm_edge(edge_run({1: (230.0, 4.0)})) == (pytest.approx(4.0, abs=0.1), 1)
+    assert column.pwm_edge(edge_run({1: (230.0, 8.0)})) == (pytest.approx(8.0, abs=0.1), 1)
+
+
+def test_pwm_edge_takes_the_darkest_row_with_an_edge_in_both_orders():
+    assert column.pwm_edge(edge_run({3: (150.0, 6.0), 5: (60.0, 2.0)})) == (pytest.approx(6.0, abs=0.1), 3)
+    assert column.pwm_edge(edge_run({3: (150.0, 2.0), 5: (60.0, 6.0)})) == (pytest.approx(2.0, abs=0.1), 3)
 
 
 def test_pwm_edge_ignores_the_reset_and_a_high_start():
-    assert column.pwm_edge(edge_run(4.0, pulse_in_reset=True, high_at_start=True)) == pytest.approx(4.0, abs=0.1)
+    data = edge_run({2: (200.0, 4.0)}, pulse_in_reset=True, high_at_start=(1,))
+    assert column.pwm_edge(data) == (pytest.approx(4.0, abs=0.1), 2)
 
 
-def test_pwm_edge_without_an_edge_in_row_one_fails():
-    data = edge_run(4.0)
-    data["pwm"] = np.where(data["time"] > 310e-6, 0.0, data["pwm"])
+def test_pwm_edge_without_any_edge_in_the_count_fails():
     with pytest.raises(waveform.WaveError, match="no rising edge"):
-        column.pwm_edge(data)
+        column.pwm_edge(edge_run({}))
+
+
+def test_pwm_edge_that_stops_short_of_ninety_percent_fails():
+    with pytest.raises(waveform.WaveError, match="never reaches 90"):
+        column.pwm_edge(edge_run({1: (230.0, 4.0)}, reach=0.5))
 
 
 def test_pwm_edge_missing_vector_fails():
-    data = edge_run(4.0)
-    del data["sel1"]
-    with pytest.raises(waveform.WaveError, match="lack sel1"):
+    data = edge_run()
+    del data["sel4"]
+    with pytest.raises(waveform.WaveError, match="lack sel4"):
         column.pwm_edge(data)
 
 

@@ -73,32 +73,36 @@ def measure(data):
 
 
 def pwm_edge(data):
-    """10 to 90 % rise time of pwm's first edge in row 1's count, the darkest level, where col moves slowest."""
-    for name in ("time", "pwm", "sel1"):
+    """10 to 90 % rise time of pwm's first edge in the count of the darkest of rows 1 to 8 that has one, where col
+    moves slowest, and that row. A row whose pixel never crosses reads 255 and has no edge to time."""
+    for name in ["time", "pwm"] + [f"sel{row}" for row in range(1, ROWS)]:
         if name not in data:
             raise waveform.WaveError(f"the pwm edge waveforms lack {name}")
-    time, pwm, sel = data["time"], data["pwm"], data["sel1"]
-    high = float(np.max(sel))
-    start = waveform.rising(time, sel, high / 2)
-    stop = waveform.rising(time, -sel, -high / 2)
-    if len(start) == 0 or len(stop) == 0 or stop[-1] <= start[0]:
-        raise waveform.WaveError("row 1 has no start and end in sel1")
-    stop = stop[stop > start[0]][0]
+    time, pwm = data["time"], data["pwm"]
     swing = float(np.max(pwm))
     low_crossings = waveform.rising(time, pwm, 0.1 * swing)
-    low_crossings = low_crossings[(low_crossings > start[0] + EDGE_SETTLED) & (low_crossings < stop)]
-    if len(low_crossings) == 0:
-        raise waveform.WaveError("pwm has no rising edge in row 1's count")
     high_crossings = waveform.rising(time, pwm, 0.9 * swing)
-    high_crossings = high_crossings[high_crossings > low_crossings[0]]
-    if len(high_crossings) == 0 or high_crossings[0] > stop:
-        raise waveform.WaveError("pwm's edge in row 1 never reaches 90 %")
-    return (high_crossings[0] - low_crossings[0]) * 1e9
+    for row in range(1, ROWS):
+        sel = data[f"sel{row}"]
+        high = float(np.max(sel))
+        start = waveform.rising(time, sel, high / 2)
+        stop = waveform.rising(time, -sel, -high / 2)
+        if len(start) == 0 or len(stop) == 0 or stop[-1] <= start[0]:
+            raise waveform.WaveError(f"row {row} has no start and end in sel{row}")
+        stop = stop[stop > start[0]][0]
+        low = low_crossings[(low_crossings > start[0] + EDGE_SETTLED) & (low_crossings < stop)]
+        if len(low) == 0:
+            continue
+        rise = high_crossings[high_crossings > low[0]]
+        if len(rise) == 0 or rise[0] > stop:
+            raise waveform.WaveError(f"pwm's edge in row {row} never reaches 90 %")
+        return (rise[0] - low[0]) * 1e9, row
+    raise waveform.WaveError(f"pwm has no rising edge in the count of rows 1 to {ROWS - 1}")
 
 
 def measure_run(data):
     figures = measure(data)
-    figures["pwm_edge_ns"] = pwm_edge(waveform.read(waveform.folder() / "pwm_edge.txt"))
+    figures["pwm_edge_ns"], figures["pwm_edge_row"] = pwm_edge(waveform.read(waveform.folder() / "pwm_edge.txt"))
     return figures
 
 

@@ -43,17 +43,17 @@ models "on the schematic"; the run decks hold the flat extracted pix_array.
 |---|---|---|---|---|---|---|
 | code_step_tt | column | at least 4 codes | 12 codes | tt | | extracted array |
 | code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt, 13 at ss_cold | extracted array |
-| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.478 % FS | ss_cold | 0.243 at tt, 0.272 at ff_hot | extracted array |
+| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.478 % FS | ss_cold | 0.243 at tt, 0.271 at ff_hot | extracted array |
 | fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.478 % FS | ss_cold | as above | extracted array |
 | fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.243 % FS | tt | the row is set at tt alone | extracted array |
 | noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.594 mV | ff_hot | 0.573 at tt, 0.494 at ss_cold | extracted array |
-| pd_current | pd | at most 100 nA | 3.22 nA | ff_hot | 0.28 at tt, 0.05 at ss_cold | extracted array |
-| pd_current_stretch | pd | at most 20 nA (stretch) | 3.22 nA | ff_hot | as above | extracted array |
+| pd_current | pd | at most 100 nA | 4.05 nA | ff_hot | 0.29 at tt, 0.05 at ss_cold | extracted array |
+| pd_current_stretch | pd | at most 20 nA (stretch) | 4.05 nA | ff_hot | as above | extracted array |
 | wake_bias | wake | at most 1 % | 0.432 % | ff_hot | 0.368 at tt, 0.395 at ss_cold | extracted array |
 | wake_code | wake | at most 1 LSB | 0 LSB | all | | extracted array |
 | active_power | column | at most 6 uW | 3.18 uW | tt | | extracted array |
 | reset_loop_pm | reset_loop | at least 45 deg | 85.0 deg | ss_cold | 90.7 at tt, 93.5 at ff_hot | extracted array |
-| model_agreement | model | at most 2 % FS | 0.78 % FS | tt | | model against the extracted array |
+| model_agreement | model | at most 2 % FS | 0.39 % FS | tt | | model against the extracted array |
 | seq_bench | seq_tb | 0 failures | 0 | none bears on it | | RTL in Icarus |
 | seq_reset | seq_reset | 0 unknown outputs | 0 | none bears on it | | RTL in Icarus |
 | seq_route | seq_flow | 0 violations | 0 | routed once | 15 density errors left to the chip's fill | routed block |
@@ -75,10 +75,12 @@ corner), with the ramp slope and the sink current that the same bench measures o
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 218 | 190 | 153 | 113 | 76 | 47 | 27 | 15 | 2343 | 10.55 | 3.18 uW |
 | ss_cold | 231 | 201 | 162 | 120 | 80 | 49 | 28 | 15 | 2095 | 10.37 | 2.84 uW |
-| ff_hot | 202 | 174 | 141 | 105 | 71 | 44 | 25 | 14 | 2646 | 10.74 | 3.65 uW |
+| ff_hot | 202 | 174 | 141 | 105 | 71 | 44 | 25 | 14 | 2646 | 10.74 | 3.66 uW |
 
 The sink current stays within 1.8 % of its tt value, so the slope moves mainly with the MIM
-capacitor's own corner. The sense-node leakage (fpn testbench, sn_leak_pa, from a schematic pixel
+capacitor's own corner. The same bench times pwm's 10 to 90 % edge in the darkest row whose pwm
+rises (row 1 at every corner): 3.24 ns at tt, 3.71 ns at ss_cold and 2.98 ns at ff_hot, against a
+20 ns budget. The sense-node leakage (fpn testbench, sn_leak_pa, from a schematic pixel
 held over the span from V_T to V_T + k A of pixel 7 in the same run) has a mean over the 30
 samples of 0.179 pA at tt, 0.074 pA at ss_cold and 0.479 pA at ff_hot, against a 0.5 pA budget.
 The noise testbench gives a C_SN of 29.9 fF at tt on the extracted array (Miller capacitance
@@ -86,7 +88,7 @@ included) against 25.1 fF on the schematic (a separate `signoff sim ... noise --
 and without `--schematic`).
 
 The model (model/column_model.py) predicts the eight codes from block runs of the same netlists at
-the same corner, and its command bench compares them with one column run: 216 189 153 113 76 47 27
+the same corner, and its command bench compares them with one column run: 217 189 153 113 76 47 27
 14 at tt. Records too long for CI come from the model alone and are written by `make
 model-records` into doc/model_records.md and doc/model/: the transfer curve from 1 pA to 10 nA at
 each corner, the FPN of a 128-column array of 16 rows, and the noise from 0 to 70 C.

@@ -127,15 +127,15 @@ because that configuration is of kind models, although its decks hold the extrac
 | ramp slope (V/s) | 2343 | 2095 | 2646 | | column | extracted array |
 | ramp sink current (nA) | 10.55 | 10.37 | 10.74 | | column | extracted array |
 | pwm rise time, 10 to 90 %, darkest level (ns) | 3.24 | 3.71 | 2.98 | budget 20 | column | extracted array |
-| active power, vdda with ibias (uW) | 3.18 | 2.84 | 3.65 | at most 6 at tt | column | extracted array |
-| FPN at 41 pA, sigma of 30 samples (% FS) | 0.243 | 0.478 | 0.272 | at most 1.0 (0.5 stretch) | fpn | extracted array |
+| active power, vdda with ibias (uW) | 3.18 | 2.84 | 3.66 | at most 6 at tt | column | extracted array |
+| FPN at 41 pA, sigma of 30 samples (% FS) | 0.243 | 0.478 | 0.271 | at most 1.0 (0.5 stretch) | fpn | extracted array |
 | sense-node leakage, mean of 30 samples (pA) | 0.179 | 0.074 | 0.479 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
 | sense-node noise at 70 C, estimate (mV rms) | 0.573 | 0.494 | 0.594 | at most 1.2 | noise | extracted array |
-| power-down current of vdda (nA) | 0.28 | 0.05 | 3.22 | at most 100 (20 stretch) | pd | extracted array |
+| power-down current of vdda (nA) | 0.29 | 0.05 | 4.05 | at most 100 (20 stretch) | pd | extracted array |
 | bias error 5 us after release (%) | 0.368 | 0.395 | 0.432 | at most 1 | wake | extracted array |
 | first row's code against a settled row's (LSB) | 0 | 0 | 0 | at most 1 | wake | extracted array |
 | phase margin of the auto-zero loop (deg) | 90.7 | 85.0 | 93.5 | at least 45 | reset_loop | extracted array |
-| model against the column, largest difference (% FS) | 0.78 | | | at most 2 at tt | model | model against the extracted array |
+| model against the column, largest difference (% FS) | 0.39 | | | at most 2 at tt | model | model against the extracted array |
 
 The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise
 analysis. pix_array.toml holds the drawn array to its own fpn row at tt, 0.243 % FS in the same run,
@@ -164,11 +164,11 @@ doc/model_records.md and doc/model/:
 
 | record | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model against the column in the same run, largest difference (% FS) | 0.78 | 0.78 | 1.56 |
-| gain error against the ideal law at 4.64 pA (% FS) | 1.24 | 6.22 | -5.94 |
-| gain error at 41 pA (% FS) | 0.74 | 2.49 | -1.96 |
+| model against the column in the same run, largest difference (% FS) | 0.39 | 0.78 | 1.56 |
+| gain error against the ideal law at 4.64 pA (% FS) | 1.31 | 6.22 | -5.80 |
+| gain error at 41 pA (% FS) | 0.77 | 2.49 | -1.92 |
 | code 0 from (nA) | 3.16 | 3.55 | 3.16 |
-| FPN of a 128-column, 16-row array at 41 pA (% FS) | 0.239 | 0.207 | 0.240 |
+| FPN of a 128-column, 16-row array at 41 pA (% FS) | 0.239 | 0.207 | 0.239 |
 
 The model's FPN takes its spreads from the kit's mismatch figures on the drawn sizes and leaves out
 the current-factor mismatch, so it agrees with the fpn testbench at tt (0.239 against 0.243 % FS)

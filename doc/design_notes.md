@@ -74,7 +74,8 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Fix: two minimum devices, Mpf and Mnf, fed back from pwm to the inner nodes of the second stage's
   stacks make it a Schmitt trigger, so pwm snaps over once it starts to move. The hysteresis on col
   is 2.19, 2.76 and 2.04 mV at tt, ff_hot and ss_cold (scratch block run of col_out under a 2 mV/us
-  triangle, not kept). The column bench now measures the edge of row 1 (pwm_edge_ns): 3.24 ns at tt, 2.98 ns
+  triangle, not kept). The column bench now measures the edge of the darkest row whose pwm rises (pwm_edge_ns, row 1 at
+  every corner): 3.24 ns at tt, 2.98 ns
   at ff_hot and 3.71 ns at ss_cold, with every code as before (scratch `signoff sim` runs of the
   column bench at each corner). The model bench at tt agrees within 0.39 % FS in the same scratch
   way, and power-down at ff_hot draws 4.05 nA (pd bench).
@@ -335,3 +336,15 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 
 - Seen: when a block run of the model bench failed, the column's ngspice went on running.
 - Fix: the bench starts the column first and stops it when any block run fails.
+
+## The pwm edge measurement hid the lost auto-zero
+
+- Seen: with the pwm edge measurement in the column bench's post, signoff's planted lost auto-zero
+  was no longer caught: the faulted column's darkest rows never trip, the post stopped with "pwm has
+  no rising edge in row 1's count", and code_step_tt gave no value instead of a failing one (CI run
+  of the Schmitt trigger commit on a clean clone).
+- Cause: the edge was timed in row 1 alone, so a column whose row 1 reads 255 had nothing to time,
+  although its codes were all there to judge.
+- Fix: the post times the edge in the darkest of rows 1 to 8 whose pwm rises in the count, and prints
+  that row as pwm_edge_row; with the auto-zero lost that is row 5. A column with no edge in any row
+  still stops the post.

@@ -13,12 +13,12 @@ After the reset opens, SN sits V_inj below V_T. The ramp step couples k A onto i
 | s | V/s | 2463.6 | 2205.0 | 2758.3 |
 | droop | 1/V | 0.194 | 0.198 | 0.181 |
 | C_SN | fF | 24.38 | 25.97 | 23.09 |
-| I_leak | pA | 0.141 | 0.061 | 0.362 |
-| V_inj | mV | 7.78 | 6.78 | 9.75 |
-| dV_trip | mV | 11.28 | -0.72 | 21.22 |
-| dV_miller | mV | 0.83 | -1.53 | 2.46 |
+| I_leak | pA | 0.141 | 0.061 | 0.341 |
+| V_inj | mV | 7.78 | 6.78 | 9.73 |
+| dV_trip | mV | 11.44 | -0.72 | 21.40 |
+| dV_miller | mV | 0.86 | -1.53 | 2.50 |
 | A_v at V_T |  | 15.7 | 157.2 | 13.2 |
-| A_v at the trip |  | 26.4 | 127.6 | 20.8 |
+| A_v at the trip |  | 27.2 | 127.6 | 20.9 |
 
 ## Codes against the column
 
@@ -26,11 +26,11 @@ The specification holds the model to 2 % of full scale at typical. The other cor
 
 | corner | side | 4.64 pA | 8.69 pA | 16.3 pA | 30.4 pA | 56.9 pA | 106.6 pA | 199.5 pA | 373 pA | difference (% FS) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | model | 216 | 189 | 153 | 113 | 76 | 47 | 27 | 14 | 0.78 |
+| tt | model | 217 | 189 | 153 | 113 | 76 | 47 | 27 | 14 | 0.39 |
 | tt | column | 218 | 190 | 153 | 113 | 76 | 47 | 27 | 15 |  |
 | ss_cold | model | 229 | 200 | 161 | 119 | 79 | 49 | 28 | 15 | 0.78 |
 | ss_cold | column | 231 | 201 | 162 | 120 | 80 | 49 | 28 | 15 |  |
-| ff_hot | model | 198 | 173 | 141 | 105 | 70 | 43 | 25 | 13 | 1.56 |
+| ff_hot | model | 198 | 174 | 141 | 105 | 70 | 43 | 25 | 13 | 1.56 |
 | ff_hot | column | 202 | 174 | 141 | 105 | 71 | 44 | 25 | 14 |  |
 
 ## Transfer curve and gain error
@@ -39,9 +39,9 @@ doc/model/transfer_CORNER.csv holds the model's crossing time and code from 1 pA
 
 | corner | gain error at 4.64 pA (% FS) | at 41 pA | at 373 pA | code 0 from |
 |---|---|---|---|---|
-| tt | 1.24 | 0.74 | -0.07 | 3.16 nA |
+| tt | 1.31 | 0.77 | -0.06 | 3.16 nA |
 | ss_cold | 6.22 | 2.49 | 0.17 | 3.55 nA |
-| ff_hot | -5.94 | -1.96 | -0.47 | 3.16 nA |
+| ff_hot | -5.80 | -1.92 | -0.46 | 3.16 nA |
 
 ## Array FPN
 
@@ -57,9 +57,9 @@ Current-factor mismatch is left out. The fpn testbench samples every device of t
 
 | corner | sigma, all pixels (% FS) | within columns (% FS) | between columns (% FS) | sigma of codes (LSB) |
 |---|---|---|---|---|
-| tt | 0.239 | 0.169 | 0.170 | 0.68 |
+| tt | 0.239 | 0.169 | 0.170 | 0.67 |
 | ss_cold | 0.207 | 0.104 | 0.180 | 0.60 |
-| ff_hot | 0.240 | 0.189 | 0.149 | 0.68 |
+| ff_hot | 0.239 | 0.187 | 0.149 | 0.68 |
 
 ## Noise
 
