@@ -43,7 +43,7 @@ models "on the schematic"; the run decks hold the flat extracted pix_array.
 |---|---|---|---|---|---|---|
 | code_step_tt | column | at least 4 codes | 12 codes | tt | | extracted array |
 | code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt, 13 at ss_cold | extracted array |
-| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.478 % FS | ss_cold | 0.243 at tt, 0.271 at ff_hot | extracted array |
+| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.478 % FS | ss_cold | 0.242 at tt, 0.271 at ff_hot | extracted array |
 | fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.478 % FS | ss_cold | as above | extracted array |
 | fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.243 % FS | tt | the row is set at tt alone | extracted array |
 | noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.594 mV | ff_hot | 0.573 at tt, 0.494 at ss_cold | extracted array |
@@ -64,7 +64,9 @@ models "on the schematic"; the run decks hold the flat extracted pix_array.
 
 pix_array.toml also passes DRC (the kit's KLayout deck, zero errors), LVS (netgen, a match) and
 extraction, and its planted layout slip fails LVS as it must. Its verdict is SIGNOFF PASS. The
-verdict of salpix.toml is SIGNOFF OPEN, with every open item in signoff/pending. Its three planted
+verdict of salpix.toml is SIGNOFF PASS as well: every locked row is met. signoff/pending still
+holds the project's own open items (budgets of the plan not met and listed misses of our own
+tests), which signoff does not judge. Its three planted
 faults are caught: the lost auto-zero by code_step_tt, the ramp sink with four times its current
 by model_agreement, and the counter slip by seq_bench.
 
@@ -82,7 +84,7 @@ capacitor's own corner. The same bench times pwm's 10 to 90 % edge in the darkes
 rises (row 1 at every corner): 3.24 ns at tt, 3.71 ns at ss_cold and 2.98 ns at ff_hot, against a
 20 ns budget. The sense-node leakage (fpn testbench, sn_leak_pa, from a schematic pixel
 held over the span from V_T to V_T + k A of pixel 7 in the same run) has a mean over the 30
-samples of 0.179 pA at tt, 0.074 pA at ss_cold and 0.479 pA at ff_hot, against a 0.5 pA budget.
+samples of 0.185 pA at tt, 0.076 pA at ss_cold and 0.484 pA at ff_hot, against a 0.5 pA budget.
 The noise testbench gives a C_SN of 29.9 fF at tt on the extracted array (Miller capacitance
 included) against 25.1 fF on the schematic (a separate `signoff sim ... noise --corner tt`, with
 and without `--schematic`).
@@ -150,7 +152,7 @@ one is missing. The model needs numpy and scipy, and the plots matplotlib.
 
 - Every test: build the netlists, the layout and the co-simulated sequencer from source, measure
   the two kit rules on the GDS, run our own unit tests, then `signoff run` on each configuration in
-  signoff/ (about 18 minutes on 8 cores, the model bench and the faults check being the longest parts):
+  signoff/ (about 25 minutes on 8 cores, the model bench and the faults check being the longest parts):
 
       make test
 

@@ -128,8 +128,8 @@ because that configuration is of kind models, although its decks hold the extrac
 | ramp sink current (nA) | 10.55 | 10.37 | 10.74 | | column | extracted array |
 | pwm rise time, 10 to 90 %, darkest level (ns) | 3.24 | 3.71 | 2.98 | budget 20 | column | extracted array |
 | active power, vdda with ibias (uW) | 3.18 | 2.84 | 3.66 | at most 6 at tt | column | extracted array |
-| FPN at 41 pA, sigma of 30 samples (% FS) | 0.243 | 0.478 | 0.271 | at most 1.0 (0.5 stretch) | fpn | extracted array |
-| sense-node leakage, mean of 30 samples (pA) | 0.179 | 0.074 | 0.479 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
+| FPN at 41 pA, sigma of 30 samples (% FS) | 0.242 | 0.478 | 0.271 | at most 1.0 (0.5 stretch) | fpn | extracted array |
+| sense-node leakage, mean of 30 samples (pA) | 0.185 | 0.076 | 0.484 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
 | sense-node noise at 70 C, estimate (mV rms) | 0.573 | 0.494 | 0.594 | at most 1.2 | noise | extracted array |
 | power-down current of vdda (nA) | 0.29 | 0.05 | 4.05 | at most 100 (20 stretch) | pd | extracted array |
 | bias error 5 us after release (%) | 0.368 | 0.395 | 0.432 | at most 1 | wake | extracted array |
@@ -171,7 +171,7 @@ doc/model_records.md and doc/model/:
 | FPN of a 128-column, 16-row array at 41 pA (% FS) | 0.239 | 0.207 | 0.239 |
 
 The model's FPN takes its spreads from the kit's mismatch figures on the drawn sizes and leaves out
-the current-factor mismatch, so it agrees with the fpn testbench at tt (0.239 against 0.243 % FS)
+the current-factor mismatch, so it agrees with the fpn testbench at tt (0.239 against 0.242 % FS)
 but reads less than half of the testbench's figure at ss_cold. Its noise at 70 C (0.445 mV rms at
 tt, kT/C and the comparator's white noise) leaves out flicker noise and lies below the testbench's
 0.573 mV.
@@ -182,7 +182,7 @@ In the CI run salpix_seq passes its self-checking testbench against a reference 
 from the row timing (row seq_bench, 0 failures in 431963 checks) and its reset test in Icarus (row
 seq_reset, no unknown output after reset). The stock OpenROAD flow routes it on ihp-sg13g2 at 1 MHz, and flow/run_flow.py times
 the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 %
-derate (seq_flow testbench of the CI run, 2.5 minutes of flow):
+derate (seq_flow testbench of the CI run, 3.7 minutes of flow):
 
 | figure | value | limit |
 |---|---|---|
