@@ -36,8 +36,10 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 
 * Gear stops with a timestep too small in power-down at ss and 0 C, where the ramp sink's inner
 * nodes float on femtoamps. The trapezoidal rule runs through it at 1.08 V, and at 1.32 V the
-* supply branches also need 0.1 pA of abstol, as in the co-simulated decks.
-.option method=trap abstol=1e-13
+* supply branches also need 0.1 pA of abstol, as in the co-simulated decks. With col_out's
+* Schmitt trigger the trapezoidal rule stops on pwm's snap at ff, 70 C and a 1.08 V vddd; a
+* 1e16 ohm shunt on every node, 0.1 fA per volt, carries it through.
+.option method=trap abstol=1e-13 rshunt=1e16
 .tran 0.1u 328u
 .save i(vdda) i(vddd) v(pwm)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'

@@ -40,7 +40,9 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 
 * At ss_cold the co-simulated run stops in power-down with 'timestep too small' on the supply
 * branches when currents must converge to 10 fA. 0.1 pA passes and leaves the tt codes unchanged.
-.option abstol=1e-13
+* With col_out's Schmitt trigger the operating point fails at ss, 0 C and 1.32 V, gmin and source
+* stepping too; a 1e16 ohm shunt on every node, 0.1 fA per volt, lets it converge.
+.option abstol=1e-13 rshunt=1e16
 
 .tran 0.1u 0.81m
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(pd_n) v(sel2) v(xcol.vbp) v(xcol.vbn) v(xcol.ramp) @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vds] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vdss] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[gm] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[ids] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vds] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss]

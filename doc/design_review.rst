@@ -27,7 +27,8 @@ what was done about it, and the test or run that covers it now or the work that 
      - The faults check of ``signoff run``: ``autozero_lost`` is caught by code_step_tt.
        ``ramp_sink_four_fingers`` is missed by code_step_tt (it still steps by 6 codes), so it is
        aimed at model_agreement, where the model's slope moves fourfold and the model leaves the
-       column by 2.73 % FS (scratch copy of the tree at tt).
+       column by 2.73 % FS at tt (faults check of the clean-clone CI run; the lost auto-zero
+       there reads 255 in rows 1 to 4, a least step of 0 codes).
    * - R2
      - Five microseconds after release no row has started, so M_pol and the sink carry no current
        and a current-based wake figure reads about 100 %.

@@ -146,7 +146,7 @@ stock flow under `$FLOW_HOME`, Magic, netgen, KLayout (with its Python module un
 one is missing. The model needs numpy and scipy, and the plots matplotlib.
 
 - The main job, the column testbench at tt with the sequencer in the loop, printing the eight codes
-  (about 6.5 minutes, and it prints nothing until the end):
+  (about 9 minutes on 8 cores, one ngspice thread, and it prints nothing until the end):
 
       make column
 
@@ -160,7 +160,7 @@ one is missing. The model needs numpy and scipy, and the plots matplotlib.
   absent) and calls `make test`, then prints signoff/pending.
 
 - Outside CI:
-  - `make crossings` runs the crossing corners (about 3 minutes on 8 cores) and writes
+  - `make crossings` runs the crossing corners (about 6 minutes on 8 cores) and writes
     doc/crossings.md.
   - `make model-records` runs the model bench at the three corners (about 25 minutes) and writes
     doc/model_records.md and doc/model/.

@@ -37,30 +37,30 @@ Each row's verdict and words are signoff's own, from the report.json of the same
 
 | row | limit | verdict | signoff's words |
 |---|---|---|---|
-| pd_current | at most 100 | pass | 3.23 nA (at most 100) at ff_hot_vddd_low; 6 values from 0.052067 to 3.23 |
-| wake_bias | at most 1 | pass | 0.623942 % (at most 1) at ff_hot_low; 6 values from 0.24328 to 0.62394 |
+| pd_current | at most 100 | pass | 4.06384 nA (at most 100) at ff_hot_vddd_low; 6 values from 0.052221 to 4.0638 |
+| wake_bias | at most 1 | pass | 0.623941 % (at most 1) at ff_hot_low; 6 values from 0.24305 to 0.62394 |
 | wake_code | at most 1 | pass | 1 LSB (at most 1) at ss_cold_high; 6 values from 0 to 1 |
-| noise | at most 1.2 | pass | 0.590035 mV rms (at most 1.2) at ff_hot_low temp=70; 4 values from 0.50864 to 0.59003 |
+| noise | at most 1.2 | pass | 0.590034 mV rms (at most 1.2) at ff_hot_low temp=70; 4 values from 0.50864 to 0.59003 |
 | reset_loop_pm | at least 45 | pass | 86.7234 deg (at least 45) at ss_cold_bcs; 4 values from 86.723 to 93.451 |
-| fpn_crossing | none (stretch) | printed | measured on the schematic: 40.5324 % FS (no limit) at ss_cold_high; 4 values from 32.188 to 41.626 |
-| scene_load | none (stretch) | printed | measured on the schematic: 240.226 us (no limit) at ss_cold_high iph_idle=0; 8 values from 189.12 to 244.44 |
+| fpn_crossing | none (stretch) | printed | measured on the schematic: 40.5386 % FS (no limit) at ss_cold_high; 4 values from 32.193 to 41.638 |
+| scene_load | none (stretch) | printed | measured on the schematic: 240.259 us (no limit) at ss_cold_high iph_idle=0; 8 values from 189.14 to 244.47 |
 
 ## Values
 
 | row | limit | where | value | unit | netlist |
 |---|---|---|---|---|---|
-| pd_current | at most 100 | ss_cold_high | 0.1166 | nA | schematic |
-| pd_current | at most 100 | ff_hot_low | 2.237 | nA | schematic |
-| pd_current | at most 100 | ff_hot_wcs | 3.215 | nA | schematic |
-| pd_current | at most 100 | ss_cold_bcs | 0.05207 | nA | schematic |
-| pd_current | at most 100 | ff_hot_vddd_low | 3.23 | nA | schematic |
-| pd_current | at most 100 | ss_cold_vddd_high | 0.05209 | nA | schematic |
-| wake_bias | at most 1 | ss_cold_high | 0.2433 | % | schematic |
+| pd_current | at most 100 | ss_cold_high | 0.1167 | nA | schematic |
+| pd_current | at most 100 | ff_hot_low | 2.943 | nA | schematic |
+| pd_current | at most 100 | ff_hot_wcs | 4.049 | nA | schematic |
+| pd_current | at most 100 | ss_cold_bcs | 0.05224 | nA | schematic |
+| pd_current | at most 100 | ff_hot_vddd_low | 4.064 | nA | schematic |
+| pd_current | at most 100 | ss_cold_vddd_high | 0.05222 | nA | schematic |
+| wake_bias | at most 1 | ss_cold_high | 0.2431 | % | schematic |
 | wake_bias | at most 1 | ff_hot_low | 0.6239 | % | schematic |
 | wake_bias | at most 1 | ff_hot_wcs | 0.4338 | % | schematic |
 | wake_bias | at most 1 | ss_cold_bcs | 0.3937 | % | schematic |
-| wake_bias | at most 1 | ff_hot_vddd_low | 0.4292 | % | schematic |
-| wake_bias | at most 1 | ss_cold_vddd_high | 0.3899 | % | schematic |
+| wake_bias | at most 1 | ff_hot_vddd_low | 0.4291 | % | schematic |
+| wake_bias | at most 1 | ss_cold_vddd_high | 0.3905 | % | schematic |
 | wake_code | at most 1 | ss_cold_high | 1 | LSB | schematic |
 | wake_code | at most 1 | ff_hot_low | 0 | LSB | schematic |
 | wake_code | at most 1 | ff_hot_wcs | 1 | LSB | schematic |
@@ -75,15 +75,15 @@ Each row's verdict and words are signoff's own, from the report.json of the same
 | reset_loop_pm | at least 45 | ff_hot_low | 92.65 | deg | schematic |
 | reset_loop_pm | at least 45 | ff_hot_wcs | 93.45 | deg | schematic |
 | reset_loop_pm | at least 45 | ss_cold_bcs | 86.72 | deg | schematic |
-| fpn_crossing | none | ss_cold_high | 40.53 | % FS | schematic |
-| fpn_crossing | none | ff_hot_low | 33.75 | % FS | schematic |
-| fpn_crossing | none | ff_hot_wcs | 41.63 | % FS | schematic |
+| fpn_crossing | none | ss_cold_high | 40.54 | % FS | schematic |
+| fpn_crossing | none | ff_hot_low | 33.76 | % FS | schematic |
+| fpn_crossing | none | ff_hot_wcs | 41.64 | % FS | schematic |
 | fpn_crossing | none | ss_cold_bcs | 32.19 | % FS | schematic |
-| scene_load | none | ss_cold_high iph_idle=0 | 240.2 | us | schematic |
-| scene_load | none | ss_cold_high iph_idle=373p | 239.9 | us | schematic |
+| scene_load | none | ss_cold_high iph_idle=0 | 240.3 | us | schematic |
+| scene_load | none | ss_cold_high iph_idle=373p | 240 | us | schematic |
 | scene_load | none | ff_hot_low iph_idle=0 | 196.5 | us | schematic |
-| scene_load | none | ff_hot_low iph_idle=373p | 196.7 | us | schematic |
-| scene_load | none | ff_hot_wcs iph_idle=0 | 244.1 | us | schematic |
-| scene_load | none | ff_hot_wcs iph_idle=373p | 244.4 | us | schematic |
-| scene_load | none | ss_cold_bcs iph_idle=0 | 189.4 | us | schematic |
+| scene_load | none | ff_hot_low iph_idle=373p | 196.8 | us | schematic |
+| scene_load | none | ff_hot_wcs iph_idle=0 | 244.2 | us | schematic |
+| scene_load | none | ff_hot_wcs iph_idle=373p | 244.5 | us | schematic |
+| scene_load | none | ss_cold_bcs iph_idle=0 | 189.5 | us | schematic |
 | scene_load | none | ss_cold_bcs iph_idle=373p | 189.1 | us | schematic |

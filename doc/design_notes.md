@@ -348,3 +348,16 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Fix: the post times the edge in the darkest of rows 1 to 8 whose pwm rises in the count, and prints
   that row as pwm_edge_row; with the auto-zero lost that is row 5. A column with no edge in any row
   still stops the post.
+
+## The Schmitt trigger stopped two crossing runs
+
+- Seen: after col_out's second stage became a Schmitt trigger, `make crossings` gave no value for
+  pd at ff_hot_vddd_low (ngspice: "Timestep too small" at 25.83 us, the instant pwm snaps high) and
+  for wake at ss_cold_high (the operating point failed, gmin and source stepping too). The three
+  main corners of the CI run had passed.
+- Cause: numerical. The feedback pair snaps pwm over on the femtofarad internal nodes of the
+  stacks, which the pd bench's trapezoidal rule cannot follow, and the bistable stage gives Newton
+  two answers at the operating point.
+- Fix: the pd and wake benches set a 1e16 ohm shunt on every node (rshunt, 0.1 fA per volt). In
+  scratch copies of the failed decks it carried both through, and the pd figure at ff_hot_vddd_low
+  reads 4.064 nA with it, against 4.064 nA with Gear's rule instead; the design is unchanged.
