@@ -152,7 +152,8 @@ one is missing. The model needs numpy and scipy, and the plots matplotlib.
 
 - Every test: build the netlists, the layout and the co-simulated sequencer from source, measure
   the two kit rules on the GDS, run our own unit tests, then `signoff run` on each configuration in
-  signoff/ (about 25 minutes on 8 cores, the model bench and the faults check being the longest parts):
+  signoff/ (25 to 31 minutes on 8 cores in two clean-clone runs, the column bench, the model bench
+  and the faults check being the longest parts):
 
       make test
 
