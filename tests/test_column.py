@@ -150,6 +150,16 @@ def test_absent_file_fails(tmp_path):
         waveform.read(tmp_path / "column.txt")
 
 
+
+def test_require_names_every_missing_vector():
+    waveform.require({"time": 1, "pwm": 2}, ["time", "pwm"], "pwm edge")
+    with pytest.raises(waveform.WaveError, match="the pwm edge waveforms lack sel1, sel2$"):
+        waveform.require({"time": 1}, ["time", "sel1", "sel2"], "pwm edge")
+    with pytest.raises(waveform.WaveError, match="lack sel2, sel1$"):
+        waveform.require({"time": 1}, ["sel2", "time", "sel1"], "pwm edge")
+    with pytest.raises(waveform.WaveError, match="lack time$"):
+        waveform.require({}, ["time"], "column")
+
 # PWM EDGE
 ROW_START, ROW_LENGTH = 300e-6, 266e-6  # row 1 (sel1) starts at 300 us, row r at ROW_START + (r - 1) * ROW_LENGTH
 

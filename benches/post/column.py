@@ -37,9 +37,7 @@ def ramp_slope(data, start, stop):
 
 
 def measure(data):
-    for name in ["time", "code_valid", "vdda", "i_vdda", "sel1", "sel2", "ramp", "sink_ids"] + [f"code{bit}" for bit in range(8)] + [f"row{bit}" for bit in range(4)]:
-        if name not in data:
-            raise waveform.WaveError(f"the column waveforms lack {name}")
+    waveform.require(data, ["time", "code_valid", "vdda", "i_vdda", "sel1", "sel2", "ramp", "sink_ids"] + [f"code{bit}" for bit in range(8)] + [f"row{bit}" for bit in range(4)], "column")
     time, high = data["time"], float(np.max(data["code_valid"]))
     if high < 0.5:
         raise waveform.WaveError("code_valid never rises")
@@ -75,9 +73,7 @@ def measure(data):
 def pwm_edge(data):
     """10 to 90 % rise time of pwm's first edge in the count of the darkest of rows 1 to 8 that has one, where col
     moves slowest, and that row. A row whose pixel never crosses reads 255 and has no edge to time."""
-    for name in ["time", "pwm"] + [f"sel{row}" for row in range(1, ROWS)]:
-        if name not in data:
-            raise waveform.WaveError(f"the pwm edge waveforms lack {name}")
+    waveform.require(data, ["time", "pwm"] + [f"sel{row}" for row in range(1, ROWS)], "pwm edge")
     time, pwm = data["time"], data["pwm"]
     swing = float(np.max(pwm))
     low_crossings = waveform.rising(time, pwm, 0.1 * swing)

@@ -25,9 +25,7 @@ def gm_over_i(data, device, moment):
 
 
 def measure(data):
-    missing = [name for name in NAMES + [f"code{bit}" for bit in range(8)] + [f"row{bit}" for bit in range(4)] if name not in data]
-    if missing:
-        raise waveform.WaveError(f"the wake waveforms lack {', '.join(missing)}")
+    waveform.require(data, NAMES + [f"code{bit}" for bit in range(8)] + [f"row{bit}" for bit in range(4)], "wake")
     time, high = data["time"], float(np.max(data["pd_n"]))
 
     # moments

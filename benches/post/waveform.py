@@ -31,6 +31,13 @@ def read(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
+def require(data, names, what):
+    """Fail unless data holds every vector in names, naming all that are missing."""
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise WaveError(f"the {what} waveforms lack {', '.join(missing)}")
+
+
 def rising(time, signal, level):
     """Times at which signal crosses level upwards, interpolated."""
     above = signal >= level
