@@ -8,7 +8,7 @@ Salpix FPN: one row of pixel 7 at mid light, stopped after its edge
 .param t0=2u iph=41p
 
 * ROW CONTROLS
-Xdrive vddd sel7 rst7 ramp_rst ramp_pre pd_n low row_drivers t0={t0}
+Xdrive vddd sel7 rst7 ramp_rst ramp_pre az pd_n low row_drivers t0={t0}
 
 * LIGHT
 Iph0 sn0 0 {iph}
@@ -32,7 +32,7 @@ Iph15 sn15 0 {iph}
 Xcol vdda 0 vddd ibias vref_ramp pd_n low
 + low low low low low low low low rst7 low low low low low low low
 + low low low low low low low low sel7 low low low low low low low
-+ ramp_rst ramp_pre
++ ramp_rst ramp_pre az
 + sn15 sn14 sn13 sn12 sn11 sn10 sn9 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
 + pwm salpix_col
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1

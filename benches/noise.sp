@@ -14,7 +14,7 @@ Rvref_reset vref_reset 0 1k
 Xreset vdda 0 vddd ibias_reset vref_reset vddd 0
 + 0 0 0 0 0 0 0 0 vddd 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 vddd 0 0 0 0 0 0 0
-+ vddd 0
++ vddd 0 vddd
 + reset_sn15 reset_sn14 reset_sn13 reset_sn12 reset_sn11 reset_sn10 reset_sn9 reset_sn8 sn_reset reset_sn6 reset_sn5 reset_sn4 reset_sn3 reset_sn2 reset_sn1 reset_sn0
 + pwm_reset salpix_col
 Iph_reset sn_reset 0 dc 41p ac 1
@@ -28,7 +28,7 @@ Rvref_trip vref_trip 0 1k
 Xtrip vdda 0 vddd ibias_trip vref_trip vddd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 vddd 0 0 0 0 0 0 0
-+ vddd 0
++ vddd 0 0
 + trip_sn15 trip_sn14 trip_sn13 trip_sn12 trip_sn11 trip_sn10 trip_sn9 trip_sn8 sn_trip trip_sn6 trip_sn5 trip_sn4 trip_sn3 trip_sn2 trip_sn1 trip_sn0
 + pwm_trip salpix_col
 Vsn sn_trip 0 dc 0.4 ac 1

@@ -5,7 +5,7 @@ Salpix power-down: a bright row, then 60 us of power-down
 .param t0=2u tpd=268u iph=373p
 
 * ROW CONTROLS
-Xdrive vddd sel0 rst0 ramp_rst ramp_pre pd_n low row_drivers t0={t0} tend={tpd} tpd={tpd}
+Xdrive vddd sel0 rst0 ramp_rst ramp_pre az pd_n low row_drivers t0={t0} tend={tpd} tpd={tpd}
 
 * LIGHT
 Iph0 sn0 0 {iph}
@@ -29,7 +29,7 @@ Iph15 sn15 0 {iph}
 Xcol vdda 0 vddd ibias vref_ramp pd_n low
 + low low low low low low low low low low low low low low low rst0
 + low low low low low low low low low low low low low low low sel0
-+ ramp_rst ramp_pre
++ ramp_rst ramp_pre az
 + sn15 sn14 sn13 sn12 sn11 sn10 sn9 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
 + pwm salpix_col
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1

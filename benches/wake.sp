@@ -7,7 +7,7 @@ Salpix wake-up: rows 0 to 2 after power-down, bias against its late value
 Vclk clk 0 pulse(0 {vddd} 0.5u 10n 10n 490n 1u)
 Vrstn rst_n 0 pwl(0 0 1.5u 0 1.51u {vddd})
 Vpd pd_req 0 pwl(0 {vddd} 2.5u {vddd} 2.51u 0)
-Xseq vddd clk rst_n pd_req pwm_d pd_n wake rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ramp_rst ramp_pre code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid
+Xseq vddd clk rst_n pd_req pwm_d pd_n wake rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ramp_rst ramp_pre az code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid
 + seq_io
 
 * LIGHT
@@ -33,7 +33,7 @@ Iph15 sn15 0 41p
 Xcol vdda 0 vddd ibias vref_ramp pd_n wake
 + rst15 rst14 rst13 rst12 rst11 rst10 rst9 rst8 rst7 rst6 rst5 rst4 rst3 rst2 rst1 rst0
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ ramp_rst ramp_pre
++ ramp_rst ramp_pre az
 + sn15 sn14 sn13 sn12 sn11 sn10 sn9 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
 + pwm salpix_col
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1

@@ -8,7 +8,10 @@ T {Column output} 0 -760 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -670 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 0 -640 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 0 -610 0 0 {name=p3 lab=col}
-C {opin.sym} 0 -580 0 0 {name=p4 lab=pwm}
+C {ipin.sym} 0 -580 0 0 {name=p5 lab=az}
+C {ipin.sym} 0 -550 0 0 {name=p6 lab=pd_n}
+C {ipin.sym} 0 -520 0 0 {name=p7 lab=vbp}
+C {opin.sym} 0 -490 0 0 {name=p4 lab=pwm}
 C {sym/lv_pmos.sym} 400 -640 0 0 {name=Mp1 w=0.6u l=1.5u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -610 0 1 {name=l1 lab=col_n}
 C {lab_pin.sym} 380 -640 0 0 {name=l2 lab=col}

@@ -110,12 +110,12 @@ def row_deck(header, cells_path, root):
 .include "{cells_path}"
 .include "{root}/design/salpix_col.spice"
 .include "{root}/benches/include/supplies.spice"
-Xdrive vddd sel rst ramp_rst ramp_pre pd_n low row_drivers t0={T0:g}
+Xdrive vddd sel rst ramp_rst ramp_pre az pd_n low row_drivers t0={T0:g}
 {light}
 Xcol vdda 0 vddd ibias vref_ramp pd_n low
 + {ports(PIXEL, 'rst', 'low')}
 + {ports(PIXEL, 'sel', 'low')}
-+ ramp_rst ramp_pre
++ ramp_rst ramp_pre az
 + {sense}
 + pwm salpix_col
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
@@ -148,7 +148,7 @@ Xbias_{name} vdda 0 ibias_{name} vddd vbp_{name} vbn_{name} col_{name} col_bias
 Xwake_{name} vdda 0 0 vbp_{name} vbn_{name} wake_bias
 Xramp_{name} vdda 0 vbn_{name} vref_{name} {control} 0 ramp_{name} ramp_gen
 Xarray_{name} vdda 0 vbp_{name} col_{name} ramp_{name} {ports(PIXEL, control, '0')} {ports(PIXEL, 'vddd', '0')} {ports(PIXEL, f'sn_{name}', '0')} pix_array
-Xout_{name} vdda 0 col_{name} pwm_{name} col_out
+Xout_{name} vdda 0 col_{name} {control} vddd vbp_{name} pwm_{name} col_out
 XBpwm_{name} pwmd_{name} pwm_{name} vddd 0 sg13g2_buf_1
 """
 
@@ -183,7 +183,7 @@ Vramp_h ramp_h 0 dc 0.3
 
 * OUTPUT CHAIN ALONE
 Vcol_o col_o 0 dc 0
-Xout_o vdda 0 col_o pwm_o col_out
+Xout_o vdda 0 col_o 0 vddd vbp_c pwm_o col_out
 XBpwm_o pwmd_o pwm_o vddd 0 sg13g2_buf_1
 
 .option itl1=500 gminsteps=50

@@ -15,6 +15,7 @@ module salpix_seq #(
     output logic [15:0] sel,
     output logic        ramp_rst,
     output logic        ramp_pre,
+    output logic        az,
     output logic [7:0]  code,
     output logic [3:0]  code_row,
     output logic        code_valid
@@ -22,6 +23,7 @@ module salpix_seq #(
 
     // ROW TIMING (clocks from the row start)
     localparam int RESET_END    = 9;    // rst[r] falls, precharge at the next falling edge
+    localparam int AZ_END       = 8;    // az falls at the falling edge of this clock
     localparam int COUNT_START  = 10;   // ramp_pre falls, the count starts
     localparam int ROW_END      = 265;  // last clock of a 266-clock row
     localparam int SYNC_LATENCY = 2;    // clocks from a pwm sample to pwm_sync
@@ -47,6 +49,7 @@ module salpix_seq #(
 
     logic        ramp_hold, ramp_hold_late;
     logic        precharge, precharge_late;
+    logic        az_reset, az_keep;
 
     logic        in_row;
     logic        last_look;
@@ -157,6 +160,7 @@ module salpix_seq #(
             sel        <= '0;
             ramp_hold  <= 1'b1;
             precharge  <= 1'b0;
+            az_reset   <= 1'b0;
             code       <= '0;
             code_row   <= '0;
             code_valid <= 1'b0;
@@ -170,6 +174,7 @@ module salpix_seq #(
             wake       <= (state_next == WAKE);
             sel        <= in_row ? (16'd1 << row_next) : '0;
             rst        <= (in_row && tick_next < 9'(RESET_END)) ? (16'd1 << row_next) : '0;
+            az_reset   <= in_row && tick_next < 9'(RESET_END);
             ramp_hold  <= !(in_row && tick_next >= 9'(RESET_END));
             precharge  <= in_row && tick_next == 9'(RESET_END);
             code_valid <= issue;
@@ -185,9 +190,11 @@ module salpix_seq #(
         if (!rst_n) begin
             ramp_hold_late <= 1'b1;
             precharge_late <= 1'b0;
+            az_keep        <= 1'b1;
         end else begin
             ramp_hold_late <= ramp_hold;
             precharge_late <= precharge;
+            az_keep        <= !(state == ROW && tick >= 9'(AZ_END) && tick != 9'(ROW_END));
         end
     end
 
@@ -195,5 +202,9 @@ module salpix_seq #(
     // the same edge, so neither output can glitch.
     assign ramp_rst = ramp_hold | ramp_hold_late;
     assign ramp_pre = precharge & precharge_late;
+
+    // az rises with rst and falls half a clock before it, so col_out stores col while the pixel
+    // is still in reset. az_keep returns high half a clock before the next row starts.
+    assign az = az_reset & az_keep;
 
 endmodule

@@ -108,7 +108,7 @@ Xbias vdda 0 ibias vddd vbp vbn col col_bias
 Xwake vdda 0 0 vbp vbn wake_bias
 Xramp vdda 0 vbn vref_ramp vddd 0 ramp ramp_gen
 Xarray vdda 0 vbp col ramp {control('vddd')} {control('vddd')} {sense} sn_drv{ROW} pix_array_loop
-Xout vdda 0 col pwm col_out
+Xout vdda 0 col vddd vddd vbp pwm col_out
 Iph sn{ROW} 0 41p
 Vinj sn{ROW} sn_drv{ROW} dc 0 ac 1
 Iinj 0 sn{ROW} dc 0 ac 0
