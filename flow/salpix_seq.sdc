@@ -30,9 +30,9 @@ set_max_delay 20 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
 # ANALOG ROWS
-# ramp_rst and ramp_pre merge a rising-edge and a falling-edge flop, so the rows are held to
+# ramp_rst, ramp_pre and az merge a rising-edge and a falling-edge flop, so the rows are held to
 # both edges. Every row edge then settles within 20 ns of the clock edge that launched it.
-set rows [get_ports {pd_n wake rst[*] sel[*] ramp_rst ramp_pre}]
+set rows [get_ports {pd_n wake rst[*] sel[*] ramp_rst ramp_pre az}]
 set_output_delay {*}$outside -max 480 $rows
 set_output_delay {*}$outside -min 0 $rows
 set_output_delay {*}$outside -clock_fall -add_delay -max 480 $rows

@@ -15,6 +15,7 @@ module salpix_seq_ref #(
     output logic [15:0] sel,
     output logic        ramp_rst,
     output logic        ramp_pre,
+    output logic        az,
     output logic [7:0]  code,
     output logic [3:0]  code_row,
     output logic        code_valid
@@ -23,6 +24,7 @@ module salpix_seq_ref #(
     // ROW TIMING, CLOCKS FROM THE ROW START
     localparam int ROW_LENGTH = 266;
     localparam int RESET_FALL = 9;      // ramp_rst and ramp_pre switch half a clock later
+    localparam int AZ_FALL = 8;         // az falls half a clock after this clock's edge
     localparam int COUNT_START = 10;
     localparam int LAST_SAMPLE = ROW_LENGTH - 1;
     localparam int SYNC_STAGES = 2;     // clocks from an input sample to the logic that acts on it
@@ -67,6 +69,7 @@ module salpix_seq_ref #(
         rst      = (mode == READING && phase < RESET_FALL) ? one_hot(row) : '0;
         ramp_rst = !(mode == READING && phase > RESET_FALL);
         ramp_pre = 1'b0;
+        az       = (mode == READING && phase <= AZ_FALL);
     endtask
 
     // RISING EDGE
@@ -165,6 +168,8 @@ module salpix_seq_ref #(
         end else if (mode == READING && phase == RESET_FALL) begin
             ramp_rst = 1'b0;
             ramp_pre = 1'b1;
+        end else if (mode == READING && phase == AZ_FALL) begin
+            az = 1'b0;
         end
     end
 

@@ -6,20 +6,20 @@ module salpix_seq_reset_tb;
     localparam int PERIOD      = 1000;
     localparam int LOOK        = 100;    // ns between looks at the outputs
     localparam int CYCLE_LIMIT = 2000;
-    localparam int BITS        = 49;
+    localparam int BITS        = 50;
 
     logic clk = 1'b0;
     logic rst_n;
     logic pd_req;
     logic pwm;
 
-    logic        pd_n, wake, ramp_rst, ramp_pre, code_valid;
+    logic        pd_n, wake, ramp_rst, ramp_pre, az, code_valid;
     logic [15:0] rst, sel;
     logic [7:0]  code;
     logic [3:0]  code_row;
 
     salpix_seq dut (
-        .clk, .rst_n, .pd_req, .pwm, .pd_n, .wake, .rst, .sel, .ramp_rst, .ramp_pre,
+        .clk, .rst_n, .pd_req, .pwm, .pd_n, .wake, .rst, .sel, .ramp_rst, .ramp_pre, .az,
         .code, .code_row, .code_valid
     );
 
@@ -41,7 +41,7 @@ module salpix_seq_reset_tb;
     int              looks = 0;
     int              codes_seen = 0;
 
-    assign outputs = {pd_n, wake, rst, sel, ramp_rst, ramp_pre, code, code_row, code_valid};
+    assign outputs = {pd_n, wake, rst, sel, ramp_rst, ramp_pre, az, code, code_row, code_valid};
 
     // The looks fall between clock edges, so every output has settled.
     initial #(LOOK / 3) forever begin

@@ -31,25 +31,25 @@ module salpix_seq_tb;
     logic pd_req;
     logic pwm;
 
-    logic        pd_n, wake, ramp_rst, ramp_pre, code_valid;
+    logic        pd_n, wake, ramp_rst, ramp_pre, az, code_valid;
     logic [15:0] rst, sel;
     logic [7:0]  code;
     logic [3:0]  code_row;
 
-    logic        ref_pd_n, ref_wake, ref_ramp_rst, ref_ramp_pre, ref_code_valid;
+    logic        ref_pd_n, ref_wake, ref_ramp_rst, ref_ramp_pre, ref_az, ref_code_valid;
     logic [15:0] ref_rst, ref_sel;
     logic [7:0]  ref_code;
     logic [3:0]  ref_code_row;
 
     salpix_seq dut (
-        .clk, .rst_n, .pd_req, .pwm, .pd_n, .wake, .rst, .sel, .ramp_rst, .ramp_pre,
+        .clk, .rst_n, .pd_req, .pwm, .pd_n, .wake, .rst, .sel, .ramp_rst, .ramp_pre, .az,
         .code, .code_row, .code_valid
     );
 
     salpix_seq_ref reference (
         .clk, .rst_n, .pd_req, .pwm,
         .pd_n(ref_pd_n), .wake(ref_wake), .rst(ref_rst), .sel(ref_sel),
-        .ramp_rst(ref_ramp_rst), .ramp_pre(ref_ramp_pre), .code(ref_code),
+        .ramp_rst(ref_ramp_rst), .ramp_pre(ref_ramp_pre), .az(ref_az), .code(ref_code),
         .code_row(ref_code_row), .code_valid(ref_code_valid)
     );
 
@@ -89,6 +89,7 @@ module salpix_seq_tb;
         check(sel === ref_sel, $sformatf("sel %h, reference %h", sel, ref_sel));
         check(ramp_rst === ref_ramp_rst, $sformatf("ramp_rst %b, reference %b", ramp_rst, ref_ramp_rst));
         check(ramp_pre === ref_ramp_pre, $sformatf("ramp_pre %b, reference %b", ramp_pre, ref_ramp_pre));
+        check(az === ref_az, $sformatf("az %b, reference %b", az, ref_az));
         check(code_valid === ref_code_valid, $sformatf("code_valid %b, reference %b", code_valid, ref_code_valid));
         check(code === ref_code, $sformatf("code %0d, reference %0d", code, ref_code));
         check(code_row === ref_code_row, $sformatf("code_row %0d, reference %0d", code_row, ref_code_row));
@@ -102,8 +103,8 @@ module salpix_seq_tb;
 
     // GLITCHES
     // Each output must change no more often than the looks after the edges see it change.
-    int events [7];
-    int seen_changes [7];
+    int events [8];
+    int seen_changes [8];
 
     always @(pd_n) events[0]++;
     always @(wake) events[1]++;
@@ -112,6 +113,7 @@ module salpix_seq_tb;
     always @(ramp_rst) events[4]++;
     always @(ramp_pre) events[5]++;
     always @(code_valid) events[6]++;
+    always @(az) events[7]++;
 
     // ROW PLANS
     int plan_time [$];
@@ -179,7 +181,7 @@ module salpix_seq_tb;
 
     // CONTRACT TIMING OF THE DUT
     // Literal times from the row start, independent of the reference.
-    logic        last_pd_n, last_wake, last_ramp_rst, last_ramp_pre, last_code_valid;
+    logic        last_pd_n, last_wake, last_ramp_rst, last_ramp_pre, last_az, last_code_valid;
     logic [15:0] last_rst, last_sel;
     longint      row_start = 0, release_time = 0, valid_rise = 0;
     longint      row_start_of [16];
@@ -243,6 +245,7 @@ module salpix_seq_tb;
             check((sel & (sel - 16'd1)) == '0, $sformatf("sel %h is not one line", sel));
             check(rst == sel, $sformatf("row start: rst %h with sel %h", rst, sel));
             check(ramp_rst && !ramp_pre && pd_n && !wake, "row start: ramp_rst, ramp_pre, pd_n or wake wrong");
+            check(az, "row start: az low");
             if (last_sel != '0) begin
                 check(now - row_start == ROW_NS, $sformatf("row %0d lasted %0d ns", last_row, now - row_start));
                 check(index == (last_row + 1) % 16, $sformatf("row %0d followed row %0d", index, last_row));
@@ -270,6 +273,14 @@ module salpix_seq_tb;
                   $sformatf("ramp_pre fell %0d ns into the row", now - row_start));
         if (!last_ramp_rst && ramp_rst)
             check((sel != last_sel && sel != '0) || (last_pd_n && !pd_n), "ramp_rst rose away from a row start or abort");
+        if (last_az && !az)
+            check(now - row_start == 8 * PERIOD + PERIOD / 2 || (last_pd_n && !pd_n),
+                  $sformatf("az fell %0d ns into the row", now - row_start));
+        if (!last_az && az)
+            check(sel != last_sel && sel != '0, "az rose away from a row start");
+        if (az)
+            check(rst == sel && rst != '0 && now - row_start < 8 * PERIOD + PERIOD / 2,
+                  $sformatf("az high %0d ns into the row with rst %h", now - row_start, rst));
         if (last_sel != '0 && sel == '0)
             check(last_pd_n && !pd_n, "sel fell without an abort");
         if (rst != '0)
@@ -282,7 +293,7 @@ module salpix_seq_tb;
             release_time = now;
         end
         if (last_pd_n && !pd_n) begin
-            check(sel == '0 && rst == '0 && !wake && ramp_rst && !ramp_pre, "abort left a control line active");
+            check(sel == '0 && rst == '0 && !wake && !az && ramp_rst && !ramp_pre, "abort left a control line active");
             check(caused(1'b0, now), "pd_n fell without pd_req rising 2 to 3 clocks before");
         end
         if (last_wake && !wake)
@@ -306,6 +317,7 @@ module salpix_seq_tb;
         if (ramp_rst !== last_ramp_rst) seen_changes[4]++;
         if (ramp_pre !== last_ramp_pre) seen_changes[5]++;
         if (code_valid !== last_code_valid) seen_changes[6]++;
+        if (az !== last_az) seen_changes[7]++;
     endtask
 
     always @(clk) begin
@@ -329,6 +341,7 @@ module salpix_seq_tb;
             last_sel        = sel;
             last_ramp_rst   = ramp_rst;
             last_ramp_pre   = ramp_pre;
+            last_az         = az;
             last_code_valid = code_valid;
         end
     end
