@@ -4,7 +4,12 @@ Salpix column: eight light levels, sequencer in the loop
 .include include/supplies.spice
 
 * CLOCK AND SEQUENCER CONTROLS
-Vclk clk 0 pulse(0 {vddd} 0.5u 10n 10n 490n 1u)
+* The clock drives only the sequencer's input bridge, which reads it at the simulator's own time
+* points. Its edges are smooth, about 30 ns, so that they set no breakpoints: a pulse source's
+* corners forced some twenty extra steps a clock, two thirds of the run's time points. Each edge
+* then reaches the sequencer up to one time step late, 0.1 us at most, alike for the count start
+* and the pwm samples.
+Bclk clk 0 V = time < 0.25u ? 0 : {vddd}/2*(1+tanh(20*sin(2*pi*1e6*(time-0.5u))))
 Vrstn rst_n 0 pwl(0 0 1.5u 0 1.51u {vddd})
 Vpd pd_req 0 pwl(0 {vddd} 2.5u {vddd} 2.51u 0)
 Xseq vddd clk rst_n pd_req pwm_d pd_n wake rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ramp_rst ramp_pre az code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid
@@ -42,7 +47,7 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 * branches when currents must converge to 10 fA. 0.1 pA passes and leaves the tt codes unchanged.
 .option abstol=1e-13
 
-.tran 0.1u 2.2m
+.tran 0.1u 2.2m 0 0.1u
 .save v(pwm) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(vdda) i(vdda) v(xcol.ramp) @n.xcol.xramp.xmsink1.nsg13_lv_nmos[ids]
 
 .control

@@ -4,7 +4,12 @@ Salpix wake-up: rows 0 to 2 after power-down, bias against its late value
 .include include/supplies.spice
 
 * CLOCK AND SEQUENCER CONTROLS
-Vclk clk 0 pulse(0 {vddd} 0.5u 10n 10n 490n 1u)
+* The clock drives only the sequencer's input bridge, which reads it at the simulator's own time
+* points. Its edges are smooth, about 30 ns, so that they set no breakpoints: a pulse source's
+* corners forced some twenty extra steps a clock, two thirds of the run's time points. Each edge
+* then reaches the sequencer up to one time step late, 0.1 us at most, alike for the count start
+* and the pwm samples.
+Bclk clk 0 V = time < 0.25u ? 0 : {vddd}/2*(1+tanh(20*sin(2*pi*1e6*(time-0.5u))))
 Vrstn rst_n 0 pwl(0 0 1.5u 0 1.51u {vddd})
 Vpd pd_req 0 pwl(0 {vddd} 2.5u {vddd} 2.51u 0)
 Xseq vddd clk rst_n pd_req pwm_d pd_n wake rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ramp_rst ramp_pre az code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid
@@ -44,7 +49,7 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 * stepping too; a 1e16 ohm shunt on every node, 0.1 fA per volt, lets it converge.
 .option abstol=1e-13 rshunt=1e16
 
-.tran 0.1u 0.81m
+.tran 0.1u 0.81m 0 0.1u
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(pd_n) v(sel2) v(xcol.vbp) v(xcol.vbn) v(xcol.ramp) @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vds] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vdss] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[gm] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[ids] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vds] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss]
 
 * The diodes of col_bias stay schematic and are the mirrors' own unit devices, so their gm/I is

@@ -8,7 +8,7 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CLOCK = 1e-6
 FULL_SCALE = 256
-LAST_EDGE = 253  # an edge later into the count is seen after the row's last look and reads 255
+LAST_EDGE = 255  # the row's last look sees edges up to 255 us into the count; a later one reads 255
 NO_EDGE = 255
 
 

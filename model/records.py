@@ -146,7 +146,7 @@ def note(figures, params, fpn, noise):
         "slope s loses droop per volt of fall, fitted where the sink is saturated (0.55 V to 0.15 V). The sink's "
         "knee below that is left out. dV_miller is the charge that M_cmp's drain pulls through C_gd between the "
         "release and the trip. The code follows the sequencer, so an edge between n and n + 1 us after the count "
-        "start reads n, an edge later than 253 us reads 255, and a pixel already high at the count start reads 0.",
+        "start reads n, an edge later than 255 us reads 255, and a pixel already high at the count start reads 0.",
         "",
         table(["parameter", "unit"] + CORNERS, parameter_rows),
         "",

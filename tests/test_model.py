@@ -13,9 +13,7 @@ import waveform  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 LEVELS = model_bench.LEVELS
-PLAN_TABLE = [213.7, 186.8, 151.1, 111.3, 74.6, 46.1, 26.9, 15.1]  # us, the plan's crossing table
-# The plan's table is rounded: its own formula gives 150.99 us at 16.3 pA and 111.45 us at 30.4 pA.
-PLAN_ROUNDED = {2: "the plan's table gives 151.1 us, its formula 150.99 us", 3: "the plan's table gives 111.3 us, its formula 111.45 us"}
+PLAN_TABLE = [213.69, 186.76, 150.99, 111.45, 74.68, 46.14, 26.91, 15.13]  # us, the plan's crossing table
 
 
 def plan(**changes):
@@ -23,11 +21,9 @@ def plan(**changes):
 
 
 # CROSSING
-@pytest.mark.parametrize("index", [
-    pytest.param(index, marks=pytest.mark.xfail(strict=True, reason=PLAN_ROUNDED[index])) if index in PLAN_ROUNDED else index
-    for index in range(8)])
+@pytest.mark.parametrize("index", range(8))
 def test_plan_crossing_table(index):
-    assert column_model.crossing(plan(), LEVELS[index]) * 1e6 == pytest.approx(PLAN_TABLE[index], abs=0.1)
+    assert column_model.crossing(plan(), LEVELS[index]) * 1e6 == pytest.approx(PLAN_TABLE[index], abs=0.006)
 
 
 @pytest.mark.parametrize("change", [{"c_sn": 46e-15}, {"c_sn": 11.5e-15}, {"s": 1.2 / 256e-6}, {"s": 0.3 / 256e-6}])
@@ -62,7 +58,8 @@ def test_droop_slows_the_ramp():
 
 # CODE
 @pytest.mark.parametrize("time_us, expected", [(-3, 0), (0, 0), (0.5, 0), (0.999, 0), (1.5, 1), (99.2, 99), (252.5, 252),
-                                              (252.999, 252), (253.5, 255), (400, 255), (math.inf, 255)])
+                                              (252.999, 252), (253.5, 253), (254.5, 254), (255.0, 254),
+                                              (255.5, 255), (400, 255), (math.inf, 255)])
 def test_code_from_crossing(time_us, expected):
     assert column_model.code(time_us * 1e-6) == expected
 
