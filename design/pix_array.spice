@@ -21,6 +21,11 @@ Xpix13 col ramp rst13 sel13 sn13 vssa pixel
 Xpix14 col ramp rst14 sel14 sn14 vssa pixel
 Xpix15 col ramp rst15 sel15 sn15 vssa pixel
 
+* END DUMMIES
+* C_ramp of each dummy pixel, its lower plate on vssa
+XCdummy0 ramp vssa cap_cmim w=2.53u l=2.53u m=1
+XCdummy1 ramp vssa cap_cmim w=2.53u l=2.53u m=1
+
 * COLUMN SOURCE
 * four units of the mirror pMOS, the vbp diode's own size
 XMpol1 col vbp vdda vdda sg13_lv_pmos w=5u l=8u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u

@@ -60,6 +60,7 @@ proc generate {name args} {
 }
 set nmos_min [generate g1 sg13g2::sg13_lv_nmos g1 w 0.15 l 0.13 nf 1 {*}$device_options]
 set pmos_min [generate g2 sg13g2::sg13_lv_pmos g2 w 0.15 l 0.13 nf 1 {*}$device_options]
+set nmos_bare [generate g7 sg13g2::sg13_lv_nmos g7 w 0.15 l 0.13 nf 1 topc 0 {*}$device_options]
 set nmos_sel [generate g3 sg13g2::sg13_lv_nmos g3 w 2 l 0.13 nf 1 {*}$device_options]
 set nmos_cmp [generate g4 sg13g2::sg13_lv_nmos g4 w $cmp_w l $cmp_l nf 1 {*}$device_options]
 set pmos_pol [generate g5 sg13g2::sg13_lv_pmos g5 w 5 l 8 nf 1 {*}$device_options]
@@ -70,7 +71,7 @@ set cap_ramp [generate g6 sg13g2::cap_cmim g6 w 2.53 l 2.53 doports 0]
 load pixel_core
 place $pmos_min Mhold 3.0 3.3
 place $nmos_min Mrst2 4.6 3.3
-place $nmos_min Mrst1 5.735 3.3 h
+place $nmos_bare Mrst1 5.735 3.165 h
 place $nmos_sel Msel 2.3 6.0
 # the generator draws the gate contact on top, so the diffusion's centre sits 0.095 um below the origin
 place $nmos_cmp Mcmp 3.6 5.595
@@ -89,16 +90,16 @@ rect psd 3.05 [expr {$tie_y - 0.25}] 3.55 [expr {$tie_y + 0.25}]
 pad psc 3.3 $tie_y 0.16
 
 # rst: poly across the three gates, one contact between Mhold and Mrst2
-rect poly 2.85 3.385 5.885 3.685
+rect poly 2.85 3.385 5.8 3.685
 pad pc 3.75 3.535 0.16
 pad metal1 3.75 3.535 0.3
 stack 3.75 3.535 1 3
 rect metal3 0 3.6 3.9 3.8
 
-# gate contacts of the three rst devices, grown to the metal1 area rule
+# gate contacts of Mhold and Mrst2, grown to the metal1 area rule
+# Mrst1 has no gate contact of its own, so no rst metal sits beside the sense-node riser.
 rect metal1 2.87 3.455 3.13 3.9
 rect metal1 4.47 3.455 4.73 3.9
-rect metal1 5.605 3.455 5.865 3.9
 
 # sel: tap, Mhold's source, riser to Msel's gate
 rect metal1 1.45 3.085 2.795 3.245
@@ -157,6 +158,15 @@ pad via3 6.1 5.3 0.3
 pad metal3 6.1 6.54 0.4
 pad via3 6.1 6.54 0.3
 
+# vssa shield between the rst gates and the sense-node riser, tied to the metal3 vssa line
+rect metal1 4.95 3.465 5.62 3.9
+rect metal1 5.3 3.465 5.46 5.45
+pad metal1 5.38 5.3 0.3
+pad via1 5.38 5.3 0.3
+pad metal2 5.38 5.3 0.4
+pad via2 5.38 5.3 0.3
+rect metal3 5.18 5.2 5.8 5.4
+
 # metal4 shield under the MIM plate, open around the sense-node stack
 rect metal4 2.5 4.3 6.43 5.47
 rect metal4 2.5 6.37 6.43 8.23
@@ -176,9 +186,11 @@ place $cap_ramp Cramp 4.465 6.265
 pad via2 0.34 6.5 0.3
 
 # DUMMY PIXEL
-# Every net of the core is tied to vssa, so each device is a shorted dummy.
+# Every net of the core is tied to vssa, so each device is a shorted dummy. Its C_ramp joins the
+# ramp strap and ties its lower plate to vssa, so that the end pixels see the same ramp wiring.
 load pixel_dummy
 place pixel_core core 0 0
+place $cap_ramp Cramp 4.465 6.265
 pad via2 1.0 6.5 0.3
 rect metal2 0.85 3.2 1.52 4.2
 pad via2 1.0 3.7 0.3
@@ -219,7 +231,7 @@ rect metal2 4.85 [expr {$pol_bottom + 0.2}] 5.15 [expr {[lindex $pol_y 0] + 2.95
 # buses
 rect metal2 0.15 [expr {[lindex $pol_y end] - 0.15}] 0.53 [expr {$rows * $pitch + $pitch}]
 rect metal2 0.8 0 1.18 $top
-rect metal6 3.4 [expr {$pitch + 5.2}] 5.53 [expr {$rows * $pitch + 7.33}]
+rect metal6 3.4 5.2 5.53 [expr {($rows + 1) * $pitch + 7.33}]
 
 # PORTS
 text vdda metal1 9.24 [expr {$pol_bottom + 0.5}] 9.95 [expr {$pol_bottom + 0.9}]
