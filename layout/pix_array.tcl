@@ -159,13 +159,19 @@ pad metal3 6.1 6.54 0.4
 pad via3 6.1 6.54 0.3
 
 # vssa shield between the rst gates and the sense-node riser, tied to the metal3 vssa line
-rect metal1 4.95 3.465 5.62 3.9
-rect metal1 5.3 3.465 5.46 5.45
-pad metal1 5.38 5.3 0.3
-pad via1 5.38 5.3 0.3
-pad metal2 5.38 5.3 0.4
-pad via2 5.38 5.3 0.3
-rect metal3 5.18 5.2 5.8 5.4
+rect metal1 5.04 3.465 5.2 5.45
+pad metal1 5.12 5.3 0.3
+pad via1 5.12 5.3 0.3
+pad metal2 5.12 5.3 0.4
+pad via2 5.12 5.3 0.3
+rect metal3 4.92 5.2 5.8 5.4
+
+# mid finger beside the sense-node riser
+# mid steps up to sel as rst falls, and this coupling returns to SN about half of the charge
+# that Mrst1 and the rst wiring take from it, at every supply.
+rect metal1 5.42 3.2 5.58 3.585
+rect metal1 5.42 3.425 5.85 3.585
+rect metal1 5.69 3.425 5.85 3.75
 
 # metal4 shield under the MIM plate, open around the sense-node stack
 rect metal4 2.5 4.3 6.43 5.47
