@@ -1,4 +1,4 @@
-Salpix power-down: a bright row, then 60 us of power-down
+Salpix power-down: a bright row, then 1.06 ms of power-down
 .include ../design/salpix_col.spice
 .include include/supplies.spice
 
@@ -40,11 +40,13 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 * Schmitt trigger the trapezoidal rule stops on pwm's snap at ff, 70 C and a 1.08 V vddd; a
 * 1e16 ohm shunt on every node, 0.1 fA per volt, carries it through.
 .option method=trap abstol=1e-13 rshunt=1e16
-.tran 0.1u 328u
+* Power-down is held 1.06 ms, because col_out's input x floats behind its coupling capacitor and
+* takes most of a millisecond to settle at ff_hot.
+.tran 0.1u 1.328m
 .save i(vdda) i(vddd) v(pwm)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'
-.meas tran i_pd avg i(vdda) from=308u to=328u
+.meas tran i_pd avg i(vdda) from=1.308m to=1.328m
 .meas tran idd_na param='-1e9*i_pd'
-.meas tran i_pd_digital avg i(vddd) from=308u to=328u
+.meas tran i_pd_digital avg i(vddd) from=1.308m to=1.328m
 .meas tran idd_digital_na param='-1e9*i_pd_digital'
 .end
