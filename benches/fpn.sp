@@ -46,6 +46,10 @@ Vlsel lsel 0 {vddd}
 Vlsn lsn 0 0.55
 Vlramp lramp 0 0.3
 
+* x floats on femtoamps while az is low, and the operating point can stall with col_out's first
+* stage in its high-gain region and the Schmitt trigger between its states. The operating point
+* starts from a row start's state instead: x low, y high, pwm low.
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
 .tran 0.1u 120u
 .save v(pwm) v(sn7) i(vlsn)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'
@@ -60,6 +64,10 @@ run
 meas tran sn_trip_v find v(sn7) at=11.4u
 meas tran sn_top_v find v(sn7) at=12.2u
 let sn_step = (sn_top_v - sn_trip_v) / 40
+* az is held high for the sweep, so that col_out's input x has a DC path. With x floating, each
+* operating point of the sweep fell back to a pseudo-transient, up to five minutes a run at
+* ss_cold. Xleak has supplies of its own.
+alter @v.xdrive.vaz[pwl] = [ 0 1 1 1 ]
 dc vlsn $&sn_trip_v $&sn_top_v $&sn_step
 let sn_leak_pa = -1e12 * mean(i(vlsn))
 echo note: sn_leak_pa comes from Xleak, a schematic pixel held in DC over the SN span of pixel 7

@@ -21,6 +21,8 @@ Iph_reset sn_reset 0 dc 41p ac 1
 
 * COLUMN AT THE TRIP POINT
 * Reset open and SN held at the reset column's own V_T, so col sits where the crossing happens.
+* col_out's az is held high, so that its input x has a DC path; col reaches x through its
+* coupling capacitor alone either way.
 Iref_trip ibias_trip 0 1u
 Rshunt_trip ibias_trip 0 100meg
 Cref_trip ibias_trip 0 1p
@@ -28,7 +30,7 @@ Rvref_trip vref_trip 0 1k
 Xtrip vdda 0 vddd ibias_trip vref_trip vddd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 vddd 0 0 0 0 0 0 0
-+ vddd 0 0
++ vddd 0 vddd
 + trip_sn15 trip_sn14 trip_sn13 trip_sn12 trip_sn11 trip_sn10 trip_sn9 trip_sn8 sn_trip trip_sn6 trip_sn5 trip_sn4 trip_sn3 trip_sn2 trip_sn1 trip_sn0
 + pwm_trip salpix_col
 Vsn sn_trip 0 dc 0.4 ac 1

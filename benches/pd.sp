@@ -42,6 +42,10 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 .option method=trap abstol=1e-13 rshunt=1e16
 * Power-down is held 1.06 ms, because col_out's input x floats behind its coupling capacitor and
 * takes most of a millisecond to settle at ff_hot.
+* x floats on femtoamps while az is low, and the operating point can stall with col_out's first
+* stage in its high-gain region and the Schmitt trigger between its states. The operating point
+* starts from a row start's state instead: x low, y high, pwm low.
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
 .tran 0.1u 1.328m
 .save i(vdda) i(vddd) v(pwm)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'

@@ -152,51 +152,73 @@ def agreement_pct_fs(model_codes, column_codes):
 
 
 # RESIDUAL FPN
+# Drawn sizes that the kit's mismatch figures are applied to (um, um2, fF)
+C_RAMP_SIDE = 2.53  # pixel's cap_cmim
+C_R_SIDE = 53.8  # ramp capacitor
+M_RST1_AREA = 0.15 * 0.13
+M_CMP_AREA = 0.5 * 0.13
+PMOS_UNIT_AREA = 5 * 8  # M_pol's unit: the vbp diode and the vbn branch
+VBP_DIODE_UNITS, VBN_BRANCH_UNITS = 4, 2
+NMOS_UNIT_AREA = 1 * 40  # the ramp sink's unit: the vbn diode and the sink
+VBN_DIODE_UNITS, SINK_UNITS = 4, 3
+AZ_SWITCH_AREA = 0.15 * 0.13  # col_out's switch device on x
+C_COUPLE, C_X = 25e-15, 225e-15  # col_out's coupling capacitor and x's capacitor to vssa
+OXIDE = 3.9 * 8.854e-12 / 2.24e-9  # F/m2
+
+
 @dataclass(frozen=True)
 class Spreads:
-    """Sigma of each parameter: per pixel, and per column for the ramp slope and the inverter.
+    """Sigma of each parameter: per pixel, and per column for the ramp slope and col_out.
 
-    i_leak and dv_trip_pixel both follow M_cmp's threshold, so they are drawn together."""
+    col_out stores col while the pixel is in reset and trips when col is back there, so M_cmp's
+    threshold leaves the trip level and acts through the leakage alone."""
     k_rel: float  # C_ramp, per pixel
     v_inj: float  # V, per pixel
     i_leak: float  # A, per pixel, for a threshold one sigma up
-    dv_trip_pixel: float  # V, M_cmp's threshold through the finite gain
-    dv_trip_column: float  # V, col_out's threshold through the finite gain
+    dv_trip_column: float  # V, col_out's switch charge on x, referred to SN
     s_rel: float  # per column
 
 
-def kit_spreads(params, gm_over_id_sink, gm_over_id_mirror, gain_reset, gain_trip, leak_per_volt):
+def nmos_vth(area):
+    return 3.9e-3 / math.sqrt(area)
+
+
+def pmos_vth(area):
+    return 2.2e-3 / math.sqrt(area)
+
+
+def mirror_current(gm_over_id, vth_sigma, beta_sigma):
+    """Current mismatch of a mirror device: its threshold through gm/I, and its current factor."""
+    return math.hypot(gm_over_id * vth_sigma, beta_sigma)
+
+
+def kit_spreads(params, gm_over_id_sink, gm_over_id_mirror, gain_trip, leak_per_volt):
     """Spreads from the kit's mismatch figures on the drawn sizes.
 
-    sigma(Vth) = 3.9 mV um / sqrt(W L) for the lv nMOS and 2.2 mV um for the lv pMOS, and
-    cap_cmim 1 %/sqrt(area in um2). The gm/I of the mirror devices and the leakage's slope
-    against V_SN come from block runs."""
-    nmos = lambda area: 3.9e-3 / math.sqrt(area)
-    pmos = lambda area: 2.2e-3 / math.sqrt(area)
-    c_ramp_area = 2.53 * 2.53
-    k_rel = 0.01 / math.sqrt(c_ramp_area)
+    sigma(Vth) = 3.9 mV um / sqrt(W L) for the lv nMOS and 2.2 mV um for the lv pMOS, the current
+    factor 0.5 % um and 0.33 % um, and cap_cmim 1 %/sqrt(area in um2). The gm/I of the mirror
+    devices, col's gain at the trip and the leakage's slope against V_SN come from block runs."""
+    k_rel = 0.01 / C_RAMP_SIDE
 
     # injection: half of M_rst1's channel charge follows its threshold
-    oxide = 3.9 * 8.854e-12 / 2.24e-9  # F/m2
-    channel = 0.15e-6 * 0.13e-6 * oxide
-    v_inj = 0.5 * channel / params.c_sn * nmos(0.15 * 0.13)
+    v_inj = 0.5 * M_RST1_AREA * 1e-12 * OXIDE / params.c_sn * nmos_vth(M_RST1_AREA)
 
-    # M_cmp's threshold moves the trip through the finite gain at the reset point, and the leakage
-    v_t_sigma = nmos(0.5 * 0.13)
-    dv_trip_pixel = v_t_sigma / (1 + gain_reset)
-    i_leak = leak_per_volt * v_t_sigma
+    # M_cmp's threshold moves the leakage
+    i_leak = leak_per_volt * nmos_vth(M_CMP_AREA)
 
-    # col_out's first stage: the twelve-high nMOS stack against its pMOS
-    inverter = math.hypot(nmos(12 * 0.15 * 0.13), pmos(0.6 * 1.5))
-    dv_trip_column = inverter / gain_trip
+    # col_out's switch: half its channel charge on x, to col through the coupling ratio, to SN
+    # through the comparator's gain
+    x_charge = 0.5 * AZ_SWITCH_AREA * 1e-12 * OXIDE * nmos_vth(AZ_SWITCH_AREA)
+    dv_trip_column = x_charge / C_COUPLE / gain_trip
 
-    # slope: the vbp diode (four units) against the vbn branch (two in series), then the vbn diode
-    # (four units) against the sink (three in series), each unit 5/8 pMOS or 1/40 nMOS
-    branch = gm_over_id_mirror * math.hypot(pmos(4 * 40), pmos(2 * 40))
-    sink = gm_over_id_sink * math.hypot(nmos(4 * 40), nmos(3 * 40))
-    capacitor = 0.01 / math.sqrt(53.8 * 53.8)
+    # slope: the vbp diode against the vbn branch, then the vbn diode against the sink
+    pmos = lambda units: mirror_current(gm_over_id_mirror, pmos_vth(units * PMOS_UNIT_AREA), 0.0033 / math.sqrt(units * PMOS_UNIT_AREA))
+    nmos = lambda units: mirror_current(gm_over_id_sink, nmos_vth(units * NMOS_UNIT_AREA), 0.005 / math.sqrt(units * NMOS_UNIT_AREA))
+    branch = math.hypot(pmos(VBP_DIODE_UNITS), pmos(VBN_BRANCH_UNITS))
+    sink = math.hypot(nmos(VBN_DIODE_UNITS), nmos(SINK_UNITS))
+    capacitor = 0.01 / C_R_SIDE
     s_rel = math.sqrt(branch ** 2 + sink ** 2 + capacitor ** 2)
-    return Spreads(k_rel, v_inj, i_leak, dv_trip_pixel, dv_trip_column, s_rel)
+    return Spreads(k_rel, v_inj, i_leak, dv_trip_column, s_rel)
 
 
 def draw(params, spreads, pixels, columns, seed):
@@ -205,12 +227,11 @@ def draw(params, spreads, pixels, columns, seed):
     shape = (pixels, columns)
     pixel = lambda: rng.standard_normal(shape)
     column = lambda: np.broadcast_to(rng.standard_normal((1, columns)), shape)
-    threshold = pixel()  # M_cmp's: a higher V_T leaks more and leaves less swing to V_inv
     return {
         "k": params.k * (1 + spreads.k_rel * pixel()),
         "v_inj": params.v_inj + spreads.v_inj * pixel(),
-        "i_leak": np.maximum(params.i_leak + spreads.i_leak * threshold, 0.0),
-        "dv_trip": params.dv_trip - spreads.dv_trip_pixel * threshold + spreads.dv_trip_column * column(),
+        "i_leak": np.maximum(params.i_leak + spreads.i_leak * pixel(), 0.0),
+        "dv_trip": params.dv_trip + spreads.dv_trip_column * column(),
         "s": params.s * (1 + spreads.s_rel * column()),
     }
 

@@ -19,6 +19,7 @@ import waveform  # noqa: E402
 LEVELS = [4.64e-12, 8.69e-12, 16.3e-12, 30.4e-12, 56.9e-12, 106.6e-12, 199.5e-12, 373e-12]
 IDLE_LIGHT = [6e-9, None] + LEVELS[1:] + [41e-12] * 7  # the column bench's light, pixel 1 measured dark
 PIXEL = 1  # the darkest level's pixel, read in the same row as the column's first scored row
+TRIP_LIGHT = 41e-12  # the pixel's light in the row that gives col_out's trip
 T0 = 2e-6
 ROW_END = T0 + 265e-6
 LEAK_POINTS = 24
@@ -102,8 +103,9 @@ def ports(selected, signal, idle):
     return " ".join(signal if row == selected else idle for row in range(15, -1, -1))
 
 
-def row_deck(header, cells_path, root):
-    light = "\n".join(f"Iph{row} sn{row} 0 {0 if current is None else current:.4g}" for row, current in enumerate(IDLE_LIGHT))
+def row_deck(header, cells_path, root, lit=None):
+    """One row of pixel PIXEL, dark unless lit gives its photocurrent."""
+    light = "\n".join(f"Iph{row} sn{row} 0 {(lit or 0) if current is None else current:.4g}" for row, current in enumerate(IDLE_LIGHT))
     sense = " ".join(f"sn{row}" for row in range(15, -1, -1))
     return f"""* model block run: one row of pixel {PIXEL} in the column, ramp and sense node
 .include "{header}"
@@ -120,17 +122,18 @@ Xcol vdda 0 vddd ibias vref_ramp pd_n low
 + pwm salpix_col
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 .option abstol=1e-13
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={{vdd}} v(pwm)=0 v(xcol.xout.mid)={{vddd}}
 .tran 20n {ROW_END:g}
-.save v(sn{PIXEL}) v(xcol.ramp) v(xcol.col)
+.save v(sn{PIXEL}) v(xcol.ramp) v(xcol.col) v(pwm)
 .control
 run
-linearize sn{PIXEL} xcol.ramp xcol.col
+linearize sn{PIXEL} xcol.ramp xcol.col pwm
 let sn = sn{PIXEL}
 let ramp = xcol.ramp
 let col = xcol.col
 set wr_singlescale
 set wr_vecnames
-wrdata row.txt sn ramp col
+wrdata row.txt sn ramp col pwm
 quit
 .endc
 .end
@@ -138,7 +141,10 @@ quit
 
 
 def column_set(name, reset):
-    """Leaf cells wired as in salpix_col, pixel PIXEL selected, the idle sense nodes at vssa."""
+    """Leaf cells wired as in salpix_col, pixel PIXEL selected, the idle sense nodes at vssa.
+
+    col_out's az is held high so that its input x has a DC path. col reaches x through the
+    coupling capacitor alone, so col's DC levels are the same as with az low."""
     control = "vddd" if reset else "0"
     return f"""Iref_{name} ibias_{name} 0 1u
 Rshunt_{name} ibias_{name} 0 100meg
@@ -148,7 +154,7 @@ Xbias_{name} vdda 0 ibias_{name} vddd vbp_{name} vbn_{name} col_{name} col_bias
 Xwake_{name} vdda 0 0 vbp_{name} vbn_{name} wake_bias
 Xramp_{name} vdda 0 vbn_{name} vref_{name} {control} 0 ramp_{name} ramp_gen
 Xarray_{name} vdda 0 vbp_{name} col_{name} ramp_{name} {ports(PIXEL, control, '0')} {ports(PIXEL, 'vddd', '0')} {ports(PIXEL, f'sn_{name}', '0')} pix_array
-Xout_{name} vdda 0 col_{name} {control} vddd vbp_{name} pwm_{name} col_out
+Xout_{name} vdda 0 col_{name} vddd vddd vbp_{name} pwm_{name} col_out
 XBpwm_{name} pwmd_{name} pwm_{name} vddd 0 sg13g2_buf_1
 """
 
@@ -180,11 +186,6 @@ Vsn_h sn_h sn_h_dc dc 0 ac 1
 Ecol_h col_h_dc 0 col_r 0 1
 Vcol_h col_h col_h_dc dc 0 ac 0
 Vramp_h ramp_h 0 dc 0.3
-
-* OUTPUT CHAIN ALONE
-Vcol_o col_o 0 dc 0
-Xout_o vdda 0 col_o 0 vddd vbp_c pwm_o col_out
-XBpwm_o pwmd_o pwm_o vddd 0 sg13g2_buf_1
 
 .option itl1=500 gminsteps=50
 .control
@@ -224,12 +225,6 @@ dc vsn_c -0.08 0.02 0.0005
 let sn = v(sn_c)
 let col = v(col_c)
 wrdata transfer.txt sn col
-
-* col_out alone
-dc vcol_o 0 {vdd:g} 0.004
-let col_in = v(col_o)
-let pwm = v(pwm_o)
-wrdata output.txt col_in pwm
 
 * ramp sink against the ramp's level
 dc vramp_c 0.02 {ramp_top:.3f} 0.01
@@ -280,9 +275,7 @@ def ramp_fit(time, ramp, count_start):
 
 def row_figures(data, t0):
     """V_T, injection, k from the step, and the ramp's step, slope and droop, of one row starting at t0."""
-    for name in ("time", "sn", "ramp", "col"):
-        if name not in data:
-            raise waveform.WaveError(f"the row waveforms lack {name}")
+    waveform.require(data, ["time", "sn", "ramp", "col"], "row")
     time, sn, ramp = data["time"], data["sn"], data["ramp"]
     v_t = window_mean(time, sn, t0 + 8.0e-6, t0 + 8.9e-6)
     released = window_mean(time, sn, t0 + 9.3e-6, t0 + 9.45e-6)
@@ -297,41 +290,43 @@ def row_figures(data, t0):
             "ramp_step": step - ramp_base, "slope": slope, "droop": droop}
 
 
-def threshold(data):
-    """col_out's threshold: col where pwm crosses half its swing."""
-    for name in ("col_in", "pwm"):
-        if name not in data:
-            raise waveform.WaveError(f"the output sweep lacks {name}")
-    pwm = data["pwm"]
-    low, high = float(np.min(pwm)), float(np.max(pwm))
+def trip_levels(data, t0):
+    """col while col_out stores it, just before az falls, and col at pwm's first rise in the count.
+
+    The rise is looked for from 2 us into the count, so that the injection's pulse is left out."""
+    waveform.require(data, ["time", "col", "pwm"], "lit row")
+    time, col, pwm = data["time"], data["col"], data["pwm"]
+    col_az = window_mean(time, col, t0 + 8.0e-6, t0 + 8.45e-6)
+    counting = time > t0 + 12e-6
+    if np.count_nonzero(counting) < 2:
+        raise waveform.WaveError("the lit row ends before the count")
+    low, high = float(np.min(pwm[counting])), float(np.max(pwm[counting]))
     if high - low < 0.5:
-        raise waveform.WaveError(f"pwm swings only {high - low:.3g} V")
-    rises = waveform.rising(data["col_in"], pwm, (low + high) / 2)
-    if len(rises) != 1:
-        raise waveform.WaveError(f"pwm crosses half its swing {len(rises)} times, once expected")
-    return float(rises[0])
+        raise waveform.WaveError(f"pwm swings only {high - low:.3g} V in the count, so the row has no edge")
+    rises = waveform.rising(time[counting], pwm[counting], (low + high) / 2)
+    if len(rises) == 0:
+        raise waveform.WaveError("pwm does not rise in the count")
+    return {"col_az": col_az, "col_trip": float(np.interp(rises[0], time, col))}
 
 
-def trip(data, v_t, v_inv):
-    """SN below V_T at which col falls through v_inv, and the gain at V_T and at that point.
+def trip(data, v_t, col_shift):
+    """SN below V_T at which col has risen col_shift above its level at V_T, and the gain there and at V_T.
 
-    dv_trip is negative where col already sits above V_inv with SN at V_T, as at ss_cold, where
-    M_sel cascodes M_cmp and col is not tied to V_T during the reset."""
-    for name in ("sn", "col"):
-        if name not in data:
-            raise waveform.WaveError(f"the transfer sweep lacks {name}")
+    col_out stores col while the pixel is in reset and trips col_shift above it, so SN trips
+    where the comparator's static transfer gives that rise."""
+    waveform.require(data, ["sn", "col"], "transfer sweep")
     sn, col = data["sn"], data["col"]
     if not sn[0] < v_t < sn[-1]:
         raise waveform.WaveError(f"the transfer sweep does not span V_T = {v_t:.4f} V")
-    falls = waveform.rising(sn, -col, -v_inv)
-    if len(falls) != 1:
-        raise waveform.WaveError(f"col falls through V_inv = {v_inv:.4f} V {len(falls)} times, once expected")
     gain = -np.gradient(col, sn)
     gain_reset = float(np.interp(v_t, sn, gain))
-    gain_trip = float(np.interp(falls[0], sn, gain))
     if gain_reset <= 0:
         raise waveform.WaveError("col does not fall as SN rises at V_T, so the comparator does not invert")
-    return {"dv_trip": v_t - float(falls[0]), "a_v_trip": gain_trip, "a_v_small": gain_reset, "col_t": float(np.interp(v_t, sn, col))}
+    col_t = float(np.interp(v_t, sn, col))
+    falls = waveform.rising(sn, -col, -(col_t + col_shift))
+    if len(falls) != 1:
+        raise waveform.WaveError(f"col passes {col_t + col_shift:.4f} V {len(falls)} times in the transfer sweep, once expected")
+    return {"dv_trip": v_t - float(falls[0]), "a_v_trip": float(np.interp(falls[0], sn, gain)), "a_v_small": gain_reset, "col_t": col_t}
 
 
 def leakage(data):
@@ -388,18 +383,23 @@ def parameters(row, static, transfer, leak):
 
 def blocks(folder, header, cells_path, vdd):
     """The model's parameters from the block runs, with the side figures that the noise and FPN parts need."""
-    run(row_deck(header, cells_path, ROOT), folder / "row", "row")
-    row = row_figures(waveform.read(folder / "row" / "row.txt"), T0)
+    lit = start(row_deck(header, cells_path, ROOT, lit=TRIP_LIGHT), folder / "lit", "row")
+    try:
+        run(row_deck(header, cells_path, ROOT), folder / "row", "row")
+    except BaseException:
+        lit[0].kill()
+        raise
+    finish(*lit, folder / "lit", "row")
+    row = row_figures(waveform.read(folder / "row" / "row.txt"), T0) | trip_levels(waveform.read(folder / "lit" / "row.txt"), T0)
     span = row["k_step"] * row["ramp_step"] - row["v_inj"]
     run(static_deck(header, cells_path, vdd, span, row["ramp_step"]), folder / "static", "static")
     static = printed(folder / "static" / "static.log", ["v_t", "col_t", "c_sn_free", "c_sn", "gain_ac", "gm_cmp", "c_col",
                                                         "c_ramp", "g_out", "gm_pol", "gm_over_id_sink", "gm_over_id_mirror"])
-    static["v_inv"] = threshold(waveform.read(folder / "static" / "output.txt"))
-    transfer = trip(waveform.read(folder / "static" / "transfer.txt"), static["v_t"], static["v_inv"])
+    transfer = trip(waveform.read(folder / "static" / "transfer.txt"), static["v_t"], row["col_trip"] - row["col_az"])
     leak = leakage(waveform.read(folder / "static" / "leak.txt"))
     params = parameters(row, static, transfer, leak)
     side = {"k_step": row["k_step"], "c_ramp_ff": static["c_ramp"] * 1e15, "c_sn_free_ff": static["c_sn_free"] * 1e15,
-            "v_t_v": static["v_t"], "v_t_row_v": row["v_t"], "v_inv_v": static["v_inv"], "col_t_v": transfer["col_t"], "col_release_v": row["col_release"],
+            "v_t_v": static["v_t"], "v_t_row_v": row["v_t"], "col_az_v": row["col_az"], "col_trip_v": row["col_trip"], "col_t_v": transfer["col_t"], "col_release_v": row["col_release"],
             "a_v_small": transfer["a_v_small"], "a_v_trip": transfer["a_v_trip"], "gm_cmp_us": static["gm_cmp"] * 1e6,
             "gm_pol_us": static["gm_pol"] * 1e6, "c_col_ff": static["c_col"] * 1e15, "gm_over_id_sink": static["gm_over_id_sink"],
             "gm_over_id_mirror": static["gm_over_id_mirror"], "leak_log_slope_per_v": leak["leak_log_slope"]}
@@ -409,12 +409,12 @@ def blocks(folder, header, cells_path, vdd):
 def estimates(params, side):
     """The model's noise at 70 C and FPN at mid light, from the same parameters."""
     noise = column_model.noise(params, 70.0, side["gm_cmp_us"] * 1e-6, side["gm_pol_us"] * 1e-6, side["c_col_ff"] * 1e-15, side["a_v_small"])
-    spreads = column_model.kit_spreads(params, side["gm_over_id_sink"], side["gm_over_id_mirror"], side["a_v_small"], side["a_v_trip"],
+    spreads = column_model.kit_spreads(params, side["gm_over_id_sink"], side["gm_over_id_mirror"], side["a_v_trip"],
                                        side["leak_log_slope_per_v"] * params.i_leak)
     return {"model_fpn_pct_fs": column_model.fpn_pct_fs(params, spreads, 41e-12), "model_noise_mv": noise["v_sense"] * 1e3,
             "model_v_reset_mv": noise["v_reset"] * 1e3, "model_v_cmp_mv": noise["v_cmp"] * 1e3, "sigma_k_pct": spreads.k_rel * 100,
             "sigma_slope_pct": spreads.s_rel * 100, "sigma_v_inj_mv": spreads.v_inj * 1e3, "sigma_i_leak_pa": abs(spreads.i_leak) * 1e12,
-            "sigma_dv_trip_pixel_mv": spreads.dv_trip_pixel * 1e3, "sigma_dv_trip_column_mv": spreads.dv_trip_column * 1e3}
+            "sigma_dv_trip_column_mv": spreads.dv_trip_column * 1e3}
 
 
 def main():

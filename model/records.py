@@ -60,8 +60,8 @@ def corner_logs(out_folder):
 
 # RECORDS
 def spreads(params, figures):
-    return column_model.kit_spreads(params, figures["gm_over_id_sink"], figures["gm_over_id_mirror"], figures["a_v_small"],
-                                    figures["a_v_trip"], figures["leak_log_slope_per_v"] * params.i_leak)
+    return column_model.kit_spreads(params, figures["gm_over_id_sink"], figures["gm_over_id_mirror"], figures["a_v_trip"],
+                                    figures["leak_log_slope_per_v"] * params.i_leak)
 
 
 def transfer_rows(params):
@@ -141,7 +141,8 @@ def note(figures, params, fpn, noise):
         "## Model",
         "",
         "After the reset opens, SN sits V_inj below V_T. The ramp step couples k A onto it, and the ramp and the "
-        "photocurrent then carry it down until it is dV_trip below V_T, where col reaches col_out's threshold. "
+        "photocurrent then carry it down until it is dV_trip below V_T, where col has come back to the level "
+        "that col_out stored while the pixel was in reset, plus the first stage's own offset. "
         "The photocurrent and the leakage integrate from the release, 1 us before the count starts. The ramp's "
         "slope s loses droop per volt of fall, fitted where the sink is saturated (0.55 V to 0.15 V). The sink's "
         "knee below that is left out. dV_miller is the charge that M_cmp's drain pulls through C_gd between the "
@@ -174,12 +175,14 @@ def note(figures, params, fpn, noise):
         "- The ramp slope per column, from the threshold mismatch of the mirror chain (A_VT 3.9 mV um for the lv "
         "nMOS, 2.2 mV um for the lv pMOS) through the gm/I that the testbench reads on the schematic col_bias and "
         "ramp_gen, and C_r's own spread.",
-        "- M_cmp's threshold per pixel, which moves the trip through the gain at V_T and the leakage through its "
-        "slope against V_SN from the block run.",
-        "- col_out's threshold per column, through the gain at the trip.",
+        "- The current-factor mismatch of the same devices (0.5 % um for the lv nMOS, 0.33 % um for the lv pMOS).",
+        "- M_cmp's threshold per pixel, which moves the leakage through its slope against V_SN from the block run. "
+        "It no longer moves the trip, because col_out trips where it stored col during the reset.",
+        "- col_out's switch per column: half its channel charge on its threshold spread, referred to col through "
+        "the coupling capacitor and to SN through the gain at the trip.",
         "- The injection per pixel, as half of M_rst1's channel charge on its threshold spread.",
         "",
-        "Current-factor mismatch is left out. The fpn testbench samples every device of the column instead.",
+        "The fpn testbench samples every device of the column instead.",
         "",
         table(["corner", "sigma, all pixels (% FS)", "within columns (% FS)", "between columns (% FS)", "sigma of codes (LSB)"], fpn_rows),
         "",

@@ -134,27 +134,37 @@ def test_gain_error_is_zero_on_the_ideal_law_and_signed():
 
 
 def test_fpn_of_the_ramp_capacitor_alone():
-    spreads = column_model.Spreads(k_rel=0.01, v_inj=0, i_leak=0, dv_trip_pixel=0, dv_trip_column=0, s_rel=0)
+    spreads = column_model.Spreads(k_rel=0.01, v_inj=0, i_leak=0, dv_trip_column=0, s_rel=0)
     params = plan()
     light = 41e-12
     time = column_model.crossing(params, light)
     share = (light / params.c_sn) / (params.k * params.s + light / params.c_sn)
     expected = 100 * time * 0.01 * share / 256e-6
     assert column_model.fpn_pct_fs(params, spreads, light, samples=4000) == pytest.approx(expected, rel=0.05)
-    none = column_model.Spreads(0, 0, 0, 0, 0, 0)
+    none = column_model.Spreads(0, 0, 0, 0, 0)
     assert column_model.fpn_pct_fs(params, none, light) == pytest.approx(0, abs=1e-9)
 
 
 def test_kit_spreads_follow_the_drawn_sizes():
-    spread = lambda **changes: column_model.kit_spreads(plan(), **({"gm_over_id_sink": 25.0, "gm_over_id_mirror": 15.0, "gain_reset": 15.0,
+    spread = lambda **changes: column_model.kit_spreads(plan(), **({"gm_over_id_sink": 25.0, "gm_over_id_mirror": 15.0,
                                                                      "gain_trip": 20.0, "leak_per_volt": 2e-12} | changes))
     spreads = spread()
     assert spreads.k_rel == pytest.approx(0.01 / 2.53, rel=1e-6)
-    assert spreads.dv_trip_pixel == pytest.approx(3.9e-3 / math.sqrt(0.065) / 16, rel=1e-6)
     assert spreads.i_leak == pytest.approx(2e-12 * 3.9e-3 / math.sqrt(0.065), rel=1e-6)
+    charge = 0.5 * 0.15 * 0.13e-12 * 3.9 * 8.854e-12 / 2.24e-9 * 3.9e-3 / math.sqrt(0.15 * 0.13)
+    assert spreads.dv_trip_column == pytest.approx(charge / 25e-15 / 20.0, rel=1e-6)
     assert spread(gain_trip=40.0).dv_trip_column == pytest.approx(spreads.dv_trip_column / 2, rel=1e-6)
-    assert spread(gm_over_id_sink=50.0).s_rel > 1.8 * spreads.s_rel
+    assert spread(gm_over_id_sink=50.0).s_rel > 1.5 * spreads.s_rel
     assert spread(leak_per_volt=-2e-12).i_leak == pytest.approx(-spreads.i_leak)
+
+
+def test_current_factor_sets_a_floor_under_the_slope_spread():
+    floor = column_model.kit_spreads(plan(), gm_over_id_sink=0.0, gm_over_id_mirror=0.0, gain_trip=20.0, leak_per_volt=0.0)
+    units = lambda count, area, percent: percent / math.sqrt(count * area)
+    expected = math.sqrt(units(4, 40, 0.0033) ** 2 + units(2, 40, 0.0033) ** 2 + units(4, 40, 0.005) ** 2
+                         + units(3, 40, 0.005) ** 2 + (0.01 / 53.8) ** 2)
+    assert floor.s_rel == pytest.approx(expected, rel=1e-9)
+    assert floor.s_rel > 0
 
 
 def test_noise_known_answer():
@@ -177,12 +187,17 @@ def ramp_wave(time, count, step=0.597, s=2460.0, droop=0.19, base=0.0):
     return np.where(level < 0.12, 0.12 * np.exp((level - 0.12) / 0.12), level)
 
 
-def row_wave(v_t=0.46, v_inj=7.8e-3, k=0.42, step=0.597, s=2460.0, droop=0.19, t0=2e-6):
+def row_wave(v_t=0.46, v_inj=7.8e-3, k=0.42, step=0.597, s=2460.0, droop=0.19, t0=2e-6, col_az=0.52, shift=0.03, trip_at=100e-6):
     time = np.arange(0, t0 + 262e-6, 20e-9)
     ramp = np.where(time < t0 + 9.5e-6, 0.0, np.where(time < t0 + 10e-6, step, ramp_wave(time, t0 + 10e-6, step, s, droop)))
     sn = np.where(time < t0 + 9e-6, v_t, v_t - v_inj) + k * ramp
-    col = np.where(time < t0 + 9e-6, v_t, v_t + 15 * v_inj)
-    return {"time": time, "sn": sn, "ramp": ramp, "col": col}
+    trip = t0 + trip_at
+    rising = np.clip(col_az + shift + 0.015e6 * (time - trip), 0.05, 1.2)
+    col = np.where(time < t0 + 9e-6, col_az, np.where(time < t0 + 10e-6, col_az + 15 * v_inj, rising))
+    # pwm pulses after the reset opens and rises at the trip
+    pulse = (time >= t0 + 9e-6) & (time < t0 + 9.5e-6)
+    pwm = np.where(pulse | (time >= trip), 1.2, 0.0)
+    return {"time": time, "sn": sn, "ramp": ramp, "col": col, "pwm": pwm}
 
 
 def test_row_figures_known_answer():
@@ -193,13 +208,18 @@ def test_row_figures_known_answer():
     assert figures["ramp_step"] == pytest.approx(0.597, abs=1e-4)
     assert figures["slope"] == pytest.approx(2460.0, rel=2e-3)
     assert figures["droop"] == pytest.approx(0.19, abs=0.01)
-    assert figures["col_release"] == pytest.approx(0.46 + 15 * 7.8e-3, abs=1e-6)
+    assert figures["col_release"] == pytest.approx(0.52 + 15 * 7.8e-3, abs=1e-6)
+    levels = model_bench.trip_levels(row_wave(), 2e-6)
+    assert levels["col_az"] == pytest.approx(0.52, abs=1e-6)
+    assert levels["col_trip"] == pytest.approx(0.55, abs=1e-3)
 
 
 def test_row_figures_catch_a_factor_of_two_and_a_sign():
     assert model_bench.row_figures(row_wave(s=4920.0), 2e-6)["slope"] == pytest.approx(4920.0, rel=5e-3)
     assert model_bench.row_figures(row_wave(v_inj=-7.8e-3), 2e-6)["v_inj"] == pytest.approx(-7.8e-3, abs=1e-6)
     assert model_bench.row_figures(row_wave(k=0.21), 2e-6)["k_step"] == pytest.approx(0.21, rel=1e-4)
+    assert model_bench.trip_levels(row_wave(shift=-0.03), 2e-6)["col_trip"] == pytest.approx(0.49, abs=1e-3)
+    assert model_bench.trip_levels(row_wave(shift=0.06), 2e-6)["col_trip"] == pytest.approx(0.58, abs=1e-3)
 
 
 def test_row_figures_fail_on_missing_or_flat_waves():
@@ -210,26 +230,10 @@ def test_row_figures_fail_on_missing_or_flat_waves():
         model_bench.row_figures(wave | {"ramp": np.zeros_like(wave["time"])}, 2e-6)
     with pytest.raises(waveform.WaveError):
         model_bench.row_figures({name: value[:2000] for name, value in wave.items()}, 2e-6)
-
-
-def inverter(col_in, v_inv=0.674, vdd=1.2):
-    return vdd / (1 + np.exp(-(col_in - v_inv) / 0.01))
-
-
-def test_threshold_known_answer():
-    col_in = np.linspace(0, 1.2, 301)
-    assert model_bench.threshold({"col_in": col_in, "pwm": inverter(col_in)}) == pytest.approx(0.674, abs=1e-4)
-    assert model_bench.threshold({"col_in": col_in, "pwm": inverter(col_in, 0.337)}) == pytest.approx(0.337, abs=1e-4)
-
-
-def test_threshold_fails_on_a_dead_or_missing_output():
-    col_in = np.linspace(0, 1.2, 301)
     with pytest.raises(waveform.WaveError):
-        model_bench.threshold({"col_in": col_in, "pwm": np.full_like(col_in, 0.6)})
+        model_bench.trip_levels({name: value for name, value in wave.items() if name != "pwm"}, 2e-6)
     with pytest.raises(waveform.WaveError):
-        model_bench.threshold({"col_in": col_in, "pwm": 1.2 - inverter(col_in)})
-    with pytest.raises(waveform.WaveError):
-        model_bench.threshold({"col_in": col_in})
+        model_bench.trip_levels(row_wave(trip_at=400e-6), 2e-6)
 
 
 def comparator(sn, v_t=0.462, gain=15.0):
@@ -238,29 +242,30 @@ def comparator(sn, v_t=0.462, gain=15.0):
 
 def test_trip_known_answer():
     sn = np.arange(0.382, 0.482, 0.0005)
-    figures = model_bench.trip({"sn": sn, "col": comparator(sn)}, 0.462, 0.674)
-    assert figures["dv_trip"] == pytest.approx((0.674 - 0.462) / 15, rel=1e-3)
+    figures = model_bench.trip({"sn": sn, "col": comparator(sn)}, 0.462, 0.212)
+    assert figures["dv_trip"] == pytest.approx(0.212 / 15, rel=1e-3)
     assert figures["a_v_trip"] == pytest.approx(15.0, rel=1e-3)
     assert figures["a_v_small"] == pytest.approx(15.0, rel=1e-3)
-    doubled = model_bench.trip({"sn": sn, "col": comparator(sn, gain=30.0)}, 0.462, 0.674)
+    assert figures["col_t"] == pytest.approx(0.462, abs=1e-6)
+    doubled = model_bench.trip({"sn": sn, "col": comparator(sn, gain=30.0)}, 0.462, 0.212)
     assert doubled["dv_trip"] == pytest.approx(figures["dv_trip"] / 2, rel=1e-3)
 
 
-def test_trip_above_v_t_when_col_rests_above_v_inv():
+def test_trip_above_v_t_when_col_out_trips_below_its_stored_level():
     sn = np.arange(0.382, 0.482, 0.0005)
-    figures = model_bench.trip({"sn": sn, "col": comparator(sn) + 0.3}, 0.462, 0.674)
-    assert figures["dv_trip"] == pytest.approx((0.674 - 0.762) / 15, rel=1e-3)
-    assert figures["dv_trip"] < 0
+    figures = model_bench.trip({"sn": sn, "col": comparator(sn) + 0.3}, 0.462, -0.09)
+    assert figures["dv_trip"] == pytest.approx(-0.09 / 15, rel=1e-3)
+    assert figures["col_t"] == pytest.approx(0.762, abs=1e-6)
 
 
 def test_trip_fails_on_a_follower_or_a_short_sweep():
     sn = np.arange(0.382, 0.482, 0.0005)
     with pytest.raises(waveform.WaveError):
-        model_bench.trip({"sn": sn, "col": 0.924 - comparator(sn)}, 0.462, 0.674)
+        model_bench.trip({"sn": sn, "col": 0.924 - comparator(sn)}, 0.462, 0.212)
     with pytest.raises(waveform.WaveError):
-        model_bench.trip({"sn": sn[:100], "col": comparator(sn[:100])}, 0.462, 0.674)
+        model_bench.trip({"sn": sn[:100], "col": comparator(sn[:100])}, 0.462, 0.212)
     with pytest.raises(waveform.WaveError):
-        model_bench.trip({"sn": sn}, 0.462, 0.674)
+        model_bench.trip({"sn": sn}, 0.462, 0.212)
 
 
 def test_leakage_known_answer():
