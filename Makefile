@@ -80,8 +80,11 @@ layout-png: layout klayout-python
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration's wall-clock minutes are printed for the README's table.
 test: all kit-rules unit
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "== $$config took $$(( ($$(date +%s) - start + 30) / 60 )) min"; done
 
 clean:
 	rm -rf build

@@ -13,6 +13,17 @@ import waveform
 ROW = 7
 ROWS = range(15, -1, -1)
 GLOBAL_NETS = {"0", "gnd"}
+
+# supplies, reference and the bias and ramp cells of a column held in reset
+COLUMN_BIAS = """Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Iref ibias 0 1u
+Rshunt ibias 0 100meg
+Vref ref 0 0.6
+Rref ref vref_ramp 1k
+Xbias vdda 0 ibias vddd vbp vbn col col_bias
+Xwake vdda 0 0 vbp vbn wake_bias
+Xramp vdda 0 vbn vref_ramp vddd 0 ramp ramp_gen"""
 TWO_TERMINALS = set("cdilrv")
 
 
@@ -98,25 +109,22 @@ def deck(header, netlist):
     return f"""* auto-zero loop of pixel {ROW}
 .include "{header}"
 .include "{netlist}"
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vddd}}
-Iref ibias 0 1u
-Rshunt ibias 0 100meg
-Vref ref 0 0.6
-Rref ref vref_ramp 1k
-Xbias vdda 0 ibias vddd vbp vbn col col_bias
-Xwake vdda 0 0 vbp vbn wake_bias
-Xramp vdda 0 vbn vref_ramp vddd 0 ramp ramp_gen
+{COLUMN_BIAS}
 Xarray vdda 0 vbp col ramp {control('vddd')} {control('vddd')} {sense} sn_drv{ROW} pix_array_loop
 Xout vdda 0 col vddd vddd vbp pwm col_out
 Iph sn{ROW} 0 41p
 Vinj sn{ROW} sn_drv{ROW} dc 0 ac 1
 Iinj 0 sn{ROW} dc 0 ac 0
-.save v(sn{ROW}) v(sn_drv{ROW}) i(vinj)
+{injection(f"sn{ROW}", f"sn_drv{ROW}")}"""
+
+
+def injection(node, drive):
+    """Middlebrook's double injection at node, cut from drive by Vinj and fed by Iinj, written to loop.txt."""
+    return f""".save v({node}) v({drive}) i(vinj)
 .control
 op
 ac dec 40 1k 100G
-let tv = -v(sn_drv{ROW}) / v(sn{ROW})
+let tv = -v({drive}) / v({node})
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1k 100G
@@ -147,21 +155,27 @@ def margin(frequency, loop):
     return {"pm_deg": 180.0 + angle, "f_unity_mhz": crossing / 1e6, "loop_gain_db": 20 * np.log10(magnitude[0])}
 
 
-def main():
+def measure(cut, deck_writer):
+    """Runs the loop deck on signoff's netlist with the cut cell added, and reports the margin."""
     try:
         folder = waveform.folder()
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        (folder / "loop_cells.spice").write_text(text + "\n" + loop_array(text) + "\n")
-        (folder / "loop.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], folder / "loop_cells.spice"))
+        (folder / "loop_cells.spice").write_text(text + "\n" + cut(text) + "\n")
+        (folder / "loop.sp").write_text(deck_writer(os.environ["SIGNOFF_HEADER"], folder / "loop_cells.spice"))
         run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "loop.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0 or re.search(r"(?im)^error", run.stdout + run.stderr):
             raise waveform.WaveError(f"ngspice failed on loop.sp, see {folder / 'loop.log'}")
         data = waveform.read(folder / "loop.txt")
+        waveform.require(data, ["frequency", "t_re", "t_im"], "loop")
         waveform.report(margin(data["frequency"], data["t_re"] + 1j * data["t_im"]))
     except (waveform.WaveError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main():
+    measure(loop_array, deck)
 
 
 if __name__ == "__main__":
