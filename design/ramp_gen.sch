@@ -13,19 +13,19 @@ C {ipin.sym} 0 -550 0 0 {name=p5 lab=ramp_rst}
 C {ipin.sym} 0 -520 0 0 {name=p6 lab=ramp_pre}
 C {iopin.sym} 0 -490 0 0 {name=p7 lab=ramp}
 T {SINK} 360 -760 0 0 0.3 0.3 {}
-C {sym/lv_nmos.sym} 400 -660 0 0 {name=Msink1 w=1u l=40u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {sym/lv_nmos.sym} 400 -660 0 0 {name=Msink1 w=1.5u l=40u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -690 0 1 {name=l1 lab=ramp}
 C {lab_pin.sym} 380 -660 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 420 -630 0 1 {name=l3 lab=sink1}
 C {lab_pin.sym} 420 -660 0 1 {name=l4 lab=vssa}
-T {Mvbn unit, three in series: a twelfth of the vbn branch,
-short enough for the channel to charge within the wake-up} 510 -680 0 0 0.2 0.2 {}
-C {sym/lv_nmos.sym} 400 -550 0 0 {name=Msink2 w=1u l=40u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+T {Mvbn unit, three in series: a 48th of the vbn branch. Wider
+rather than longer, so that the channel charges within the wake-up} 510 -680 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 400 -550 0 0 {name=Msink2 w=1.5u l=40u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -580 0 1 {name=l5 lab=sink1}
 C {lab_pin.sym} 380 -550 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 420 -520 0 1 {name=l7 lab=sink2}
 C {lab_pin.sym} 420 -550 0 1 {name=l8 lab=vssa}
-C {sym/lv_nmos.sym} 400 -440 0 0 {name=Msink3 w=1u l=40u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {sym/lv_nmos.sym} 400 -440 0 0 {name=Msink3 w=1.5u l=40u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -470 0 1 {name=l9 lab=sink2}
 C {lab_pin.sym} 380 -440 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 420 -410 0 1 {name=l11 lab=vssa}
