@@ -161,8 +161,8 @@ def test_kit_spreads_follow_the_drawn_sizes():
 def test_current_factor_sets_a_floor_under_the_slope_spread():
     floor = column_model.kit_spreads(plan(), gm_over_id_sink=0.0, gm_over_id_mirror=0.0, gain_trip=20.0, leak_per_volt=0.0)
     units = lambda count, area, percent: percent / math.sqrt(count * area)
-    expected = math.sqrt(units(4, 40, 0.0033) ** 2 + units(2, 40, 0.0033) ** 2 + units(4, 40, 0.005) ** 2
-                         + units(3, 40, 0.005) ** 2 + (0.01 / 53.8) ** 2)
+    expected = math.sqrt(units(4, 40, 0.0033) ** 2 + units(8, 40, 0.0033) ** 2 + units(16, 60, 0.005) ** 2
+                         + units(3, 60, 0.005) ** 2 + (0.01 / 53.8) ** 2)
     assert floor.s_rel == pytest.approx(expected, rel=1e-9)
     assert floor.s_rel > 0
 
