@@ -50,6 +50,10 @@ Vlramp lramp 0 0.3
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point
 * starts from a row start's state instead: x low, y high, pwm low.
 .ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
+* At ss_cold and ff_hot some samples stop with 'timestep too small' when currents must converge
+* to 10 fA. The transient takes 0.1 pA, which moves t_cross_pct_fs by less than 0.001 % FS, and
+* the leakage sweep goes back to 10 fA.
+.option abstol=1e-13
 .tran 0.1u 120u
 .save v(pwm) v(sn7) i(vlsn)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'
@@ -68,6 +72,7 @@ let sn_step = (sn_top_v - sn_trip_v) / 40
 * operating point of the sweep fell back to a pseudo-transient, up to five minutes a run at
 * ss_cold. Xleak has supplies of its own.
 alter @v.xdrive.vaz[pwl] = [ 0 1 1 1 ]
+option abstol=1e-14
 dc vlsn $&sn_trip_v $&sn_top_v $&sn_step
 let sn_leak_pa = -1e12 * mean(i(vlsn))
 echo note: sn_leak_pa comes from Xleak, a schematic pixel held in DC over the SN span of pixel 7

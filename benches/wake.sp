@@ -46,8 +46,10 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 * At ss_cold the co-simulated run stops in power-down with 'timestep too small' on the supply
 * branches when currents must converge to 10 fA. 0.1 pA passes and leaves the tt codes unchanged.
 * With col_out's Schmitt trigger the operating point fails at ss, 0 C and 1.32 V, gmin and source
-* stepping too; a 1e16 ohm shunt on every node, 0.1 fA per volt, lets it converge.
-.option abstol=1e-13 rshunt=1e16
+* stepping too; a 1e16 ohm shunt on every node, 0.1 fA per volt, lets it converge. With the
+* smooth clock Gear's rule stopped at ss_cold as pd_req was released, and the trapezoidal rule
+* runs through it with the same figures as the pulse clock under Gear's rule.
+.option abstol=1e-13 rshunt=1e16 method=trap
 
 * x floats on femtoamps while az is low, and the operating point can stall with col_out's first
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point

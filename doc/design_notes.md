@@ -361,3 +361,50 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Fix: the pd and wake benches set a 1e16 ohm shunt on every node (rshunt, 0.1 fA per volt). In
   scratch copies of the failed decks it carried both through, and the pd figure at ff_hot_vddd_low
   reads 4.064 nA with it, against 4.064 nA with Gear's rule instead; the design is unchanged.
+
+## The 1 MHz clock set most of the column run's time steps
+
+- Seen: the column bench took 7.7 minutes at tt under load. Its time points came at about 29 a
+  microsecond between the row's own events, against the 10 that the 0.1 us step limit sets
+  (first 300 us of the tt deck, scratch copy).
+- Cause: the pulse source's four corners a clock are breakpoints, and after each one ngspice cuts
+  its step to a tenth of the next interval and climbs back.
+- Tried: a digital clock (d_osc) into the sequencer's co-simulation. Icarus reported "time
+  reversal" whenever the analog step that held a clock edge was redone, and with the output delay
+  raised to 120 ns the run stopped with "timestep too small" at row 3's start.
+- Fix: the co-simulated decks take a smooth clock from a behavioural source, tanh of a sine with
+  edges of about 30 ns, which sets no breakpoints. The input bridge reads it at the simulator's own
+  points, so an edge reaches the sequencer up to one step (0.1 us at most) late, alike for the count
+  start and the pwm samples. The column at tt gave the same eight codes, power within 0.01 % and the
+  same pwm edge, in 4.4 minutes instead of 7.7 (scratch copies of the tt deck run side by side).
+- Each row's own edges still cost about 500 time points apiece, from the kit buffers' picosecond
+  edges.
+
+## col_out's floating input stalled the operating point
+
+- Seen: with the auto-zeroed first stage, three of thirty fpn samples at tt stopped with "Transient
+  op failed", and the col_out bench too.
+- Cause: while az is low, x is held only by femtoamp leakages. Newton settled with the first stage
+  in its high-gain region and the Schmitt trigger between its states.
+- Fix: every transient deck that holds salpix_col starts col_out from a row start's state by .ic
+  (x low, y high, pwm low, the switch's middle node at vddd). Decks with an operating point alone
+  (the noise bench's trip copy, the model's static copies) hold az high, so that x has a DC path.
+
+## The fpn bench's leakage sweep fell back to a pseudo-transient
+
+- Seen: an fpn sample took 40 s at tt and 25 s to 5 minutes at ss_cold, where the transient itself
+  took 10 s (fpn bench at ss_cold, copies of its run decks).
+- Cause: the DC sweep of the leakage pixel solves the whole column at each point, and with x
+  floating every point failed gmin and source stepping and fell back to a pseudo-transient.
+- Fix: the sweep holds az high through an alter of its row driver. A sample takes about 11 s at
+  every corner, and sn_leak_pa moved by 0.8 % (0.0849 to 0.0842 pA, same sample).
+
+## Timestep too small in three fpn samples and in the wake run at ss_cold
+
+- Seen: with the auto-zeroed col_out and the regrown mirror, two fpn samples at ss_cold and one at
+  ff_hot stopped with "timestep too small" on ibias, and the wake run at ss_cold on vddd's branch
+  as pd_req was released.
+- Fix: the fpn transient converges currents to 0.1 pA instead of 10 fA, which moved the crossing of
+  a sample that ran either way by 0.0004 % FS, and its leakage sweep goes back to 10 fA. The wake
+  bench takes the trapezoidal rule, as the pd bench does; with it the failed ss_cold run gave the
+  same bias error (0.354 %) and code error as the pulse clock under Gear's rule (0.350 %).
