@@ -50,10 +50,11 @@ Vlramp lramp 0 0.3
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point
 * starts from a row start's state instead: x low, y high, pwm low.
 .ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
-* At ss_cold and ff_hot some samples stop with 'timestep too small' when currents must converge
-* to 10 fA. The transient takes 0.1 pA, which moves t_cross_pct_fs by less than 0.001 % FS, and
-* the leakage sweep goes back to 10 fA.
-.option abstol=1e-13
+* Some samples stop with 'timestep too small' on ibias as the ramp steps. The transient converges
+* currents to 0.1 pA instead of 10 fA and shunts every node by 1e16 ohm, 0.1 fA per volt, as the
+* pd and wake benches do; either moves a sample that ran without it by at most 0.013 % FS. The
+* leakage sweep goes back to 10 fA.
+.option abstol=1e-13 rshunt=1e16
 .tran 0.1u 120u
 .save v(pwm) v(sn7) i(vlsn)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'

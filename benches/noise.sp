@@ -35,8 +35,10 @@ Xtrip vdda 0 vddd ibias_trip vref_trip vddd 0
 + pwm_trip salpix_col
 Vsn sn_trip 0 dc 0.4 ac 1
 
-* The noise operating points need more iterations than the default to converge.
-.option itl1=500 gminsteps=50
+* The noise operating points need more iterations than the default to converge. At ss_cold,
+* 70 C every operating point failed with the auto-zeroed col_out and the regrown mirror, and a
+* 1e16 ohm shunt on every node, 0.1 fA per volt, lets it converge as in the pd and wake benches.
+.option itl1=500 gminsteps=50 rshunt=1e16
 
 .control
 op

@@ -101,6 +101,8 @@ Cref15 ibias15 0 1p
 .ic v(xcol0.xout.x)=0.2 v(xcol0.xout.y)={vdd} v(pwm0)=0 v(xcol0.xout.mid)={vddd}
 .ic v(xcol7.xout.x)=0.2 v(xcol7.xout.y)={vdd} v(pwm7)=0 v(xcol7.xout.mid)={vddd}
 .ic v(xcol15.xout.x)=0.2 v(xcol15.xout.y)={vdd} v(pwm15)=0 v(xcol15.xout.mid)={vddd}
+* As in the fpn bench, currents converge to 0.1 pA and every node is shunted by 1e16 ohm.
+.option abstol=1e-13 rshunt=1e16
 .tran 0.1u 125u
 .save v(pwm0) v(pwm7) v(pwm15)
 
