@@ -1,4 +1,4 @@
-Salpix FPN: one row of pixel 7 at mid light, stopped after its edge
+Salpix FPN: one row of pixel 7 at mid light
 .include ../design/salpix_col.spice
 
 .include include/leaf_cells.spice
@@ -51,11 +51,11 @@ Vlramp lramp 0 0.3
 * starts from a row start's state instead: x low, y high, pwm low.
 .ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
 * Some samples stop with 'timestep too small' on ibias as the ramp steps. The transient converges
-* currents to 0.1 pA instead of 10 fA and shunts every node by 1e16 ohm, 0.1 fA per volt, as the
-* pd and wake benches do; either moves a sample that ran without it by at most 0.013 % FS. The
-* leakage sweep goes back to 10 fA.
-.option abstol=1e-13 rshunt=1e16
-.tran 0.1u 120u
+* currents to 0.1 pA instead of 10 fA, shunts every node by 1e16 ohm (0.1 fA per volt) and takes
+* the trapezoidal rule, as the pd and wake benches do. The leakage sweep goes back to 10 fA.
+* The run covers the whole row, so that a late crossing is still timed.
+.option abstol=1e-13 rshunt=1e16 method=trap
+.tran 0.1u 268u
 .save v(pwm) v(sn7) i(vlsn)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'
 .meas tran t_cross_pct_fs param='100*(t_pwm-t0-10u)/256u'
