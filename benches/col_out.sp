@@ -57,10 +57,10 @@ Vhold xhold.x 0 0.3
 * With az low at the start, x floats on femtoamps, and at tt the operating point stalls with the
 * first stage in its high-gain region and the Schmitt trigger between its states. Each copy is held
 * in the state of a row start for the operating point instead: x low, y high, pwm low.
-.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
-.ic v(xstep.x)=0.2 v(xstep.y)={vdd} v(pwm_step)=0 v(xstep.mid)={vddd}
-.ic v(xlong.x)=0.2 v(xlong.y)={vdd} v(pwm_long)=0 v(xlong.mid)={vddd}
-.ic v(xhold.y)={vdd} v(pwm_hold)=0 v(xhold.mid)={vddd}
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd} v(xcol.xout.y2)=0 v(xcol.xout.pwm_n)={vdd}
+.ic v(xstep.x)=0.2 v(xstep.y)={vdd} v(pwm_step)=0 v(xstep.mid)={vddd} v(xstep.y2)=0 v(xstep.pwm_n)={vdd}
+.ic v(xlong.x)=0.2 v(xlong.y)={vdd} v(pwm_long)=0 v(xlong.mid)={vddd} v(xlong.y2)=0 v(xlong.pwm_n)={vdd}
+.ic v(xhold.y)={vdd} v(pwm_hold)=0 v(xhold.mid)={vddd} v(xhold.y2)=0 v(xhold.pwm_n)={vdd}
 .tran 0.1u 270u
 .save v(pwm) v(xcol.xout.x) v(xcol.xout.y) v(xstep.x) v(xlong.x) i(vhold)
 + @n.xcol.xout.xmload.nsg13_lv_pmos[ids] @n.xcol.xout.xmp2_1.nsg13_lv_pmos[ids] @n.xcol.xout.xmnf.nsg13_lv_nmos[ids]

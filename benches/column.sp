@@ -50,7 +50,7 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 * x floats on femtoamps while az is low, and the operating point can stall with col_out's first
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point
 * starts from a row start's state instead: x low, y high, pwm low.
-.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd} v(xcol.xout.y2)=0 v(xcol.xout.pwm_n)={vdd}
 .tran 0.1u 2.2m 0 0.1u
 .save v(pwm) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(vdda) i(vdda) v(xcol.ramp) @n.xcol.xramp.xmsink1.nsg13_lv_nmos[ids]
 

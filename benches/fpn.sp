@@ -49,7 +49,7 @@ Vlramp lramp 0 0.3
 * x floats on femtoamps while az is low, and the operating point can stall with col_out's first
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point
 * starts from a row start's state instead: x low, y high, pwm low.
-.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd} v(xcol.xout.y2)=0 v(xcol.xout.pwm_n)={vdd}
 * At ss_cold and ff_hot some samples stop with 'timestep too small' when currents must converge
 * to 10 fA. The transient takes 0.1 pA, which moves t_cross_pct_fs by less than 0.001 % FS, and
 * the leakage sweep goes back to 10 fA.

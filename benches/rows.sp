@@ -98,9 +98,9 @@ Cref15 ibias15 0 1p
 * x floats on femtoamps while az is low, and the operating point can stall with col_out's first
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point
 * starts from a row start's state instead: x low, y high, pwm low.
-.ic v(xcol0.xout.x)=0.2 v(xcol0.xout.y)={vdd} v(pwm0)=0 v(xcol0.xout.mid)={vddd}
-.ic v(xcol7.xout.x)=0.2 v(xcol7.xout.y)={vdd} v(pwm7)=0 v(xcol7.xout.mid)={vddd}
-.ic v(xcol15.xout.x)=0.2 v(xcol15.xout.y)={vdd} v(pwm15)=0 v(xcol15.xout.mid)={vddd}
+.ic v(xcol0.xout.x)=0.2 v(xcol0.xout.y)={vdd} v(pwm0)=0 v(xcol0.xout.mid)={vddd} v(xcol0.xout.y2)=0 v(xcol0.xout.pwm_n)={vdd}
+.ic v(xcol7.xout.x)=0.2 v(xcol7.xout.y)={vdd} v(pwm7)=0 v(xcol7.xout.mid)={vddd} v(xcol7.xout.y2)=0 v(xcol7.xout.pwm_n)={vdd}
+.ic v(xcol15.xout.x)=0.2 v(xcol15.xout.y)={vdd} v(pwm15)=0 v(xcol15.xout.mid)={vddd} v(xcol15.xout.y2)=0 v(xcol15.xout.pwm_n)={vdd}
 .tran 0.1u 125u
 .save v(pwm0) v(pwm7) v(pwm15)
 

@@ -42,7 +42,7 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 * x floats on femtoamps while az is low, and the operating point can stall with col_out's first
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point
 * starts from a row start's state instead: x low, y high, pwm low.
-.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd} v(xcol.xout.y2)=0 v(xcol.xout.pwm_n)={vdd}
 .tran 0.1u 270u
 .save v(pwm) v(xcol.ramp) v(sn0)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'

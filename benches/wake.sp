@@ -54,7 +54,7 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 * x floats on femtoamps while az is low, and the operating point can stall with col_out's first
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point
 * starts from a row start's state instead: x low, y high, pwm low.
-.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd} v(xcol.xout.y2)=0 v(xcol.xout.pwm_n)={vdd}
 .tran 0.1u 0.81m 0 0.1u
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(pd_n) v(sel2) v(xcol.vbp) v(xcol.vbn) v(xcol.ramp) @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vds] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vdss] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[gm] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[ids] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vds] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss]
 

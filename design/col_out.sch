@@ -105,47 +105,99 @@ T {holds mid at vddd level while az is low;
 source and gate in the same domain} 1610 -270 0 0 0.2 0.2 {}
 C {sym/lv_pmos.sym} 1500 -120 0 0 {name=Mp2_1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -150 0 1 {name=l57 lab=vdda}
-C {lab_pin.sym} 1480 -120 0 0 {name=l58 lab=y}
+C {lab_pin.sym} 1480 -120 0 0 {name=l58 lab=y2}
 C {lab_pin.sym} 1520 -90 0 1 {name=l59 lab=pwm_up}
 C {lab_pin.sym} 1520 -120 0 1 {name=l60 lab=vdda}
-T {minimum Schmitt trigger, small load on y} 1610 -140 0 0 0.2 0.2 {}
+T {minimum Schmitt trigger, small load on y2} 1610 -140 0 0 0.2 0.2 {}
 C {sym/lv_pmos.sym} 1500 10 0 0 {name=Mp2_2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -20 0 1 {name=l61 lab=pwm_up}
-C {lab_pin.sym} 1480 10 0 0 {name=l62 lab=y}
-C {lab_pin.sym} 1520 40 0 1 {name=l63 lab=pwm}
+C {lab_pin.sym} 1480 10 0 0 {name=l62 lab=y2}
+C {lab_pin.sym} 1520 40 0 1 {name=l63 lab=pwm_n}
 C {lab_pin.sym} 1520 10 0 1 {name=l64 lab=vdda}
 T {stacked for hysteresis} 1610 -10 0 0 0.2 0.2 {}
 C {sym/lv_nmos.sym} 1500 140 0 0 {name=Mn2_1 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 110 0 1 {name=l65 lab=pwm}
-C {lab_pin.sym} 1480 140 0 0 {name=l66 lab=y}
+C {lab_pin.sym} 1520 110 0 1 {name=l65 lab=pwm_n}
+C {lab_pin.sym} 1480 140 0 0 {name=l66 lab=y2}
 C {lab_pin.sym} 1520 170 0 1 {name=l67 lab=pwm_down}
 C {lab_pin.sym} 1520 140 0 1 {name=l68 lab=vssa}
 T {minimum, mid-rail threshold with Mp2} 1610 120 0 0 0.2 0.2 {}
 C {sym/lv_nmos.sym} 1500 270 0 0 {name=Mn2_2 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 240 0 1 {name=l69 lab=pwm_down}
-C {lab_pin.sym} 1480 270 0 0 {name=l70 lab=y}
+C {lab_pin.sym} 1480 270 0 0 {name=l70 lab=y2}
 C {lab_pin.sym} 1520 300 0 1 {name=l71 lab=vssa}
 C {lab_pin.sym} 1520 270 0 1 {name=l72 lab=vssa}
 T {stacked like Mp2} 1610 250 0 0 0.2 0.2 {}
 C {sym/lv_pmos.sym} 1500 400 0 0 {name=Mpf w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l73 lab=pwm_up}
-C {lab_pin.sym} 1480 400 0 0 {name=l74 lab=pwm}
+C {lab_pin.sym} 1480 400 0 0 {name=l74 lab=pwm_n}
 C {lab_pin.sym} 1520 430 0 1 {name=l75 lab=vssa}
 C {lab_pin.sym} 1520 400 0 1 {name=l76 lab=vdda}
 T {feedback with Mnf makes the stage a Schmitt trigger:
 col rises at only 0.015 V/us at the darkest level} 1610 380 0 0 0.2 0.2 {}
 C {sym/lv_nmos.sym} 1500 530 0 0 {name=Mnf w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 500 0 1 {name=l77 lab=vdda}
-C {lab_pin.sym} 1480 530 0 0 {name=l78 lab=pwm}
+C {lab_pin.sym} 1480 530 0 0 {name=l78 lab=pwm_n}
 C {lab_pin.sym} 1520 560 0 1 {name=l79 lab=pwm_down}
 C {lab_pin.sym} 1520 530 0 1 {name=l80 lab=vssa}
 T {minimum} 1610 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 -640 0 0 {name=Cc model=cap_cmim w=4.08u l=4.08u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 -640 0 0 {name=Cc model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -670 0 1 {name=l81 lab=col}
 C {lab_pin.sym} 2600 -610 0 1 {name=l82 lab=x}
-T {25 fF: the switch's charge refers to col as Q/Cc} 2710 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 -510 0 0 {name=Cx model=cap_cmim w=12.25u l=12.25u m=1 spiceprefix=X}
+T {50 fF: the switch's charge refers to col as Q/Cc,
+half of it with 25 fF} 2710 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 -510 0 0 {name=Cx model=cap_cmim w=17.32u l=17.32u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -540 0 1 {name=l83 lab=x}
 C {lab_pin.sym} 2600 -480 0 1 {name=l84 lab=vssa}
-T {225 fF: x swings a tenth of col, so it stays
+T {450 fF: x swings a tenth of col, so it stays
 above 0.25 V when col falls from col_az to vssa} 2710 -530 0 0 0.2 0.2 {}
+C {sym/lv_pmos.sym} 3700 -640 0 0 {name=Mload2 w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -670 0 1 {name=l85 lab=vdda}
+C {lab_pin.sym} 3680 -640 0 0 {name=l86 lab=vbp}
+C {lab_pin.sym} 3720 -610 0 1 {name=l87 lab=y2}
+C {lab_pin.sym} 3720 -640 0 1 {name=l88 lab=vdda}
+T {copy of Mload: the second stage trips where
+the first one settles in auto-zero} 3810 -660 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 3700 -510 0 0 {name=Mpark2 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -540 0 1 {name=l89 lab=y2}
+C {lab_pin.sym} 3680 -510 0 0 {name=l90 lab=pd}
+C {lab_pin.sym} 3720 -480 0 1 {name=l91 lab=vssa}
+C {lab_pin.sym} 3720 -510 0 1 {name=l92 lab=vssa}
+T {parks y2 at vssa in power-down, pwm low} 3810 -530 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 3700 -380 0 0 {name=Mcas2 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -410 0 1 {name=l93 lab=y2}
+C {lab_pin.sym} 3680 -380 0 0 {name=l94 lab=pd_n}
+C {lab_pin.sym} 3720 -350 0 1 {name=l95 lab=cas2}
+C {lab_pin.sym} 3720 -380 0 1 {name=l96 lab=vssa}
+T {copy of Mcas, cuts the stage in power-down} 3810 -400 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 3700 -250 0 0 {name=Min4 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -280 0 1 {name=l97 lab=cas2}
+C {lab_pin.sym} 3680 -250 0 0 {name=l98 lab=y}
+C {lab_pin.sym} 3720 -220 0 1 {name=l99 lab=in4}
+C {lab_pin.sym} 3720 -250 0 1 {name=l100 lab=vssa}
+T {copy of the input stack} 3810 -270 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 3700 -120 0 0 {name=Min5 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -150 0 1 {name=l101 lab=in4}
+C {lab_pin.sym} 3680 -120 0 0 {name=l102 lab=y}
+C {lab_pin.sym} 3720 -90 0 1 {name=l103 lab=in5}
+C {lab_pin.sym} 3720 -120 0 1 {name=l104 lab=vssa}
+T {copy of the input stack} 3810 -140 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 3700 10 0 0 {name=Min6 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -20 0 1 {name=l105 lab=in5}
+C {lab_pin.sym} 3680 10 0 0 {name=l106 lab=y}
+C {lab_pin.sym} 3720 40 0 1 {name=l107 lab=vssa}
+C {lab_pin.sym} 3720 10 0 1 {name=l108 lab=vssa}
+T {copy of the input stack} 3810 -10 0 0 0.2 0.2 {}
+C {sym/lv_pmos.sym} 3700 140 0 0 {name=Mout_p w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 110 0 1 {name=l109 lab=vdda}
+C {lab_pin.sym} 3680 140 0 0 {name=l110 lab=pwm_n}
+C {lab_pin.sym} 3720 170 0 1 {name=l111 lab=pwm}
+C {lab_pin.sym} 3720 140 0 1 {name=l112 lab=vdda}
+T {output inverter, restores pwm's polarity;
+twice minimum to load pwm_n, whose edge
+is otherwise too fast for the transient} 3810 120 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 3700 270 0 0 {name=Mout_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 240 0 1 {name=l113 lab=pwm}
+C {lab_pin.sym} 3680 270 0 0 {name=l114 lab=pwm_n}
+C {lab_pin.sym} 3720 300 0 1 {name=l115 lab=vssa}
+C {lab_pin.sym} 3720 270 0 1 {name=l116 lab=vssa}
+T {half of Mout_p} 3810 250 0 0 0.2 0.2 {}

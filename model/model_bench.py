@@ -122,7 +122,7 @@ Xcol vdda 0 vddd ibias vref_ramp pd_n low
 + pwm salpix_col
 XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 .option abstol=1e-13
-.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={{vdd}} v(pwm)=0 v(xcol.xout.mid)={{vddd}}
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={{vdd}} v(pwm)=0 v(xcol.xout.mid)={{vddd}} v(xcol.xout.y2)=0 v(xcol.xout.pwm_n)={{vdd}}
 .tran 20n {ROW_END:g}
 .save v(sn{PIXEL}) v(xcol.ramp) v(xcol.col) v(pwm)
 .control
