@@ -48,8 +48,8 @@ Vlramp lramp 0 0.3
 
 * x floats on femtoamps while az is low, and the operating point can stall with col_out's first
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point
-* starts from a row start's state instead: x low, y high, pwm low.
-.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd}
+* starts from a row start's state instead: x low, y high, y2 low, pwm low.
+.ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd} v(xcol.xout.y2)=0 v(xcol.xout.pwm_n)={vdd}
 * Some samples stop with 'timestep too small' on ibias as the ramp steps. The transient converges
 * currents to 0.1 pA instead of 10 fA, shunts every node by 1e16 ohm (0.1 fA per volt) and takes
 * the trapezoidal rule, as the pd and wake benches do. The leakage sweep goes back to 10 fA.
