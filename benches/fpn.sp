@@ -50,11 +50,12 @@ Vlramp lramp 0 0.3
 * stage in its high-gain region and the Schmitt trigger between its states. The operating point
 * starts from a row start's state instead: x low, y high, y2 low, pwm low.
 .ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd} v(xcol.xout.y2)=0 v(xcol.xout.pwm_n)={vdd}
-* Some samples stop with 'timestep too small' on ibias as the ramp steps. The transient converges
-* currents to 0.1 pA instead of 10 fA, shunts every node by 1e16 ohm (0.1 fA per volt) and takes
-* the trapezoidal rule, as the pd and wake benches do. The leakage sweep goes back to 10 fA.
-* The run covers the whole row, so that a late crossing is still timed.
-.option abstol=1e-13 rshunt=1e16 method=trap
+* Some samples stopped with 'timestep too small' on ibias as the ramp stepped or at the crossing.
+* The transient converges currents to 0.1 pA instead of 10 fA and shunts every node by 1e16 ohm
+* (0.1 fA per volt), as the pd and wake benches do; the trapezoidal rule failed other samples. The
+* leakage sweep goes back to 10 fA. The run covers the whole row, so that a late crossing is still
+* timed.
+.option abstol=1e-13 rshunt=1e16
 .tran 0.1u 268u
 .save v(pwm) v(sn7) i(vlsn)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'

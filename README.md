@@ -2,8 +2,8 @@
 
 Salpix is a pulse-width-modulated pixel column for a low-power always-on imaging chip, delivered as
 a hard macro on IHP SG13G2 (sg13_lv MOS, 1.2 V). Sixteen auto-zeroed pixels share a column bias
-with power-down and wake-up, a ramp generator and an output chain of a starved inverter and a
-Schmitt trigger. A SystemVerilog sequencer drives the rows and holds the 8-bit counter.
+with power-down and wake-up, a ramp generator and an auto-zeroed output comparator. A
+SystemVerilog sequencer drives the rows and holds the 8-bit counter.
 
 Each pixel's comparator M_cmp is a common-source nMOS loaded by the column source M_pol. During
 reset the reset switch ties M_cmp's gate (the sense node SN) to its drain, so SN settles at the
@@ -12,6 +12,12 @@ capacitor then couples a 0.6 V ramp step onto SN, the ramp falls over 256 us whi
 discharges SN, and the column trips when SN is back at the trip point:
 
     t_x = k A / (k s + I / C_SN),   k = C_ramp / C_SN = 10 fF / 23 fF (plan)
+
+The column output col_out is auto-zeroed as well. col reaches its first stage through a coupling
+capacitor, and while az is high (the first 8.5 us of the row, with the pixel still in reset) a
+switch ties the stage's input to its output. The stage then trips when col is back at the level it
+held then, that is when SN is back at its own V_T, whatever the comparator's gain or col_out's own
+threshold.
 
 The sequencer counts 1 MHz clocks from the count start to the synchronised edge, so the code falls
 with light.
@@ -24,10 +30,10 @@ with light.
  wake ---------------> wake_bias (fast charge)    |               v
                                                   v         M_pol (foot of pix_array)
  vref_ramp (0.6 V) --> ramp_gen --- ramp -----> pixel x16 --- col --> col_out --> pwm
- ramp_rst, ramp_pre ->  C_r, nMOS sink            ^                   inv+Schmitt   |
- rst[15:0], sel[15:0] ----------------------------+                                 |
+ ramp_rst, ramp_pre ->  C_r, nMOS sink            ^          az ----> auto-zeroed   |
+ rst[15:0], sel[15:0] ----------------------------+                   comparator    |
  clk (1 MHz), pd_req --> salpix_seq (SystemVerilog) <-------------------------------+
-                          +--> pd_n, wake, rst, sel, ramp_rst, ramp_pre, code, code_row, code_valid
+                          +--> pd_n, wake, rst, sel, ramp_rst, ramp_pre, az, code, code_row, code_valid
 ```
 
 ## Results
@@ -125,14 +131,15 @@ metal), and layout/render.py draws the picture above.
 | col_bias | design/col_bias.sch | vdda vssa ibias pd_n vbp vbn col |
 | wake_bias | design/wake_bias.sch | vdda vssa wake vbp vbn |
 | ramp_gen | design/ramp_gen.sch | vdda vssa vbn vref_ramp ramp_rst ramp_pre ramp |
-| col_out | design/col_out.sch | vdda vssa col pwm |
-| salpix_col | design/salpix_col.spice | vdda vssa vddd ibias vref_ramp pd_n wake rst15..rst0 sel15..sel0 ramp_rst ramp_pre sn15..sn0 pwm |
-| salpix_seq | rtl/salpix_seq.sv | clk rst_n pd_req pwm, out pd_n wake rst sel ramp_rst ramp_pre code code_row code_valid |
+| col_out | design/col_out.sch | vdda vssa col az pd_n vbp pwm |
+| salpix_col | design/salpix_col.spice | vdda vssa vddd ibias vref_ramp pd_n wake rst15..rst0 sel15..sel0 ramp_rst ramp_pre az sn15..sn0 pwm |
+| salpix_seq | rtl/salpix_seq.sv | clk rst_n pd_req pwm, out pd_n wake rst sel ramp_rst ramp_pre az code code_row code_valid |
 
 The leaf cells are xschem schematics, netlisted by the Makefile. The levels above are hand-written
 SPICE, and design/pix_array.spice is the schematic that LVS compares with the layout. Every mirror
 pair is built from one unit device: a 5/8 pMOS for M_pol, the vbp diode and the vbn branch, and a
-1/40 nMOS for the vbn diode and the ramp sink. Testbenches are plain ngspice decks in benches/,
+1.5/40 nMOS for the vbn diode and the ramp sink. col_out takes vbp for its stages' loads and pd_n
+to cut them in power-down, both from inside salpix_col. Testbenches are plain ngspice decks in benches/,
 with their shared supplies, row drivers and leaf-cell includes in benches/include/, their
 measurement scripts in benches/post/ and those scripts' tests in tests/. The model and its command
 bench are in model/, the sequencer's testbenches and reference model in verif/, and its OpenROAD

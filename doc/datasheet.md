@@ -2,7 +2,7 @@
 
 Salpix is one pulse-width-modulated pixel column for a low-power always-on imaging chip, delivered
 as a hard macro on IHP SG13G2. Sixteen pixels share a column bias with power-down and wake-up, a
-ramp generator and an output chain of a starved inverter and a Schmitt trigger. A SystemVerilog
+ramp generator and an auto-zeroed output comparator. A SystemVerilog
 sequencer drives the rows, times the column's output edge and holds the 8-bit code. Every MOS
 device is sg13_lv at 1.2 V.
 
@@ -14,8 +14,12 @@ photocurrent I discharges SN. The column trips when SN is back at V_T:
 
     t_x = k A / (k s + I / C_SN),   k = C_ramp / C_SN
 
-The sequencer counts 1 MHz clocks from the count start to the synchronised edge, so the code falls
-with light. Fixed-pattern noise is below 1 % of full scale with no trim.
+The output comparator col_out is auto-zeroed too: col reaches its first stage through a coupling
+capacitor, and while az is high the stage's input is tied to its output, so it stores col as it
+stands with the pixel in reset. It then trips when col is back at that level, so neither the
+pixel's gain nor col_out's own threshold moves the crossing. The sequencer counts 1 MHz clocks from
+the count start to the synchronised edge, so the code falls with light. Fixed-pattern noise is
+below 1 % of full scale with no trim.
 
 ## Block diagram
 
@@ -25,10 +29,10 @@ with light. Fixed-pattern noise is below 1 % of full scale with no trim.
  wake ---------------> wake_bias (fast charge)    |               v
                                                   v         M_pol (foot of pix_array)
  vref_ramp (0.6 V) --> ramp_gen --- ramp -----> pixel x16 --- col --> col_out --> pwm
- ramp_rst, ramp_pre ->  C_r, nMOS sink            ^                   inv+Schmitt   |
- rst[15:0], sel[15:0] ----------------------------+                                 |
+ ramp_rst, ramp_pre ->  C_r, nMOS sink            ^          az ----> auto-zeroed   |
+ rst[15:0], sel[15:0] ----------------------------+                   comparator    |
  clk (1 MHz), pd_req --> salpix_seq (SystemVerilog) <-------------------------------+
-                          +--> pd_n, wake, rst, sel, ramp_rst, ramp_pre, code, code_row, code_valid
+                          +--> pd_n, wake, rst, sel, ramp_rst, ramp_pre, az, code, code_row, code_valid
 ```
 
 ## Pins
@@ -48,6 +52,7 @@ The analog macro, salpix_col:
 | sel[15:0] | input | vddd | select of each row |
 | ramp_rst | input | vddd | holds the ramp at vssa |
 | ramp_pre | input | vddd | precharges the ramp to vref_ramp |
+| az | input | vddd | auto-zero of col_out, high for the first 8.5 us of each row |
 | sn[15:0] | inout | vdda | sense nodes, brought out only so that a testbench can inject the photocurrent |
 | pwm | output | vdda | column output, rises when the selected pixel crosses |
 
@@ -59,7 +64,7 @@ The sequencer, salpix_seq:
 | rst_n | input | asynchronous reset, active low, released on clk |
 | pd_req | input | power-down request, synchronised |
 | pwm | input | column output, synchronised by two flops |
-| pd_n, wake, rst[15:0], sel[15:0], ramp_rst, ramp_pre | output | controls of salpix_col |
+| pd_n, wake, rst[15:0], sel[15:0], ramp_rst, ramp_pre, az | output | controls of salpix_col |
 | code[7:0] | output | code of the last row read |
 | code_row[3:0] | output | row of that code |
 | code_valid | output | one-clock pulse with each new code |
@@ -84,7 +89,8 @@ At 1 MHz, with t from the row start:
 
 | t (us) | event |
 |---|---|
-| 0 | sel[r] and rst[r] rise, and ramp_rst holds the ramp at vssa |
+| 0 | sel[r], rst[r] and az rise, and ramp_rst holds the ramp at vssa |
+| 8.5 | az falls; col_out holds col as it stands with the pixel in reset |
 | 9.0 | rst[r] falls; SN holds V_T less the reset injection |
 | 9.5 | ramp_rst falls and ramp_pre rises, so the ramp steps to A and SN to V_T + k A |
 | 10.0 | ramp_pre falls, the ramp starts to fall and the count starts |
@@ -98,8 +104,9 @@ ignored. A row with no edge reads 255, and its code_valid comes 1 us into the ne
 ## Power-down and wake-up
 
 pd_req aborts the row two to three clocks after it rises. pd_n falls, every rst and sel line falls,
-and ramp_rst rises. col_bias then clamps vbp to vdda, vbn and col to vssa, and opens the ibias port,
-so a reference that stays on draws nothing from vdda.
+az falls and ramp_rst rises. col_bias then clamps vbp to vdda, vbn and col to vssa, and opens the
+ibias port, so a reference that stays on draws nothing from vdda. col_out cuts its stages and parks
+their outputs, so its floating input cannot bias them and pwm stays low.
 
 At release pd_n rises, wake is high for 3 clocks and 2 more clocks pass, so row 0 starts 5 us after
 release. By then the bias is within 1 % of its settled current, and the first row's code equals a

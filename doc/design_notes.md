@@ -408,3 +408,88 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   a sample that ran either way by 0.0004 % FS, and its leakage sweep goes back to 10 fA. The wake
   bench takes the trapezoidal rule, as the pd bench does; with it the failed ss_cold run gave the
   same bias error (0.354 %) and code error as the pulse clock under Gear's rule (0.350 %).
+
+## col_out's first stage leaked through its own drain
+
+- Seen: with one input device on x, its drain at vdda through the count pushed 0.52 pA into x at
+  ff_hot through the gate-to-drain overlap (col_out block bench, scratch variant). A single input
+  device also trips at 0.25 V at ff_hot, which leaves x no room above its 0.25 V floor.
+- Fix: three minimum nMOS in series on x, which raises the trip point to 0.31 V at ff_hot and keeps
+  0.06 um2 of gate on x, under a cascode gated by pd_n that holds the top drain off vdda and cuts
+  the stage in power-down. x leaks 0.32 pA at ff_hot (col_out bench). A longer switch was stronger
+  at 0.6 V but leaked 0.66 pA, so the switch stays at minimum length.
+
+## The first stage's gain set col_out's trip
+
+- Seen: with col_out auto-zeroed, FPN stayed over 0.2 % FS at ff_hot. A paired mismatch study (30
+  samples a corner, one block's mismatch multiplied by 0 at a time, scratch runs) gave col_out's
+  share as 0.081, 0.058 and 0.208 % FS at tt, ss_cold and ff_hot, nearly all of it from the first
+  stage's own devices.
+- Cause: after az opens, the first stage's output must still travel from its auto-zero level
+  (0.29 V at ff_hot) to the Schmitt trigger's threshold (about 0.6 V), so x must move by that
+  difference over the stage's gain. With x tied to y the stack sits near triode, and the gain there
+  ran from 26 to 100 over the samples. The coupling ratio of 0.1 takes that to col ten times over.
+- Tried (scratch, col_out driven by recorded col waveforms): a 0.3/2 load, a coupling ratio of 0.2
+  (x fell to 0.239 V at ff_hot), and a ratio of 0.2 with a fourth stack device (about 0.233 V in
+  the column). None kept.
+- Fix: a second stage, a copy of the first, between y and the Schmitt trigger, so that its own
+  threshold sits at the first stage's auto-zero level and y moves only by the two stages' mismatch,
+  then an inverter to keep pwm's polarity. Cc and Cx were doubled together (50 and 450 fF, ratio
+  still 0.1), which halves the switch charge seen at col. The fpn bench went from 0.141, 0.175 and
+  0.222 to 0.139, 0.167 and 0.122 % FS (30 samples a corner, scratch runs before and after).
+- With the first output inverter at minimum size, three samples stopped with "timestep too small"
+  at the crossing, because pwm_n drove four small gates too fast for the transient. The inverter
+  was doubled.
+
+## A wider row switch did not help the FPN
+
+- Seen: at ss_cold col at auto-zero reaches 0.99 V in the worst mismatch sample, with M_sel's Vds
+  up to 0.45 V, because M_sel's source sits at V_T with 1.08 V on its gate.
+- Tried: M_sel at 3, 4 and 6 um in copies of the fpn run decks (no layout). col_az's spread fell
+  from 478 to 143 mV at 4 um, but the fpn sigma moved by 0.01 % FS at most at any corner, inside
+  the samples' own scatter. Once col_out stores col_az, a high col_az no longer shows in the
+  crossing. Not kept.
+
+## The ramp mirror's growth is set by the wake-up
+
+- Seen: twofold nMOS units (1.4/56) left vbn 8 to 14 % off at 5 us, and a sink of 240 um channel
+  5 to 12 % (scratch wake decks).
+- Cause: vbn settles at the charge per unit current of the replica and the vbn diode, and the sink,
+  held in triode while ramp_rst is high, refills its channel through the long stack after wake
+  falls.
+- Fix: the unit grows in width, 1.5/40, so that the sink keeps its 120 um channel. The vbn branch
+  runs at 0.5 uA as four strings of two M_pol units, the vbn diode is sixteen units, the sink three
+  in series, and the wake replica uses the same unit. sigma(s)/s went from 0.97, 1.05 and 0.93 % to
+  0.77, 0.81 and 0.80 % at tt, ss_cold and ff_hot (100-sample scratch mismatch runs of the ramp
+  alone), and active power rose by about 0.45 uW.
+- A replica built from a smaller unit of the same W/L gave 2 to 23 mV of narrow-width offset, so the
+  replica keeps the diode's own unit.
+
+## The vssa shield alone left the injection over 5 mV at ff_hot
+
+- Seen: with a vssa line between the rst gates and the sense-node riser, the injection was 4.11,
+  2.95 and 5.67 mV at tt, ss_cold and ff_hot (scratch deck on the extracted array with the model
+  bench's definition).
+- Cause: even with the rst wiring shielded, Mrst1's own channel charge leaves about 4.6 mV at
+  ff_hot.
+- Fix: a short wire on mid beside the sense-node riser couples about 0.12 fF to SN. As rst falls,
+  Mhold pulls mid up to sel, and that step returns charge to SN. The injection fell to 1.99, 1.22
+  and 2.88 mV, and both steps follow vddd together. Mrst1 lost its own gate contact, which sat
+  0.18 um from the riser, and takes rst through the poly bar.
+
+## The model's row had no edge to read col_out's trip from
+
+- Seen: the model bench stopped with "pwm swings only 1.16e-09 V in the count".
+- Cause: the model's row run keeps the measured pixel dark, for a clean injection, and a dark pixel
+  crosses only at the end of the count, past the row.
+- Fix: a second row run with the pixel at 41 pA gives col while col_out stores it and col at pwm's
+  rise; the dark row still gives V_T, the injection and the ramp.
+
+## The lost auto-zero no longer reached fpn
+
+- Seen: aimed at fpn, the planted fault broke the bench's own leakage pixel ("Too few parameters
+  for subcircuit type pixel"), because the patch gives the pixel a vdda port. With that mended, the
+  faulted pixel's pwm never rose within the bench's 120 us window with the first col_out, so every
+  sample gave no value.
+- Fix: the patch wires the leakage pixel to vdda too, and the fpn bench runs the whole row. With the
+  two-stage col_out the faulted column reads 8.4 % FS sigma at tt (6 samples, scratch run).
