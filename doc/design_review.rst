@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
 specification and the plan in hand. They worked concrete cases by hand and reported faults they
 could show. A second reading of the plan added the cases marked S. A reading of the first column's
 netlists, testbenches and sign-off run added the cases marked C, and a reading of the layout and
-corner plan against the sign-off command added the cases marked L. The table keeps each finding,
+corner plan against the sign-off command added the cases marked L. A reading of the first release
+added the cases marked E, and a review of the plan for the second release the cases marked N. The
+table keeps each finding,
 what was done about it, and the test or run that covers it now or the work that will.
 
 .. list-table::
@@ -21,14 +23,14 @@ what was done about it, and the test or run that covers it now or the work that 
      - Halving C_ramp or losing the auto-zero on a large M_cmp leaves code_step and fpn passing,
        so a planted circuit fault escapes.
      - Serious
-     - Both circuit faults aim at code_step_tt. The auto-zero fault returns the reset switch to
-       vdda, so SN resets far above V_T and the darkest codes saturate at 255. The model fault
-       gives the ramp sink four parallel copies, so the slope grows fourfold.
-     - The faults check of ``signoff run``: ``autozero_lost`` is caught by code_step_tt.
-       ``ramp_sink_four_fingers`` is missed by code_step_tt (it still steps by 6 codes), so it is
-       aimed at model_agreement, where the model's slope moves fourfold and the model leaves the
-       column by 2.73 % FS at tt (faults check of the clean-clone CI run; the lost auto-zero
-       there reads 255 in rows 1 to 4, a least step of 0 codes).
+     - The auto-zero fault returns the reset switch to vdda, so SN resets far above V_T. It first
+       aimed at code_step_tt and, once col_out was auto-zeroed as well, at fpn (see N4). The model
+       fault gives the ramp sink four times its current, so the slope grows fourfold.
+     - The faults check of ``signoff run``: ``autozero_lost`` is caught by fpn (the faults check of the first clean-clone CI run of this release).
+       ``ramp_sink_four_fingers`` is missed by code_step_tt, so it is aimed at model_agreement,
+       where the model's slope moves fourfold and the model leaves the column by more than 2 % FS at tt (2.73 % FS in the
+       first release's CI run; this release's first clean-clone run could not judge it, because its
+       model bench failed on the clean copy too, which the static runs' power-down of col_out mends).
    * - R2
      - Five microseconds after release no row has started, so M_pol and the sink carry no current
        and a current-based wake figure reads about 100 %.
@@ -167,9 +169,103 @@ what was done about it, and the test or run that covers it now or the work that 
    * - C5
      - The plan took the comparator's delay from the column's charge, 1.6 us at the darkest level.
        M_cmp at minimum length has a gain of about 15 into the column, so col follows SN almost
-       statically and pwm rises about 14 mV of SN past V_T, 12 us late at the darkest level.
+       statically and pwm rose about 14 mV of SN past V_T, 12 us late at the darkest level.
      - Minor
-     - The model carries the finite gain through the trip level (V_inv − V_T)/A_v, the Miller
-       charge on M_cmp's drain and the reset injection, each taken from block runs at the same
-       corner.
+     - The model carries the finite gain, the Miller charge on M_cmp's drain and the reset
+       injection, each taken from block runs at the same corner. Since col_out stores col with the
+       pixel in reset, the trip level is col_out's own offset at col, read in a lit row of the
+       model's block runs, through the comparator's static transfer.
      - The model's agreement row (model bench at tt).
+   * - E1
+     - The dummy pixels had no C_ramp and the ramp strap stopped at the last active pixel, so rows 0
+       and 15 coupled less wiring to the ramp and crossed 0.34 and 0.28 % FS early at tt.
+     - Serious
+     - Each dummy pixel carries a C_ramp on vssa and the strap runs over both dummies, so every
+       active pixel has the same surroundings (0.429 fF of ramp wiring on every sense node).
+     - The rows bench at every corner: the nominal crossings of rows 0, 7 and 15 at 41 pA lie
+       0.004, 0.007 and 0.004 % FS apart at tt, ss_cold and ff_hot against a 0.05 % FS budget
+       (``signoff sim`` of the rows bench with the first auto-zeroed col_out), and 0.013 % FS at
+       ff_hot with the regrown mirror. ``signoff run`` skips the bench, because no locked row uses it.
+   * - E2
+     - An idle pixel's sense node floats, so its photocurrent drives it below ground and leaves
+       through a forward-biased junction into the substrate.
+     - Serious
+     - None in this release: the clamp and its bench come with the drawn macro. It stands in
+       signoff/pending as idle_clamp.
+     - Nothing yet.
+   * - E3
+     - The drawn rst line coupled 0.122 fF to SN, so the injection was 7.78, 6.78 and 9.73 mV at
+       tt, ss_cold and ff_hot against the plan's 5 mV, and it followed vddd.
+     - Serious
+     - A vssa shield between the rst gates and the sense-node riser (rst7 to sn7 now 0.020 fF), and a
+       short wire on mid beside the riser, whose step to sel as rst falls returns charge to SN.
+     - v_inj_mv of the model's block run: 1.99, 1.16 and 2.84 mV at tt, ss_cold and ff_hot
+       (model bench, ``signoff sim`` at each corner; the ss_cold and ff_hot figures from the run of
+       ``make model-records``, whose tt run failed before the static runs' fix).
+   * - E4
+     - Only pix_array is drawn: the IP has no layout of its other leaves, no assembled macro, no
+       LEF and no pin map.
+     - Serious
+     - The next release draws the four leaves and assembles the macro, each under its own locked
+       configuration.
+     - Nothing yet: the five configurations stand in signoff/pending (col_bias_drawn,
+       wake_bias_drawn, ramp_gen_drawn, col_out_drawn, salpix_col_drawn).
+   * - E5
+     - The column cannot tile at the pixel pitch: C_r alone is 53.8 um square, each column carries
+       its own reference and branches, and rst and sel have no route through.
+     - Serious for a later array
+     - None in this release. A shared, buffered ramp and bias and rows routed through the column
+       come with the array.
+     - Nothing yet.
+   * - E6
+     - FPN at ss_cold was twice that at tt (0.478 against 0.243 % FS), from the comparator's trip
+       offset (V_inv − col_az)/A_v with col_az spread by M_sel's cascode during reset.
+     - Serious
+     - col_out is auto-zeroed: it stores col while the pixel is in reset and trips when col is back
+       there, through two matched gain stages so that its own gain drops out. The ramp mirror's
+       nMOS unit grew to 1.5/40 and its branch to 0.5 uA.
+     - The fpn rows at every corner: 0.137, 0.167 and 0.123 % FS at tt, ss_cold and ff_hot (first clean-clone CI run), against the
+       plan's 0.2 % FS.
+   * - N1
+     - A pMOS gate or a single-device switch on col_out's floating input leaks tens to hundreds of
+       picoamps at ff_hot, and a single nMOS switch is too slow at ss_cold.
+     - Serious
+     - An nMOS input stack of three minimum devices under a cascode, a two-device switch whose
+       middle node is held at pd_n's level while az is low, and a capacitive divider at x (ratio
+       0.1) that keeps x between 0.25 V and vdda.
+     - The col_out bench at every corner: x leaks 0.32 pA at ff_hot, x stays between 0.27 and
+       0.56 V over the row, and the switch settles within 0.005 mV by 8.5 us at ss_cold (``signoff
+       sim`` of the col_out bench; ``signoff run`` skips it, because no locked row uses it).
+   * - N2
+     - In power-down col_out's input drifts behind its capacitor, and the first stage draws over
+       1 uA after 1 ms at ff_hot, which the 60 us pd bench could not see.
+     - Serious
+     - pd_n, shifted to vdda inside col_out, cuts both stages through their cascodes and parks
+       their outputs so that pwm is low. The pd bench holds power-down for 1.06 ms.
+     - The pd rows: 6.07 nA at ff_hot (first clean-clone CI run).
+   * - N3
+     - Fourfold mirror units leave vbp and vbn over 1 % off 5 us after release at ss_cold.
+     - Serious
+     - The nMOS unit grows in width (1.5/40), so the sink keeps its 120 um channel, and the wake
+       replica uses the same unit. Variants with longer units or sinks failed the wake-up in
+       scratch runs.
+     - The wake rows at every corner (0.356 % worst, code error 1 LSB at ss_cold, at its limit, first clean-clone CI run) and the fpn rows.
+   * - N4
+     - With the column auto-zeroed, the planted lost auto-zero no longer fails code_step_tt.
+     - Serious
+     - The fault is aimed at fpn, where the reset switch's threshold mismatch comes back. The patch
+       also wires the fpn bench's own leakage pixel to the vdda port it adds, and the fpn bench runs
+       the whole row so that a late crossing is timed.
+     - The faults check. Every row of the column at tt under the fault, from one scratch run of the
+       patched copy: code_step_tt misses (codes 255, 255, 255, 203, 137, 85, 49, 27), noise misses
+       (38.8 mV), fpn gives 8.4 % FS sigma over six samples with one sample of thirty left without an
+       edge, pd_current (6.29 nA), active_power (3.83 uW) and az_loop_pm (90.8 deg) are met, and the
+       wake, reset_loop, rows, col_out and model benches give no value.
+   * - N5
+     - Five more configurations did not fit CI's 30 minutes as planned, and the column run was
+       about 13 minutes a corner under load.
+     - Serious
+     - The co-simulated decks take a smooth clock that sets no breakpoints, which roughly halves
+       the column run, and the fpn bench's leakage sweep holds az high so that each operating point
+       converges at once. The leaf configurations come with the drawn macro.
+     - The clean-clone CI time in the README (see its table of minutes).

@@ -143,8 +143,9 @@ quit
 def column_set(name, reset):
     """Leaf cells wired as in salpix_col, pixel PIXEL selected, the idle sense nodes at vssa.
 
-    col_out's az is held high so that its input x has a DC path. col reaches x through the
-    coupling capacitor alone, so col's DC levels are the same as with az low."""
+    col_out is held in power-down, its stages cut and their outputs parked, because with az high
+    its two matched stages sit at their trip points and the operating point fails. col reaches
+    col_out through the coupling capacitor alone, so col's DC levels are the same."""
     control = "vddd" if reset else "0"
     return f"""Iref_{name} ibias_{name} 0 1u
 Rshunt_{name} ibias_{name} 0 100meg
@@ -154,7 +155,7 @@ Xbias_{name} vdda 0 ibias_{name} vddd vbp_{name} vbn_{name} col_{name} col_bias
 Xwake_{name} vdda 0 0 vbp_{name} vbn_{name} wake_bias
 Xramp_{name} vdda 0 vbn_{name} vref_{name} {control} 0 ramp_{name} ramp_gen
 Xarray_{name} vdda 0 vbp_{name} col_{name} ramp_{name} {ports(PIXEL, control, '0')} {ports(PIXEL, 'vddd', '0')} {ports(PIXEL, f'sn_{name}', '0')} pix_array
-Xout_{name} vdda 0 col_{name} vddd vddd vbp_{name} pwm_{name} col_out
+Xout_{name} vdda 0 col_{name} 0 0 vbp_{name} pwm_{name} col_out
 XBpwm_{name} pwmd_{name} pwm_{name} vddd 0 sg13g2_buf_1
 """
 
