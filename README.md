@@ -38,76 +38,86 @@ with light.
 
 ## Results
 
-The figures below come from one CI run (`.ci/run` on a clean clone, which calls `make test`):
-`signoff run` of signoff/salpix.toml (kind models) and of signoff/pix_array.toml (kind analog). In
-both, pix_array is simulated from the netlist that signoff extracts from the drawn layout
-(capacitance only), and col_bias, wake_bias, ramp_gen and col_out from their schematics. The column
-runs with the sequencer co-simulated in Icarus. signoff's own table labels every figure of kind
-models "on the schematic"; the run decks hold the flat extracted pix_array.
+The figures below come from the clean-clone CI run of this release (`.ci/run`, which calls `make
+test`): `signoff run` of signoff/salpix.toml (kind models) and of signoff/pix_array.toml (kind
+analog). In both, pix_array is simulated from the netlist that signoff extracts from the drawn
+layout (capacitance only), and col_bias, wake_bias, ramp_gen and col_out from their schematics. The
+column runs with the sequencer co-simulated in Icarus. signoff's own table labels every figure of
+kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 
 | row | testbench | limit | worst value | corner | other corners | source |
 |---|---|---|---|---|---|---|
-| code_step_tt | column | at least 4 codes | 12 codes | tt | | extracted array |
-| code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt, 13 at ss_cold | extracted array |
-| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.478 % FS | ss_cold | 0.242 at tt, 0.271 at ff_hot | extracted array |
-| fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.478 % FS | ss_cold | as above | extracted array |
-| fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.243 % FS | tt | the row is set at tt alone | extracted array |
-| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.594 mV | ff_hot | 0.573 at tt, 0.494 at ss_cold | extracted array |
-| pd_current | pd | at most 100 nA | 4.05 nA | ff_hot | 0.29 at tt, 0.05 at ss_cold | extracted array |
-| pd_current_stretch | pd | at most 20 nA (stretch) | 4.05 nA | ff_hot | as above | extracted array |
-| wake_bias | wake | at most 1 % | 0.432 % | ff_hot | 0.368 at tt, 0.395 at ss_cold | extracted array |
-| wake_code | wake | at most 1 LSB | 0 LSB | all | | extracted array |
-| active_power | column | at most 6 uW | 3.18 uW | tt | | extracted array |
-| reset_loop_pm | reset_loop | at least 45 deg | 85.0 deg | ss_cold | 90.7 at tt, 93.5 at ff_hot | extracted array |
-| model_agreement | model | at most 2 % FS | 0.39 % FS | tt | | model against the extracted array |
+| code_step_tt | column | at least 4 codes | 13 codes | tt | | extracted array |
+| code_step | column | at least 4 codes | 11 codes | ff_hot | 13 at tt and ss_cold | extracted array |
+| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.167 % FS | ss_cold | 0.137 at tt, 0.123 at ff_hot | extracted array |
+| fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.167 % FS | ss_cold | as above | extracted array |
+| fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | @PIXFPN@ % FS | tt | the row is set at tt alone | extracted array |
+| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.575 mV | ff_hot | 0.553 at tt, 0.480 at ss_cold | extracted array |
+| pd_current | pd (1.06 ms of power-down) | at most 100 nA | 6.07 nA | ff_hot | 0.33 at tt, 0.05 at ss_cold | extracted array |
+| pd_current_stretch | pd | at most 20 nA (stretch) | 6.07 nA | ff_hot | as above | extracted array |
+| wake_bias | wake | at most 1 % | 0.356 % | ss_cold | 0.321 at tt, 0.334 at ff_hot | extracted array |
+| wake_code | wake | at most 1 LSB | 1 LSB | ss_cold | 0 at tt and ff_hot | extracted array |
+| active_power | column | at most 6 uW | 3.75 uW | tt | | extracted array |
+| reset_loop_pm | reset_loop | at least 45 deg | 91.3 deg | tt | 94.0 at ss_cold, 93.6 at ff_hot | extracted array |
+| az_loop_pm | az_loop | at least 45 deg | 90.4 deg | ss_cold | 90.9 at tt, 91.1 at ff_hot | extracted array |
+| model_agreement | model | at most 2 % FS | @MODEL@ % FS | tt | | model against the extracted array |
 | seq_bench | seq_tb | 0 failures | 0 | none bears on it | | RTL in Icarus |
 | seq_reset | seq_reset | 0 unknown outputs | 0 | none bears on it | | RTL in Icarus |
 | seq_route | seq_flow | 0 violations | 0 | routed once | 15 density errors left to the chip's fill | routed block |
-| seq_setup_slow | seq_flow | at least 0 ns | 19.159 ns | slow Liberty, 5 % derate | | routed block |
-| seq_hold_slow | seq_flow | at least 0 ns | 0.311 ns | slow Liberty, 5 % derate | | routed block |
-| seq_setup_fast | seq_flow | at least 0 ns | 19.547 ns | fast Liberty, 5 % derate | | routed block |
-| seq_hold_fast | seq_flow | at least 0 ns | 0.089 ns | fast Liberty, 5 % derate | | routed block |
+| seq_setup_slow | seq_flow | at least 0 ns | 19.160 ns | slow Liberty, 5 % derate | | routed block |
+| seq_hold_slow | seq_flow | at least 0 ns | 0.309 ns | slow Liberty, 5 % derate | | routed block |
+| seq_setup_fast | seq_flow | at least 0 ns | 19.546 ns | fast Liberty, 5 % derate | | routed block |
+| seq_hold_fast | seq_flow | at least 0 ns | 0.091 ns | fast Liberty, 5 % derate | | routed block |
 
-pix_array.toml also passes DRC (the kit's KLayout deck, zero errors), LVS (netgen, a match) and
-extraction, and its planted layout slip fails LVS as it must. Its verdict is SIGNOFF PASS. The
-verdict of salpix.toml is SIGNOFF PASS as well: every locked row is met. signoff/pending still
-holds the project's own open items (budgets of the plan not met and listed misses of our own
-tests), which signoff does not judge. Its three planted
-faults are caught: the lost auto-zero by code_step_tt, the ramp sink with four times its current
-by model_agreement, and the counter slip by seq_bench.
+FPN is within the plan's 0.2 % FS at every corner. wake_code sits at its limit at ss_cold (the
+first row reads 239 against 238 for a settled row). pix_array.toml also passes DRC (the kit's
+KLayout deck, zero errors), LVS (netgen, a match) and extraction, and its planted layout slip fails
+LVS as it must. The verdicts are @VERDICTS@. The planted faults are aimed as follows: the lost
+auto-zero at fpn (with col_out auto-zeroed the codes still step, so code_step_tt no longer sees
+it), the ramp sink with four times its current at model_agreement, and the counter slip at
+seq_bench.
 
 The eight codes of the column testbench, darkest level first (row 0, lit at 6 nA, reads 0 at every
 corner), with the ramp slope and the sink current that the same bench measures over row 1's count:
 
 | corner | 4.64 pA | 8.69 | 16.3 | 30.4 | 56.9 | 106.6 | 199.5 | 373 pA | slope (V/s) | sink (nA) | power |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 218 | 190 | 153 | 113 | 76 | 47 | 27 | 15 | 2343 | 10.55 | 3.18 uW |
-| ss_cold | 231 | 201 | 162 | 120 | 80 | 49 | 28 | 15 | 2095 | 10.37 | 2.84 uW |
-| ff_hot | 202 | 174 | 141 | 105 | 71 | 44 | 25 | 14 | 2646 | 10.74 | 3.66 uW |
+| tt | 212 | 185 | 150 | 111 | 74 | 46 | 27 | 14 | 2334 | 10.56 | 3.75 uW |
+| ss_cold | 239 | 208 | 168 | 124 | 83 | 51 | 29 | 16 | 2083 | 10.36 | 3.34 uW |
+| ff_hot | 186 | 161 | 131 | 98 | 66 | 41 | 24 | 13 | 2645 | 10.80 | 4.17 uW |
 
-The sink current stays within 1.8 % of its tt value, so the slope moves mainly with the MIM
-capacitor's own corner. The same bench times pwm's 10 to 90 % edge in the darkest row whose pwm
-rises (row 1 at every corner): 3.24 ns at tt, 3.71 ns at ss_cold and 2.98 ns at ff_hot, against a
-20 ns budget. The sense-node leakage (fpn testbench, sn_leak_pa, from a schematic pixel
-held over the span from V_T to V_T + k A of pixel 7 in the same run) has a mean over the 30
-samples of 0.185 pA at tt, 0.076 pA at ss_cold and 0.484 pA at ff_hot, against a 0.5 pA budget.
-The noise testbench gives a C_SN of 29.9 fF at tt on the extracted array (Miller capacitance
-included) against 25.1 fF on the schematic (a separate `signoff sim ... noise --corner tt`, with
-and without `--schematic`).
+The sink current stays within 2.2 % of its tt value, so the slope moves mainly with the MIM
+capacitor's own corner. pwm's 10 to 90 % edge in row 1 is 0.20 ns at tt, 0.31 ns at ss_cold and
+0.12 ns at ff_hot, against a 20 ns budget.
+
+Two benches print figures that no locked row holds, so `signoff run` skips them and they are run
+with `signoff sim` (`make blocks`):
+
+- rows: the nominal crossings of rows 0, 7 and 15 at 41 pA lie 0.004, 0.007 and 0.004 % FS apart at
+  tt, ss_cold and ff_hot with the first auto-zeroed col_out, and 0.013 % FS at ff_hot with the
+  regrown mirror, against the plan's 0.05 % FS.
+- col_out: at ff_hot x leaks 0.32 pA into its 500 fF and stays between 0.27 and 0.40 V over the
+  row, the switch settles to 0.005 mV by 8.5 us at ss_cold, and the first stage draws 56 to 62 nA.
 
 The model (model/column_model.py) predicts the eight codes from block runs of the same netlists at
-the same corner, and its command bench compares them with one column run: 217 189 153 113 76 47 27
-14 at tt. Records too long for CI come from the model alone and are written by `make
-model-records` into doc/model_records.md and doc/model/: the transfer curve from 1 pA to 10 nA at
-each corner, the FPN of a 128-column array of 16 rows, and the noise from 0 to 70 C.
+the same corner, and its command bench compares them with one column run. Records too long for CI
+come from the model alone and are written by `make model-records` into doc/model_records.md and
+doc/model/. The crossing corners that the specification's ranges allow are run outside CI by `make
+crossings`, which writes doc/crossings.md; neither was rerun for this release, so both files still
+describe the first release's column.
 
-The crossing corners that the specification's ranges allow (supply against temperature, devices
-against passives, crossed vdda and vddd, and the ramp's scene load) are run outside CI by
-`make crossings`, which writes doc/crossings.md.
+Minutes of each configuration in the same clean-clone run on 8 cores:
 
-doc/datasheet.md describes the macro for its users. signoff/pending lists what is still unmet:
-the extracted sense-node capacitance, the sink's saturation at 0.1 V, the density rules that the
-sequencer block leaves to the chip's fill, and two listed misses of the model's own tests.
+| configuration | minutes |
+|---|---|
+| signoff/pix_array.toml | @MIN_PIX@ |
+| signoff/salpix.toml | @MIN_SAL@ |
+| whole `.ci/run` | @MIN_ALL@ |
+
+doc/datasheet.md describes the macro for its users. signoff/pending lists what is still unmet and
+what is not built yet: the extracted sense-node capacitance, the sink's saturation at 0.1 V, the
+density rules that the sequencer block leaves to the chip's fill, the four leaves and the macro
+still to be drawn, and the idle pixel's clamp.
 
 ## Layout
 
@@ -115,9 +125,11 @@ sequencer block leaves to the chip's fill, and two listed misses of the model's 
 
 pix_array is drawn by layout/pix_array.tcl, a Magic script that places the kit's device
 generators: sixteen identical pixels at an 8 um pitch in one orientation, a dummy pixel at each
-end, and M_pol as four 5/8 units in one n-well at the foot. The array is 10.2 um by 167.6 um.
-Each pixel's sense node runs on Metal3 between vssa lines under a Metal4 vssa shield, away from
-col and sel. The photodiode is Mrst1's source diffusion with the schematic's area, and the
+end, and M_pol as four 5/8 units in one n-well at the foot. Each dummy carries a C_ramp on vssa
+and the ramp strap runs over both dummies, so every active pixel has the same surroundings. Each
+pixel's sense node runs on Metal3 between vssa lines under a Metal4 vssa shield, away from col and
+sel. A vssa line sits between the rst gates and the sense-node riser, and a short wire on the reset
+switch's middle node beside the riser returns part of the reset injection as rst falls. The photodiode is Mrst1's source diffusion with the schematic's area, and the
 pixel's n-well (Mhold, body on sel) sits 2.1 um from it. Every pixel has a substrate tie.
 layout/kit_rules.py measures two kit rules on the built GDS (LU.b and the spaces beside wide
 metal), and layout/render.py draws the picture above.

@@ -127,30 +127,34 @@ because that configuration is of kind models, although its decks hold the extrac
 
 | parameter | tt | ss_cold | ff_hot | limit | testbench | source |
 |---|---|---|---|---|---|---|
-| code at 4.64, 8.69, 16.3, 30.4 pA | 218, 190, 153, 113 | 231, 201, 162, 120 | 202, 174, 141, 105 | | column | extracted array |
-| code at 56.9, 106.6, 199.5, 373 pA | 76, 47, 27, 15 | 80, 49, 28, 15 | 71, 44, 25, 14 | | column | extracted array |
-| least step between adjacent levels (codes) | 12 | 13 | 11 | at least 4 | column | extracted array |
+| code at 4.64, 8.69, 16.3, 30.4 pA | 212, 185, 150, 111 | 239, 208, 168, 124 | 186, 161, 131, 98 | | column | extracted array |
+| code at 56.9, 106.6, 199.5, 373 pA | 74, 46, 27, 14 | 83, 51, 29, 16 | 66, 41, 24, 13 | | column | extracted array |
+| least step between adjacent levels (codes) | 13 | 13 | 11 | at least 4 | column | extracted array |
 | code at 6 nA (overlit row) | 0 | 0 | 0 | 0 | column | extracted array |
-| ramp slope (V/s) | 2343 | 2095 | 2646 | | column | extracted array |
-| ramp sink current (nA) | 10.55 | 10.37 | 10.74 | | column | extracted array |
-| pwm rise time, 10 to 90 %, darkest level (ns) | 3.24 | 3.71 | 2.98 | budget 20 | column | extracted array |
-| active power, vdda with ibias (uW) | 3.18 | 2.84 | 3.66 | at most 6 at tt | column | extracted array |
-| FPN at 41 pA, sigma of 30 samples (% FS) | 0.242 | 0.478 | 0.271 | at most 1.0 (0.5 stretch) | fpn | extracted array |
-| sense-node leakage, mean of 30 samples (pA) | 0.185 | 0.076 | 0.484 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
-| sense-node noise at 70 C, estimate (mV rms) | 0.573 | 0.494 | 0.594 | at most 1.2 | noise | extracted array |
-| power-down current of vdda (nA) | 0.29 | 0.05 | 4.05 | at most 100 (20 stretch) | pd | extracted array |
-| bias error 5 us after release (%) | 0.368 | 0.395 | 0.432 | at most 1 | wake | extracted array |
-| first row's code against a settled row's (LSB) | 0 | 0 | 0 | at most 1 | wake | extracted array |
-| phase margin of the auto-zero loop (deg) | 90.7 | 85.0 | 93.5 | at least 45 | reset_loop | extracted array |
-| model against the column, largest difference (% FS) | 0.39 | | | at most 2 at tt | model | model against the extracted array |
+| ramp slope (V/s) | 2334 | 2083 | 2645 | | column | extracted array |
+| ramp sink current (nA) | 10.56 | 10.36 | 10.80 | | column | extracted array |
+| pwm rise time, 10 to 90 %, darkest level (ns) | 0.20 | 0.31 | 0.12 | budget 20 | column | extracted array |
+| active power, vdda with ibias (uW) | 3.75 | 3.34 | 4.17 | at most 6 at tt | column | extracted array |
+| FPN at 41 pA, sigma of 30 samples (% FS) | 0.137 | 0.167 | 0.123 | at most 1.0 (0.5 stretch) | fpn | extracted array |
+| sense-node leakage, mean of 30 samples (pA) | 0.173 | 0.070 | 0.466 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
+| sense-node noise at 70 C, estimate (mV rms) | 0.553 | 0.480 | 0.575 | at most 1.2 | noise | extracted array |
+| power-down current of vdda after 1.06 ms (nA) | 0.33 | 0.05 | 6.07 | at most 100 (20 stretch) | pd | extracted array |
+| bias error 5 us after release (%) | 0.321 | 0.356 | 0.334 | at most 1 | wake | extracted array |
+| first row's code against a settled row's (LSB) | 0 | 1 | 0 | at most 1 | wake | extracted array |
+| phase margin of the pixel's auto-zero loop (deg) | 91.3 | 94.0 | 93.6 | at least 45 | reset_loop | extracted array |
+| phase margin of col_out's auto-zero loop (deg) | 90.9 | 90.4 | 91.1 | at least 45 | az_loop | extracted array |
+| model against the column, largest difference (% FS) | @MODEL@ | | | at most 2 at tt | model | model against the extracted array |
 
+The sense-node leakage comes from a separate `signoff sim` of the fpn bench with the same deck and
+netlists (its means are not printed by `signoff run`).
 The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise
-analysis. pix_array.toml holds the drawn array to its own fpn row at tt, 0.243 % FS in the same run,
-with zero DRC errors and an LVS match.
+analysis. pix_array.toml holds the drawn array to its own fpn row at tt, @PIXFPN@ % FS in the same
+run, with zero DRC errors and an LVS match.
 
-The codes against light at the three corners: the points are the column testbench's codes of the
-CI run, the lines the model's transfer curves from `make model-records`, and the dashed line the
-ideal law with the plan's values (k = 10/23, C_SN = 23 fF, s = A / 256 us).
+The plots below and the model records that follow were not redrawn for this release: they show
+the first release's column (auto-zero in the pixel only, 1/40 mirror units). The points are that
+CI run's column codes, the lines the model's transfer curves from `make model-records`, and the
+dashed line the ideal law with the plan's values (k = 10/23, C_SN = 23 fF, s = A / 256 us).
 
 ![Codes against light](codes.png)
 
@@ -167,7 +171,8 @@ the Miller charge on M_cmp's drain, the ramp's loss of slope over the count, the
 and the counter's quantisation and saturation. Its parameters come from block runs of the extracted
 array with the schematic cells at the same corner, and its command bench runs the column once to
 compare. The records below come from the model alone, written by `make model-records` into
-doc/model_records.md and doc/model/:
+doc/model_records.md and doc/model/, and describe the first release's column; the run for this
+release did not complete in time (its tt run failed on the static block runs, since mended):
 
 | record | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -177,11 +182,11 @@ doc/model_records.md and doc/model/:
 | code 0 from (nA) | 3.16 | 3.55 | 3.16 |
 | FPN of a 128-column, 16-row array at 41 pA (% FS) | 0.239 | 0.207 | 0.239 |
 
-The model's FPN takes its spreads from the kit's mismatch figures on the drawn sizes and leaves out
-the current-factor mismatch, so it agrees with the fpn testbench at tt (0.239 against 0.242 % FS)
-but reads less than half of the testbench's figure at ss_cold. Its noise at 70 C (0.445 mV rms at
-tt, kT/C and the comparator's white noise) leaves out flicker noise and lies below the testbench's
-0.573 mV.
+Those records' FPN left out the current-factor mismatch and col_az's spread, so at ss_cold it read
+less than half of the fpn testbench's figure. The model now carries the current factor and drops
+the comparator's threshold from the trip, which col_out's auto-zero removes; whether its FPN record
+lies within 20 % of the fpn testbench's at each corner is not yet known and stands in
+signoff/pending.
 
 ## Sequencer
 
@@ -214,15 +219,13 @@ between vssa lines under a Metal4 shield, and every pixel has a substrate tie.
 
 These stand in signoff/pending, each with its reason:
 
-- C_SN of the drawn array is 29.9 fF at tt on the extracted netlist against 25.1 fF on the
-  schematic (noise testbench), 19 % apart against the 10 % that the photodiode check allows. The
-  sense node's shielded wiring adds about 4 fF. Three recorded layout attempts reached 28.56 fF at
-  best, and the row stands as out of reach.
-- The ramp sink leaves saturation near 0.1 V: its current at a ramp of 0.1 V is 0.92, 0.93 and 0.89
-  of that at 0.3 V (tt, ss_cold, ff_hot, scratch block run) against the plan's "saturated down to
-  0.1 V". Eight unit sizes and stack heights were tried.
-- The sequencer's violation count leaves out the kit's global density rules. The stock flow's DRC
-  reports 15 density errors on the 165 um block, whose 800 um windows the chip's own fill must
-  meet.
-- Two cases of the model's own tests fail as listed misses, because the plan's crossing table is
-  rounded (151.1 us against 150.99 us at 16.3 pA and 111.3 against 111.45 us at 30.4 pA).
+- C_SN of the drawn array is about 29.6 fF at tt on the extracted netlist against 25.1 fF on the
+  schematic, more than the 10 % that the photodiode check allows. Three recorded layout attempts
+  reached 28.56 fF at best, and the row stands as out of reach.
+- The ramp sink leaves saturation near 0.1 V: its current at a ramp of 0.1 V is 0.931, 0.944 and
+  0.893 of that at 0.3 V (tt, ss_cold, ff_hot, scratch block run).
+- The sequencer's violation count leaves out the kit's global density rules, whose 800 um windows
+  the chip's own fill must meet.
+- The model's FPN record for this release has not been run.
+- col_bias, wake_bias, ramp_gen and col_out are not drawn, the macro is not assembled and has no
+  LEF, and an idle pixel's sense node still floats below ground.
