@@ -28,9 +28,9 @@ what was done about it, and the test or run that covers it now or the work that 
        fault gives the ramp sink four times its current, so the slope grows fourfold.
      - The faults check of ``signoff run``: ``autozero_lost`` is caught by fpn (the faults check of the first clean-clone CI run of this release).
        ``ramp_sink_four_fingers`` is missed by code_step_tt, so it is aimed at model_agreement,
-       where the model's slope moves fourfold and the model leaves the column by more than 2 % FS at tt (2.73 % FS in the
-       first release's CI run; this release's first clean-clone run could not judge it, because its
-       model bench failed on the clean copy too, which the static runs' power-down of col_out mends).
+       where it is now missed: the model takes the faulted slope from its block runs and stays
+       within 1.17 % FS of the faulted column at tt (faults check of this release's clean-clone CI
+       run; 2.73 % FS and caught in the first release). It stands in signoff/pending.
    * - R2
      - Five microseconds after release no row has started, so M_pol and the sink carry no current
        and a current-based wake figure reads about 100 %.

@@ -51,7 +51,7 @@ kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 | code_step | column | at least 4 codes | 11 codes | ff_hot | 13 at tt and ss_cold | extracted array |
 | fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.167 % FS | ss_cold | 0.137 at tt, 0.123 at ff_hot | extracted array |
 | fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.167 % FS | ss_cold | as above | extracted array |
-| fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | @PIXFPN@ % FS | tt | the row is set at tt alone | extracted array |
+| fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.137 % FS | tt | the row is set at tt alone | extracted array |
 | noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.575 mV | ff_hot | 0.553 at tt, 0.480 at ss_cold | extracted array |
 | pd_current | pd (1.06 ms of power-down) | at most 100 nA | 6.07 nA | ff_hot | 0.33 at tt, 0.05 at ss_cold | extracted array |
 | pd_current_stretch | pd | at most 20 nA (stretch) | 6.07 nA | ff_hot | as above | extracted array |
@@ -60,7 +60,7 @@ kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 | active_power | column | at most 6 uW | 3.75 uW | tt | | extracted array |
 | reset_loop_pm | reset_loop | at least 45 deg | 91.3 deg | tt | 94.0 at ss_cold, 93.6 at ff_hot | extracted array |
 | az_loop_pm | az_loop | at least 45 deg | 90.4 deg | ss_cold | 90.9 at tt, 91.1 at ff_hot | extracted array |
-| model_agreement | model | at most 2 % FS | @MODEL@ % FS | tt | | model against the extracted array |
+| model_agreement | model | at most 2 % FS | 0.39 % FS | tt | | model against the extracted array |
 | seq_bench | seq_tb | 0 failures | 0 | none bears on it | | RTL in Icarus |
 | seq_reset | seq_reset | 0 unknown outputs | 0 | none bears on it | | RTL in Icarus |
 | seq_route | seq_flow | 0 violations | 0 | routed once | 15 density errors left to the chip's fill | routed block |
@@ -72,10 +72,13 @@ kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 FPN is within the plan's 0.2 % FS at every corner. wake_code sits at its limit at ss_cold (the
 first row reads 239 against 238 for a settled row). pix_array.toml also passes DRC (the kit's
 KLayout deck, zero errors), LVS (netgen, a match) and extraction, and its planted layout slip fails
-LVS as it must. The verdicts are @VERDICTS@. The planted faults are aimed as follows: the lost
+LVS as it must. pix_array.toml ends SIGNOFF PASS. salpix.toml meets all 18 locked rows, az_loop_pm included, and
+catches two of its three planted faults, and the third stands in signoff/pending as a listed miss,
+so its verdict is SIGNOFF OPEN. The planted faults are aimed as follows: the lost
 auto-zero at fpn (with col_out auto-zeroed the codes still step, so code_step_tt no longer sees
-it), the ramp sink with four times its current at model_agreement, and the counter slip at
-seq_bench.
+it, and fpn catches it), the ramp sink with four times its current at model_agreement, which now
+misses it (the model takes the faulted slope from its block runs and stays within 1.17 % FS of the
+faulted column), and the counter slip at seq_bench, which catches it.
 
 The eight codes of the column testbench, darkest level first (row 0, lit at 6 nA, reads 0 at every
 corner), with the ramp slope and the sink current that the same bench measures over row 1's count:
@@ -110,9 +113,9 @@ Minutes of each configuration in the same clean-clone run on 8 cores:
 
 | configuration | minutes |
 |---|---|
-| signoff/pix_array.toml | @MIN_PIX@ |
-| signoff/salpix.toml | @MIN_SAL@ |
-| whole `.ci/run` | @MIN_ALL@ |
+| signoff/pix_array.toml | 2 |
+| signoff/salpix.toml | about 23, of which 12 for the faults check (the run stopped on the missed fault before printing its own minutes) |
+| whole `.ci/run` | 26 |
 
 doc/datasheet.md describes the macro for its users. signoff/pending lists what is still unmet and
 what is not built yet: the extracted sense-node capacitance, the sink's saturation at 0.1 V, the

@@ -143,12 +143,12 @@ because that configuration is of kind models, although its decks hold the extrac
 | first row's code against a settled row's (LSB) | 0 | 1 | 0 | at most 1 | wake | extracted array |
 | phase margin of the pixel's auto-zero loop (deg) | 91.3 | 94.0 | 93.6 | at least 45 | reset_loop | extracted array |
 | phase margin of col_out's auto-zero loop (deg) | 90.9 | 90.4 | 91.1 | at least 45 | az_loop | extracted array |
-| model against the column, largest difference (% FS) | @MODEL@ | | | at most 2 at tt | model | model against the extracted array |
+| model against the column, largest difference (% FS) | 0.39 | | | at most 2 at tt | model | model against the extracted array |
 
 The sense-node leakage comes from a separate `signoff sim` of the fpn bench with the same deck and
 netlists (its means are not printed by `signoff run`).
 The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise
-analysis. pix_array.toml holds the drawn array to its own fpn row at tt, @PIXFPN@ % FS in the same
+analysis. pix_array.toml holds the drawn array to its own fpn row at tt, 0.137 % FS in the same
 run, with zero DRC errors and an LVS match.
 
 The plots below and the model records that follow were not redrawn for this release: they show
