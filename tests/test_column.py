@@ -99,23 +99,60 @@ def test_rising_ramp_fails(tmp_path, monkeypatch):
     columns = column_run(CODES)
     count = (columns["time"] >= 286e-6) & (columns["time"] < 542e-6)
     columns["ramp"][count] = 0.6 - columns["ramp"][count]
-    with pytest.raises(waveform.WaveError, match="no count"):
+    with pytest.raises(waveform.WaveError, match="row 1: the ramp does not fall"):
         measure(tmp_path, columns, monkeypatch)
 
 
 def test_ramp_held_low_fails(tmp_path, monkeypatch):
     columns = column_run(CODES)
     columns["ramp"][(columns["time"] >= 276e-6) & (columns["time"] < 542e-6)] = 0
-    with pytest.raises(waveform.WaveError, match="never falls through 0.55 V"):
+    with pytest.raises(waveform.WaveError, match="row 1: the ramp never comes between 0.55 V and 0.15 V"):
         measure(tmp_path, columns, monkeypatch)
 
 
-def test_ramp_that_stops_above_the_window_fails(tmp_path, monkeypatch):
+def test_ramp_held_above_the_window_fails(tmp_path, monkeypatch):
     columns = column_run(CODES)
+    columns["ramp"][(columns["time"] >= 286e-6) & (columns["time"] < 542e-6)] = 0.58
+    with pytest.raises(waveform.WaveError, match="never comes between"):
+        measure(tmp_path, columns, monkeypatch)
+
+
+def test_fast_fall_is_no_count(tmp_path, monkeypatch):
+    columns = column_run(CODES, slope=60000.0)
+    with pytest.raises(waveform.WaveError, match="which is no count"):
+        measure(tmp_path, columns, monkeypatch)
+
+
+def test_ramp_that_stops_above_the_window_is_timed_to_its_stop(tmp_path, monkeypatch):
+    columns = column_run(CODES, slope=2344.0, sink_na=10.0)
     count = (columns["time"] >= 286e-6) & (columns["time"] < 560e-6)
     columns["ramp"][count] = np.maximum(columns["ramp"][count], 0.3)
-    with pytest.raises(waveform.WaveError, match="through 0.15 V"):
-        measure(tmp_path, columns, monkeypatch)
+    figures = measure(tmp_path, columns, monkeypatch)
+    assert figures["ramp_slope_v_per_s"] == pytest.approx(2344.0, rel=0.02)
+    assert figures["sink_na"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_slow_ramp_measured_over_the_part_it_reaches(tmp_path, monkeypatch):
+    # a quarter of the slope ends row 1 near 0.45 V, short of the window's bottom
+    for slope in (586.0, 1172.0):
+        figures = measure(tmp_path, column_run(CODES, slope=slope, sink_na=2.5), monkeypatch)
+        assert figures["ramp_slope_v_per_s"] == pytest.approx(slope, rel=1e-2)
+        assert figures["sink_na"] == pytest.approx(2.5, rel=1e-3)
+    codes = [0, 255, 255, 239, 153, 91, 51, 28, 15]
+    assert measure(tmp_path, column_run(codes, slope=586.0), monkeypatch)["min_step_codes"] == 0
+
+
+def test_ramp_reset_at_the_row_end_is_not_taken_for_its_fall(tmp_path, monkeypatch):
+    columns = column_run(CODES, slope=586.0)
+    columns["ramp"][(columns["time"] >= 541.8e-6) & (columns["time"] < 542e-6)] = 0
+    assert measure(tmp_path, columns, monkeypatch)["ramp_slope_v_per_s"] == pytest.approx(586.0, rel=1e-2)
+
+
+def test_ramp_precharged_below_the_window_top_is_measured_from_its_top(tmp_path, monkeypatch):
+    columns = column_run(CODES, slope=2344.0)
+    count = (columns["time"] >= 286e-6) & (columns["time"] < 542e-6)
+    columns["ramp"][count] = np.clip(columns["ramp"][count] - 0.1, 0, None)
+    assert measure(tmp_path, columns, monkeypatch)["ramp_slope_v_per_s"] == pytest.approx(2344.0, rel=1e-2)
 
 
 def test_missing_pulse_fails(tmp_path, monkeypatch):

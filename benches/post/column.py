@@ -8,6 +8,7 @@ ROWS = 9  # row 0 overlit, rows 1 to 8 the eight levels, darkest first
 RAMP_TOP, RAMP_BOTTOM = 0.55, 0.15  # the sink is saturated over this part of the count
 SHORTEST_FALL = 10e-6  # a faster fall is the ramp's reset, not its count
 EDGE_SETTLED = 10.5e-6  # into the row: the count has started and pwm's pulses of the reset are over
+RESET_GUARD = 0.5e-6  # before the next row: the ramp's reset starts on the same clock edge as its sel
 
 
 def bus(wave_data, prefix, width, moments, high):
@@ -18,22 +19,44 @@ def bus(wave_data, prefix, width, moments, high):
     return value
 
 
+def count_span(time, ramp, start, stop):
+    """Start and end of the ramp's fall through the part of RAMP_TOP to RAMP_BOTTOM that it reaches in
+    the count of the row from start to stop, as (time, level) pairs.
+
+    A ramp that stays above RAMP_BOTTOM to the row's end is measured down to the lowest level that it
+    reaches, so that a slow ramp still gives its slope."""
+    counting = (time > start + EDGE_SETTLED) & (time < stop - RESET_GUARD)
+    moments, level = time[counting], ramp[counting]
+    inside = (level <= RAMP_TOP) & (level >= RAMP_BOTTOM)
+    if not np.any(inside):
+        raise waveform.WaveError(f"the ramp never comes between {RAMP_TOP} V and {RAMP_BOTTOM} V in the count")
+    first = int(np.argmax(inside))
+    last = first + int(np.argmin(inside[first:])) - 1 if not np.all(inside[first:]) else len(level) - 1
+
+    # each end at the window's edge where the ramp crosses it, else at its own top or lowest sample
+    lowest = first + int(np.argmin(level[first:last + 1]))
+    begin, end = (moments[first], level[first]), (moments[lowest], level[lowest])
+    if first > 0 and level[first - 1] > RAMP_TOP:
+        begin = (float(np.interp(RAMP_TOP, level[first - 1:first + 1][::-1], moments[first - 1:first + 1][::-1])), RAMP_TOP)
+    if last + 1 < len(level) and level[last + 1] < RAMP_BOTTOM:
+        end = (float(np.interp(RAMP_BOTTOM, level[last:last + 2][::-1], moments[last:last + 2][::-1])), RAMP_BOTTOM)
+    if end[1] >= begin[1]:
+        raise waveform.WaveError("the ramp does not fall in the count")
+    if end[0] - begin[0] < SHORTEST_FALL:
+        raise waveform.WaveError(f"the ramp passes between {RAMP_TOP} V and {RAMP_BOTTOM} V in under {SHORTEST_FALL * 1e6:g} us, which is no count")
+    return begin, end
+
+
 def ramp_slope(data, start, stop):
-    """Rate of fall of the ramp between RAMP_TOP and RAMP_BOTTOM in the row from start to stop, and the sink's mean current there."""
-    time, ramp = data["time"], data["ramp"]
-    inside = lambda moments: moments[(moments > start) & (moments < stop)]
-    top = inside(waveform.rising(time, -ramp, -RAMP_TOP))
-    if len(top) == 0:
-        raise waveform.WaveError(f"the ramp of row 1 never falls through {RAMP_TOP} V")
-    bottom = inside(waveform.rising(time, -ramp, -RAMP_BOTTOM))
-    bottom = bottom[bottom > top[0]]
-    if len(bottom) == 0:
-        raise waveform.WaveError(f"the ramp of row 1 never falls from {RAMP_TOP} V through {RAMP_BOTTOM} V")
-    if bottom[0] - top[0] < SHORTEST_FALL:
-        raise waveform.WaveError(f"the ramp of row 1 falls from {RAMP_TOP} V to {RAMP_BOTTOM} V in under {SHORTEST_FALL * 1e6:g} us, which is no count")
-    window = (time >= top[0]) & (time <= bottom[0])
+    """Rate of fall of the ramp over its count span in the row from start to stop, and the sink's mean current there."""
+    time = data["time"]
+    try:
+        (top_time, top), (bottom_time, bottom) = count_span(time, data["ramp"], start, stop)
+    except waveform.WaveError as error:
+        raise waveform.WaveError(f"row 1: {error}") from None
+    window = (time >= top_time) & (time <= bottom_time)
     sink = np.trapezoid(data["sink_ids"][window], time[window]) / (time[window][-1] - time[window][0])
-    return (RAMP_TOP - RAMP_BOTTOM) / (bottom[0] - top[0]), sink
+    return (top - bottom) / (bottom_time - top_time), sink
 
 
 def measure(data):
