@@ -493,3 +493,16 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   sample gave no value.
 - Fix: the patch wires the leakage pixel to vdda too, and the fpn bench runs the whole row. With the
   two-stage col_out the faulted column reads 8.4 % FS sigma at tt (6 samples, scratch run).
+
+## A slow ramp left the column without codes
+
+- Seen: with the sink's units drawn 160 um long, the column bench printed no figure at all,
+  although its codes could be read from the waveform (0, 255, 255, 239, 153, 91, 51, 28 and 15 at
+  tt), so a column with a least step of 0 gave code_step_tt no value instead of a miss.
+- Cause: the post timed the ramp's slope from 0.55 V to 0.15 V in row 1 and stopped when the ramp
+  did not reach 0.15 V. The slow ramp ends the row near 0.38 V.
+- Fix: the post times the fall over the part of that window that the ramp reaches, down to 0.15 V
+  or to its lowest level before the next row's reset, and stops only when the ramp never comes into
+  the window, rises, or passes it in under 10 us. The same column run at tt now prints its codes and
+  a least step of 0, with a slope of 837 V/s and a sink of 3.77 nA (signoff sim of the column bench
+  on a patched copy). The model bench's ramp fit uses the same span.
