@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +29,10 @@ STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|interrupted due to error|timestep too small|no such command|unable to open")
+# ngspice goes on without the logic when the co-simulation does not load, and exits 0
+COSIM_FAILED = re.compile(r"(?im)^.*(unable to open input file|mismatched xspice/co-simulator \w+ counts|d_cosim failed to load"
+                          r"|cannot open shared library|\.vvp:\d+: syntax error).*$")
+POLL_SECONDS = 1.0
 
 
 class BenchError(Exception):
@@ -73,9 +78,9 @@ def resolve(deck_path, root, seen=()):
         raise BenchError(f"{deck_path} includes itself")
     lines = []
     for line in deck_path.read_text().splitlines():
-        match = re.match(r"(?i)^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line)
+        match = re.match(r"(?i)^\s*\.include\s+(?:\"([^\"]+)\"|(\S+))\s*$", line)
         if match:
-            target = Path(match[1].replace("$ROOT", str(root)))
+            target = Path((match[1] or match[2]).replace("$ROOT", str(root)))
             target = target if target.is_absolute() else deck_path.parent / target
             lines.append(resolve(target, root, seen + (deck_path.resolve(),)))
         else:
@@ -83,18 +88,43 @@ def resolve(deck_path, root, seen=()):
     return "\n".join(lines)
 
 
-def column_deck(header, cells_path, root):
-    """benches/column.sp as signoff runs it: the header and the cells first, then the deck's own lines."""
+def cosim_builds(text, root, folder):
+    """text with each d_cosim build copied into folder and named there by its lower-case file name.
+
+    ngspice lowercases sim_args, so an absolute path through a folder with capitals no longer
+    names the build. signoff's own benches copy it next to their deck in the same way."""
+    copies = {}
+
+    def copy(match):
+        source = Path(match[1])
+        source = source if source.is_absolute() else root / source
+        if not source.is_file():
+            raise BenchError(f"{source}: no such sequencer build (make seq)")
+        name = source.name.lower()
+        if not re.fullmatch(r"[a-z0-9_.-]+", name):
+            raise BenchError(f"{source}: the build's name {name!r} can't pass ngspice unchanged")
+        if copies.setdefault(name, source) != source:
+            raise BenchError(f"{copies[name]} and {source} would share the name {name} in {folder}")
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, folder / name)
+        return f'sim_args=["{name}"]'
+
+    text = re.sub(r'(?i)sim_args=\["([^"]+)"\]', copy, text)
+    if not copies:
+        raise BenchError("the column deck names no sequencer build in sim_args")
+    return text
+
+
+def column_deck(header, cells_path, root, folder):
+    """benches/column.sp as signoff runs it: the header and the cells first, then the deck's own lines,
+    with the sequencer build copied into folder, where the deck runs."""
     text = resolve(root / "benches" / "column.sp", root)
     title, _, body = text.partition("\n")
     names = subcircuit_names(body) + subcircuit_names(Path(cells_path).read_text())
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise BenchError(f"the column deck defines {', '.join(twice)} more than once")
-    vvp = re.findall(r"sim_args=\[\"([^\"]+)\"\]", body)
-    for path in vvp:
-        if not Path(path).is_file():
-            raise BenchError(f"{path}: no such sequencer build (make seq)")
+    body = cosim_builds(body, root, folder)
     return f'{title}\n.include "{header}"\n.include "{cells_path}"\n{body}\n'
 
 
@@ -361,16 +391,45 @@ def start(deck_text, folder, name):
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment), log
 
 
-def finish(process, log, folder, name):
-    status = process.wait()
+def stop(process, log):
+    process.kill()
+    process.wait()
     log.close()
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if status != 0 or FAILED.search(text):
-        raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
 
 
-def run(deck_text, folder, name):
-    finish(*start(deck_text, folder, name), folder, name)
+def cosim_loaded(log_path):
+    """Fails on the first line of log_path that shows the co-simulation not loaded."""
+    log_path = Path(log_path)
+    if not log_path.is_file():
+        raise BenchError(f"{log_path}: no such log")
+    match = COSIM_FAILED.search(log_path.read_text(errors="replace"))
+    if match:
+        raise BenchError(f"the co-simulation did not load, so the sequencer is not in the run: {match[0].strip()!r} in {log_path}")
+
+
+def finish(process, log, folder, name, watched=()):
+    """Waits for one run. The co-simulated logs in watched are read as it goes, and a failure there stops the run."""
+    try:
+        while True:
+            try:
+                status = process.wait(timeout=POLL_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                for path in watched:
+                    cosim_loaded(path)
+        for path in watched:
+            cosim_loaded(path)
+    except BaseException:
+        stop(process, log)
+        raise
+    log.close()
+    own = folder / f"{name}.log"
+    if status != 0 or FAILED.search(own.read_text(errors="replace")):
+        raise BenchError(f"ngspice failed on {name}.sp, see {own}")
+
+
+def run(deck_text, folder, name, watched=()):
+    finish(*start(deck_text, folder, name), folder, name, watched)
 
 
 def parameters(row, static, transfer, leak):
@@ -382,18 +441,18 @@ def parameters(row, static, transfer, leak):
                                    v_inj=row["v_inj"], dv_trip=transfer["dv_trip"], dv_miller=dv_miller)
 
 
-def blocks(folder, header, cells_path, vdd):
+def blocks(folder, header, cells_path, vdd, watched=()):
     """The model's parameters from the block runs, with the side figures that the noise and FPN parts need."""
     lit = start(row_deck(header, cells_path, ROOT, lit=TRIP_LIGHT), folder / "lit", "row")
     try:
-        run(row_deck(header, cells_path, ROOT), folder / "row", "row")
+        run(row_deck(header, cells_path, ROOT), folder / "row", "row", watched)
     except BaseException:
-        lit[0].kill()
+        stop(*lit)
         raise
-    finish(*lit, folder / "lit", "row")
+    finish(*lit, folder / "lit", "row", watched)
     row = row_figures(waveform.read(folder / "row" / "row.txt"), T0) | trip_levels(waveform.read(folder / "lit" / "row.txt"), T0)
     span = row["k_step"] * row["ramp_step"] - row["v_inj"]
-    run(static_deck(header, cells_path, vdd, span, row["ramp_step"]), folder / "static", "static")
+    run(static_deck(header, cells_path, vdd, span, row["ramp_step"]), folder / "static", "static", watched)
     static = printed(folder / "static" / "static.log", ["v_t", "col_t", "c_sn_free", "c_sn", "gain_ac", "gm_cmp", "c_col",
                                                         "c_ramp", "g_out", "gm_pol", "gm_over_id_sink", "gm_over_id_mirror"])
     transfer = trip(waveform.read(folder / "static" / "transfer.txt"), static["v_t"], row["col_trip"] - row["col_az"])
@@ -431,17 +490,19 @@ def main():
         cells_path = folder / "model_cells.spice"
         cells_path.write_text(cells(Path(netlist).read_text()))
 
-        # The column runs beside the block runs, and is stopped if they fail.
+        # The column runs beside the block runs, which watch its log and stop everything if the
+        # sequencer did not load.
         column_folder = folder / "column"
-        process, log = start(column_deck(header, cells_path, ROOT), column_folder, "column")
+        column_log = column_folder / "column.log"
+        process, log = start(column_deck(header, cells_path, ROOT, column_folder), column_folder, "column")
         try:
-            params, side = blocks(folder, header, cells_path, vdd)
+            params, side = blocks(folder, header, cells_path, vdd, watched=[column_log])
         except BaseException:
-            process.kill()
+            stop(process, log)
             raise
         model_codes = column_model.codes(params, LEVELS)
 
-        finish(process, log, column_folder, "column")
+        finish(process, log, column_folder, "column", watched=[column_log])
         measured = column.measure(waveform.read(column_folder / "column.txt"))
         column_codes = np.array([measured[f"code_{level}"] for level in range(1, 9)])
 

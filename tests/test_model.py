@@ -1,4 +1,7 @@
 import math
+import shutil
+import signal
+import subprocess
 import sys
 from pathlib import Path
 
@@ -314,28 +317,128 @@ def test_resolve_fails_on_a_missing_include(tmp_path):
         model_bench.resolve(deck, tmp_path)
 
 
-def test_column_deck_is_the_bench_deck_after_header_and_cells(tmp_path):
-    root = Path(__file__).resolve().parents[1]
+def test_resolve_takes_a_quoted_include_with_a_space(tmp_path):
+    (tmp_path / "inner folder").mkdir()
+    (tmp_path / "inner folder" / "inner.spice").write_text("R1 a b 1k\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text('title\n.include "inner folder/inner.spice"\n')
+    assert model_bench.resolve(deck, tmp_path).splitlines() == ["title", "R1 a b 1k"]
+
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = b"#! vvp stand-in\n"
+
+
+def project(tmp_path, build=True):
+    """The column bench's decks under a root with capitals and a space, as a clone may lie."""
+    root = tmp_path / "Chip Work" / "Model_Bench"
+    shutil.copytree(ROOT / "benches", root / "benches", ignore=shutil.ignore_patterns("post"))
+    (root / "design").mkdir()
+    shutil.copy(ROOT / "design" / "salpix_col.spice", root / "design")
+    if build:
+        (root / "build" / "seq").mkdir(parents=True)
+        (root / "build" / "seq" / "salpix_seq.vvp").write_bytes(BUILD)
     cells = tmp_path / "cells.spice"
     cells.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in model_bench.CELLS + ["sg13g2_buf_1"]))
-    vvp = root / "build" / "seq" / "salpix_seq.vvp"
-    if not vvp.is_file():
-        with pytest.raises(model_bench.BenchError):
-            model_bench.column_deck("header.spice", cells, root)
-        return
-    text = model_bench.column_deck("header.spice", cells, root)
+    return root, cells
+
+
+def test_column_deck_is_the_bench_deck_after_header_and_cells(tmp_path):
+    root, cells = project(tmp_path)
+    folder = tmp_path / "Run" / "column"
+    text = model_bench.column_deck("header.spice", cells, root, folder)
     lines = text.splitlines()
     assert lines[0] == (root / "benches" / "column.sp").read_text().splitlines()[0]
     assert lines[1:3] == ['.include "header.spice"', f'.include "{cells}"']
-    assert "$ROOT" not in text and str(vvp) in text
     assert ".subckt salpix_col" in text and ".subckt row_drivers" in text
+    assert "$ROOT" not in text
+
+
+def test_column_deck_names_a_copy_of_the_sequencer_build_by_a_lower_case_name(tmp_path):
+    root, cells = project(tmp_path)
+    folder = tmp_path / "Run" / "column"
+    text = model_bench.column_deck("header.spice", cells, root, folder)
+    cosim = [line for line in text.splitlines() if "d_cosim" in line]
+    assert len(cosim) == 1
+    assert 'sim_args=["salpix_seq.vvp"]' in cosim[0]
+    assert cosim[0].lower() == cosim[0] and str(root) not in cosim[0]
+    assert (folder / "salpix_seq.vvp").read_bytes() == BUILD
+
+
+def test_column_deck_fails_without_the_sequencer_build(tmp_path):
+    root, cells = project(tmp_path, build=False)
+    folder = tmp_path / "Run" / "column"
+    with pytest.raises(model_bench.BenchError, match="make seq"):
+        model_bench.column_deck("header.spice", cells, root, folder)
+    assert not (folder / "salpix_seq.vvp").exists()
+
+
+def test_cosim_builds_take_a_relative_path_from_the_root_and_need_one_build(tmp_path):
+    (tmp_path / "Seq").mkdir()
+    (tmp_path / "Seq" / "Logic.vvp").write_bytes(BUILD)
+    text = model_bench.cosim_builds('.model u d_cosim simulation="ivlng" sim_args=["Seq/Logic.vvp"]', tmp_path, tmp_path / "run")
+    assert text == '.model u d_cosim simulation="ivlng" sim_args=["logic.vvp"]'
+    assert (tmp_path / "run" / "logic.vvp").read_bytes() == BUILD
+    with pytest.raises(model_bench.BenchError):
+        model_bench.cosim_builds(".model u d_cosim simulation=\"ivlng\"", tmp_path, tmp_path / "run")
 
 
 def test_column_deck_fails_on_a_cell_defined_twice(tmp_path):
-    cells = tmp_path / "cells.spice"
+    root, cells = project(tmp_path)
     cells.write_text(".subckt salpix_col a b\n.ends salpix_col\n")
     with pytest.raises(model_bench.BenchError):
-        model_bench.column_deck("header.spice", cells, Path(__file__).resolve().parents[1])
+        model_bench.column_deck("header.spice", cells, root, tmp_path / "column")
+
+
+# CO-SIMULATION WATCH
+UNLOADED = ["/tmp/salpix_root/build/seq/salpix_seq.vvp: Unable to open input file.",
+            "Instance: a.xseq.aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
+            "Instance: a.xseq.aseq   Message: Warning: mismatched XSPICE/co-simulator output counts: 50/0.",
+            "d_cosim failed to load simulation binary ivlng.",
+            "salpix_seq.vvp:1: syntax error"]
+
+
+def test_cosim_loaded_passes_the_column_s_own_start():
+    model_bench.cosim_loaded(CASES / "column_seq_loaded.log")
+
+
+def test_cosim_loaded_fails_on_a_column_without_its_sequencer():
+    with pytest.raises(model_bench.BenchError, match="salpix_seq.vvp:1: syntax error"):
+        model_bench.cosim_loaded(CASES / "column_seq_unloaded.log")
+
+
+@pytest.mark.parametrize("line", UNLOADED)
+def test_cosim_loaded_fails_on_each_failure_line(tmp_path, line):
+    log = tmp_path / "column.log"
+    lines = (CASES / "column_seq_loaded.log").read_text().splitlines()
+    log.write_text("\n".join(lines[:10] + [line] + lines[10:]) + "\n")
+    with pytest.raises(model_bench.BenchError, match="did not load"):
+        model_bench.cosim_loaded(log)
+
+
+def test_cosim_loaded_fails_without_a_log(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.cosim_loaded(tmp_path / "column.log")
+
+
+def test_a_run_is_stopped_when_the_watched_column_does_not_load(tmp_path):
+    watched = tmp_path / "column.log"
+    watched.write_text((CASES / "column_seq_unloaded.log").read_text())
+    log = open(tmp_path / "row.log", "w")
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(120)"], stdout=log)
+    with pytest.raises(model_bench.BenchError, match="did not load"):
+        model_bench.finish(process, log, tmp_path, "row", watched=[watched])
+    assert process.returncode == -signal.SIGKILL
+    assert log.closed
+
+
+def test_a_run_ends_normally_beside_a_loaded_column(tmp_path):
+    watched = tmp_path / "column.log"
+    watched.write_text((CASES / "column_seq_loaded.log").read_text())
+    log = open(tmp_path / "row.log", "w")
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(1.5); print('done')"], stdout=log)
+    model_bench.finish(process, log, tmp_path, "row", watched=[watched])
+    assert process.returncode == 0 and (tmp_path / "row.log").read_text() == "done\n"
 
 
 def test_cells_add_the_kit_buffer_once(tmp_path, monkeypatch):
