@@ -143,6 +143,16 @@ def gain_error_pct_fs(params, light):
     return 100 * (crossing(params, light) - ideal_crossing(light)) / (FULL_SCALE * CLOCK)
 
 
+def least_step(level_codes):
+    """Least drop of the code from one level to the next brighter, the levels darkest first; negative where a code rises."""
+    level_codes = np.asarray(level_codes)
+    if level_codes.ndim != 1 or level_codes.size < 2:
+        raise ModelError(f"a step needs two codes or more in a row, not {level_codes.shape}")
+    if not np.issubdtype(level_codes.dtype, np.integer):
+        raise ModelError(f"codes must be integers, not {level_codes.dtype}")
+    return int(np.min(level_codes[:-1] - level_codes[1:]))
+
+
 def agreement_pct_fs(model_codes, column_codes):
     """Largest code difference over the levels, in % of full scale."""
     model_codes, column_codes = np.asarray(model_codes), np.asarray(column_codes)

@@ -22,7 +22,9 @@ IDLE_LIGHT = [6e-9, None] + LEVELS[1:] + [41e-12] * 7  # the column bench's ligh
 PIXEL = 1  # the darkest level's pixel, read in the same row as the column's first scored row
 TRIP_LIGHT = 41e-12  # the pixel's light in the row that gives col_out's trip
 T0 = 2e-6
-ROW_END = T0 + 265e-6
+COUNT_START = 10e-6  # into the row, when the ramp's precharge ends
+ROW_LENGTH = 265e-6  # simulated, to just before the ramp's reset
+ROW_END = T0 + ROW_LENGTH
 LEAK_POINTS = 24
 CELLS = ["pix_array", "col_bias", "wake_bias", "ramp_gen", "col_out"]
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -282,25 +284,23 @@ def window_mean(time, signal, start, stop):
     return float(np.mean(signal[inside]))
 
 
-def ramp_fit(time, ramp, count_start):
-    """Step A, slope s and droop of the ramp where the sink is saturated, as a fall from count_start.
+def ramp_fit(time, ramp, start, stop):
+    """Step A, slope s and droop of the ramp where the sink is saturated, as a fall from the count start,
+    in the row from start to stop.
 
-    The window is the one the column bench times its slope over. Below it the sink leaves
-    saturation, which the model leaves out."""
-    after = time > count_start
-    top = waveform.rising(time[after], -ramp[after], -column.RAMP_TOP)
-    bottom = waveform.rising(time[after], -ramp[after], -column.RAMP_BOTTOM)
-    if len(top) == 0 or len(bottom) == 0 or bottom[0] <= top[0]:
-        raise waveform.WaveError(f"the ramp does not fall from {column.RAMP_TOP} V through {column.RAMP_BOTTOM} V during the count")
-    inside = (time >= top[0]) & (time <= bottom[0])
+    The fit spans what the column bench times its slope over, the part of its window that the ramp
+    reaches, so that a slow ramp is fitted too. Below the window the sink leaves saturation, which
+    the model leaves out."""
+    (top_time, _), (bottom_time, _) = column.count_span(time, ramp, start, stop)
+    inside = (time >= top_time) & (time <= bottom_time)
     if np.count_nonzero(inside) < 10:
         raise waveform.WaveError("fewer than ten ramp samples in the saturated span")
-    micro, level = (time[inside] - count_start) * 1e6, ramp[inside]
-    slope, start = np.polyfit(micro, level, 1)
+    micro, level = (time[inside] - start - COUNT_START) * 1e6, ramp[inside]
+    slope, offset = np.polyfit(micro, level, 1)
     if slope >= 0:
         raise waveform.WaveError("the ramp does not fall during the count")
     shape = lambda micro, step, s, droop: step - column_model.fall(micro, s, droop)
-    (step, s, droop), _ = curve_fit(shape, micro, level, p0=[start, -slope, 0.0])
+    (step, s, droop), _ = curve_fit(shape, micro, level, p0=[offset, -slope, 0.0])
     return float(step), float(s) * 1e6, float(droop)
 
 
@@ -316,7 +316,7 @@ def row_figures(data, t0):
     ramp_top = window_mean(time, ramp, t0 + 9.9e-6, t0 + 9.98e-6)
     if ramp_top - ramp_base < 0.1:
         raise waveform.WaveError(f"the ramp steps by {ramp_top - ramp_base:.3g} V at the precharge")
-    step, slope, droop = ramp_fit(time, ramp, t0 + 10e-6)
+    step, slope, droop = ramp_fit(time, ramp, t0, t0 + ROW_LENGTH)
     return {"v_t": v_t, "v_inj": v_t - released, "col_release": col_released, "k_step": (stepped - released) / (ramp_top - ramp_base),
             "ramp_step": step - ramp_base, "slope": slope, "droop": droop}
 
@@ -509,6 +509,7 @@ def main():
         figures = {"err_pct_fs": column_model.agreement_pct_fs(model_codes, column_codes)}
         figures |= params.figures() | side | {"column_slope_v_per_s": measured["ramp_slope_v_per_s"]}
         figures |= {f"model_code_{level}": value for level, value in enumerate(model_codes, 1)}
+        figures["model_min_step_codes"] = column_model.least_step(model_codes)
         figures |= {f"column_code_{level}": value for level, value in enumerate(column_codes, 1)}
         figures |= estimates(params, side)
         waveform.report(figures)

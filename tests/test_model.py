@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import column  # noqa: E402
 import column_model  # noqa: E402
 import model_bench  # noqa: E402
 import records  # noqa: E402
@@ -115,6 +116,23 @@ def test_impossible_parameter_fails(change):
 
 
 # AGREEMENT, GAIN ERROR, FPN, NOISE
+def test_least_step_known_answer_wherever_it_lies():
+    assert column_model.least_step([212, 185, 150, 111, 74, 46, 27, 14]) == 13
+    assert column_model.least_step([212, 205, 150, 111, 74, 46, 27, 0]) == 7
+    assert column_model.least_step(np.array([255, 255, 239, 153, 91, 51, 28, 15])) == 0
+
+
+def test_least_step_of_a_rising_code_is_negative():
+    assert column_model.least_step([200, 120, 140, 60]) == -20
+    assert column_model.least_step([60, 140, 120, 40]) == -80
+
+
+@pytest.mark.parametrize("codes", [[212], [], [[212, 185], [150, 111]], [212.0, float("nan"), 150.0]])
+def test_least_step_fails_on_garbled_codes(codes):
+    with pytest.raises(column_model.ModelError):
+        column_model.least_step(codes)
+
+
 def test_agreement_takes_the_worst_level_either_way():
     assert column_model.agreement_pct_fs([218, 190, 150], [217, 190, 153]) == pytest.approx(100 * 3 / 256)
     assert column_model.agreement_pct_fs([217, 190, 153], [218, 190, 150]) == pytest.approx(100 * 3 / 256)
@@ -223,6 +241,36 @@ def test_row_figures_catch_a_factor_of_two_and_a_sign():
     assert model_bench.row_figures(row_wave(k=0.21), 2e-6)["k_step"] == pytest.approx(0.21, rel=1e-4)
     assert model_bench.trip_levels(row_wave(shift=-0.03), 2e-6)["col_trip"] == pytest.approx(0.49, abs=1e-3)
     assert model_bench.trip_levels(row_wave(shift=0.06), 2e-6)["col_trip"] == pytest.approx(0.58, abs=1e-3)
+
+
+def ramp_row(s, droop=0.19, step=0.597, t0=2e-6):
+    time = np.arange(0, t0 + 265e-6, 20e-9)
+    return time, np.where(time < t0 + 10e-6, step, ramp_wave(time, t0 + 10e-6, step, s, droop))
+
+
+@pytest.mark.parametrize("s", [2460.0, 615.0])
+def test_ramp_fit_known_answer_for_a_normal_and_a_slow_ramp(s):
+    step, slope, droop = model_bench.ramp_fit(*ramp_row(s), 2e-6, 267e-6)
+    assert step == pytest.approx(0.597, abs=1e-4)
+    assert slope == pytest.approx(s, rel=2e-3)
+    assert droop == pytest.approx(0.19, abs=0.01)
+
+
+def test_ramp_fit_of_the_slow_ramp_ends_where_the_row_does():
+    time, ramp = ramp_row(615.0)
+    assert ramp[-1] > column.RAMP_BOTTOM + 0.2
+    _, slope, _ = model_bench.ramp_fit(time, ramp, 2e-6, 267e-6)
+    assert slope == pytest.approx(615.0, rel=2e-3)
+    assert model_bench.ramp_fit(*ramp_row(1230.0), 2e-6, 267e-6)[1] == pytest.approx(1230.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("shape", ["rising", "flat", "above", "below"])
+def test_ramp_fit_fails_on_a_ramp_that_can_t_be_measured(shape):
+    time, ramp = ramp_row(2460.0)
+    ramp = {"rising": 0.6 - ramp, "flat": np.full_like(ramp, 0.3), "above": np.full_like(ramp, 0.597),
+            "below": np.full_like(ramp, 0.1)}[shape]
+    with pytest.raises(waveform.WaveError):
+        model_bench.ramp_fit(time, ramp, 2e-6, 267e-6)
 
 
 def test_row_figures_fail_on_missing_or_flat_waves():
