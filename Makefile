@@ -119,6 +119,23 @@ model-records: all
 	signoff sim signoff/salpix.toml model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) --out $(MODEL_OUT); status=$$?; \
 	$(PYTHON) model/records.py $(MODEL_OUT) doc/model_records.md doc/model && exit $$status
 
+# MODEL UNDER THE SECOND RAMP SLIP
+# Outside CI. The sink's long-unit patch goes onto a copy of the working tree in build/model_slip,
+# never onto the tree itself, and the model bench runs there once at tt.
+SLIP_PATCH := tests/faults/ramp_sink_long_units.patch
+SLIP_DIR := build/model_slip
+
+.PHONY: model-slip
+
+model-slip: tools
+	@for tool in rsync patch; do command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
+	rm -rf $(SLIP_DIR)
+	mkdir -p $(SLIP_DIR)/tree
+	rsync -a --exclude /build/ --exclude /.git --exclude __pycache__ --exclude .pytest_cache ./ $(SLIP_DIR)/tree/
+	patch -p1 --batch --forward -d $(SLIP_DIR)/tree < $(SLIP_PATCH)
+	$(MAKE) -C $(SLIP_DIR)/tree netlists seq layout
+	cd $(SLIP_DIR)/tree && signoff sim signoff/salpix.toml model --corner tt --out ../model_tt
+
 # DATASHEET PLOTS
 # Outside CI, after a whole run: doc/codes.png, doc/fpn.png and doc/wake.png from that run's folder
 # and the model's records. matplotlib is needed here alone.
