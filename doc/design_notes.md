@@ -493,3 +493,22 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   sample gave no value.
 - Fix: the patch wires the leakage pixel to vdda too, and the fpn bench runs the whole row. With the
   two-stage col_out the faulted column reads 8.4 % FS sigma at tt (6 samples, scratch run).
+
+## The model's column lost its sequencer under a folder with capitals
+
+- Seen: in a clean-clone `.ci/run` under a folder whose name holds capitals, the model bench's
+  column log read "Unable to open input file", then "mismatched XSPICE/co-simulator input counts:
+  4/0". The column ran its whole ten minutes without the sequencer and model_agreement had no
+  value. A one-inverter d_cosim deck under /tmp/ModelScratch/Caps gave the same lines, with the
+  path printed as /tmp/modelscratch/caps/inv.vvp (scratch run, not kept).
+- Cause: ngspice lowercases the .model line, sim_args included, while .include paths keep their
+  case. The model bench wrote the build's absolute path into its own column deck. Without its
+  co-simulation ngspice goes on and exits 0. An empty build does the same, with "salpix_seq.vvp:1:
+  syntax error" and counts of 4/0 and 50/0.
+- Fix: the bench copies build/seq/salpix_seq.vvp into the column's run folder and names it there
+  by its lower-case file name, as signoff does for its own benches. A missing build stops the bench
+  before any run, with "make seq". While the block runs go on, the bench reads the column's log
+  every second and kills every run on the first of those lines. With an empty build in a scratch
+  copy of the tree the bench stopped after 3.7 s (`signoff sim signoff/salpix.toml model --corner
+  tt` there). From a worktree under /work/WT the co-simulation loaded and err_pct_fs read 0.39 % FS
+  (`signoff sim signoff/salpix.toml model --corner tt --out build/signoff/model_tt`, 6.9 minutes).
