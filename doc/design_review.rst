@@ -6,8 +6,9 @@ specification and the plan in hand. They worked concrete cases by hand and repor
 could show. A second reading of the plan added the cases marked S. A reading of the first column's
 netlists, testbenches and sign-off run added the cases marked C, and a reading of the layout and
 corner plan against the sign-off command added the cases marked L. A reading of the first release
-added the cases marked E, and a review of the plan for the second release the cases marked N. The
-table keeps each finding,
+added the cases marked E, a review of the plan for the second release the cases marked N, and a
+review of the second release itself, with a clean-clone run and a second mismatch seed, the cases
+marked V. The table keeps each finding,
 what was done about it, and the test or run that covers it now or the work that will.
 
 .. list-table::
@@ -269,3 +270,29 @@ what was done about it, and the test or run that covers it now or the work that 
        the column run, and the fpn bench's leakage sweep holds az high so that each operating point
        converges at once. The leaf configurations come with the drawn macro.
      - The clean-clone CI time in the README (see its table of minutes).
+   * - V1
+     - The model bench fails in a checkout whose path holds a capital letter: it writes its own
+       column deck with the sequencer build's absolute path, ngspice lowercases d_cosim's sim_args,
+       the column runs without its sequencer and model_agreement has no value.
+     - Serious
+     - The model bench copies the build next to its column deck and names it by its lower-case file
+       name, as signoff does for its own benches, and reads the column's log as it runs, so that a
+       co-simulation that did not load stops every run at once. The other decks that reach ngspice
+       name their files by relative or quoted paths, whose case ngspice keeps.
+     - tests/test_model.py (a root with capitals, a missing build, a log of a co-simulation that
+       did not load), and the clean-clone ``.ci/run`` under a folder whose name holds capitals
+       (README).
+   * - V2
+     - The fourfold ramp sink is no longer caught: the faulted column still steps by 4 codes at tt
+       and ff_hot and 5 at ss_cold, and the model follows its slope.
+     - Serious
+     - The fourfold sink stays planted as a listed miss. A second slip, the sink's three units
+       drawn 160 um long, is aimed at code_step_tt, and the column post now times the ramp over the
+       part of its window that the ramp reaches, so that the slow ramp's codes are judged. The model
+       bench prints its own least step.
+     - The faults check (``ramp_sink_long_units``). Under the slip one column run at tt reads 0,
+       255, 255, 239, 153, 91, 51, 28 and 15, a least step of 0, with the ramp at 837 V/s against
+       2334 (signoff sim of the column bench on a patched copy). ``make model-slip`` at tt gives the
+       model's slope as 890 V/s against 2459 without the slip, its codes as 255, 255, 237, 151, 89,
+       50, 27 and 14 and model_min_step_codes as 0, and err_pct_fs as 0.78 % FS against the
+       column's codes in the same run.
