@@ -44,9 +44,9 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 Vcol_step col_step 0 pwl(0 {vdd} {t0} {vdd} {t0+10n} 0.55 {t0+10u} 0.55 {t0+10u+50n} 0.01)
 Vaz_long az_long_in 0 pwl(0 0 {t0} 0 {t0+10n} {vddd} {t0+100u} {vddd} {t0+100u+10n} 0)
 XBaz_long az_long az_long_in vddd 0 sg13g2_buf_1
-Xstep vdda 0 col_step az pd_n xcol.vbp pwm_step col_out
-Xlong vdda 0 col_step az_long pd_n xcol.vbp pwm_long col_out
-Xhold vdda 0 col_step low pd_n xcol.vbp pwm_hold col_out
+Xstep vdda 0 col_step az ramp_rst pd_n xcol.vbp pwm_step col_out
+Xlong vdda 0 col_step az_long ramp_rst pd_n xcol.vbp pwm_long col_out
+Xhold vdda 0 col_step low ramp_rst pd_n xcol.vbp pwm_hold col_out
 Vhold xhold.x 0 0.3
 
 * The operating point fails at ff_hot with the three extra col_out copies, whose pwm nodes and
@@ -90,10 +90,15 @@ Vhold xhold.x 0 0.3
 * LEAKAGE IN DC
 * Vhold is stepped to Xstep's x 2.5 us into the count (t0 = 2 us). quit keeps ngspice -b from running the
 * transient a second time for the .meas lines.
+* The other copies' az is held high for this operating point, so that their x has a DC path; with
+* it low, the operating point failed gmin and source stepping and the transient fallback at tt.
+* Xhold's own az stays low, as during the count, so its leakage is unchanged.
 .control
 run
 meas tran x_count find v(xstep.x) at=12.5u
 alter vhold dc = $&x_count
+alter @v.xdrive.vaz[pwl] = [ 0 1 1 1 ]
+alter @vaz_long[pwl] = [ 0 1 1 1 ]
 op
 let x_leak_pa = 1e12 * i(vhold)
 echo note: x_leak_pa is the current into x of Xhold, held in DC at the level of x in Xstep during the count

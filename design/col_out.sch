@@ -9,9 +9,10 @@ C {iopin.sym} 0 -670 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 0 -640 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 0 -610 0 0 {name=p3 lab=col}
 C {ipin.sym} 0 -580 0 0 {name=p4 lab=az}
-C {ipin.sym} 0 -550 0 0 {name=p5 lab=pd_n}
-C {ipin.sym} 0 -520 0 0 {name=p6 lab=vbp}
-C {opin.sym} 0 -490 0 0 {name=p7 lab=pwm}
+C {ipin.sym} 0 -550 0 0 {name=p8 lab=ramp_rst}
+C {ipin.sym} 0 -520 0 0 {name=p5 lab=pd_n}
+C {ipin.sym} 0 -490 0 0 {name=p6 lab=vbp}
+C {opin.sym} 0 -460 0 0 {name=p7 lab=pwm}
 C {sym/lv_pmos.sym} 400 -640 0 0 {name=Mpd_up w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -670 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} 380 -640 0 0 {name=l2 lab=pd_n}
@@ -201,3 +202,10 @@ C {lab_pin.sym} 3680 270 0 0 {name=l114 lab=pwm_n}
 C {lab_pin.sym} 3720 300 0 1 {name=l115 lab=vssa}
 C {lab_pin.sym} 3720 270 0 1 {name=l116 lab=vssa}
 T {half of Mout_p} 3810 250 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 4500 -640 0 0 {name=Mblank w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -670 0 1 {name=l120 lab=y2}
+C {lab_pin.sym} 4480 -640 0 0 {name=l121 lab=ramp_rst}
+C {lab_pin.sym} 4520 -610 0 1 {name=l122 lab=vssa}
+C {lab_pin.sym} 4520 -640 0 1 {name=l123 lab=vssa}
+T {holds y2 at vssa and pwm low while the ramp is in reset,
+so az's fall cannot pulse pwm; minimum, it overpowers Mload2} 4610 -660 0 0 0.2 0.2 {}

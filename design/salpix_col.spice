@@ -13,5 +13,5 @@ Xarray vdda vssa vbp col ramp
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + sn15 sn14 sn13 sn12 sn11 sn10 sn9 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
 + pix_array
-Xout vdda vssa col az pd_n vbp pwm col_out
+Xout vdda vssa col az ramp_rst pd_n vbp pwm col_out
 .ends salpix_col

@@ -187,7 +187,7 @@ Xbias_{name} vdda 0 ibias_{name} vddd vbp_{name} vbn_{name} col_{name} col_bias
 Xwake_{name} vdda 0 0 vbp_{name} vbn_{name} wake_bias
 Xramp_{name} vdda 0 vbn_{name} vref_{name} {control} 0 ramp_{name} ramp_gen
 Xarray_{name} vdda 0 vbp_{name} col_{name} ramp_{name} {ports(PIXEL, control, '0')} {ports(PIXEL, 'vddd', '0')} {ports(PIXEL, f'sn_{name}', '0')} pix_array
-Xout_{name} vdda 0 col_{name} 0 0 vbp_{name} pwm_{name} col_out
+Xout_{name} vdda 0 col_{name} 0 0 0 vbp_{name} pwm_{name} col_out
 XBpwm_{name} pwmd_{name} pwm_{name} vddd 0 sg13g2_buf_1
 """
 

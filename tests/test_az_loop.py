@@ -3,8 +3,8 @@ import pytest
 import az_loop
 import waveform
 
-COL_OUT = """.subckt col_out vdda vssa col az pd_n vbp pwm
-*.PININFO vdda:B vssa:B col:I az:I pd_n:I vbp:I pwm:O
+COL_OUT = """.subckt col_out vdda vssa col az ramp_rst pd_n vbp pwm
+*.PININFO vdda:B vssa:B col:I az:I ramp_rst:I pd_n:I vbp:I pwm:O
 XMload y vbp vdda vdda sg13_lv_pmos w=1u l=8u
 XMin1 y x vssa vssa sg13_lv_nmos w=0.15u
 + l=0.13u
@@ -13,6 +13,7 @@ XMaz2 mid az y vssa sg13_lv_nmos w=0.3u l=0.13u
 XMhold mid az pd_n pd_n sg13_lv_pmos w=0.15u l=0.13u
 XMp pwm y vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 XMn pwm y vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+XMblank y ramp_rst vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 XCc col x cap_cmim w=4.08u l=4.08u m=1
 XCx x vssa cap_cmim w=12.25u l=12.25u m=1
 .ends
@@ -29,7 +30,7 @@ def test_switch_is_cut_on_its_x_side():
     assert device(loop, "XMaz2").startswith("XMaz2 mid az y vssa")
     assert device(loop, "XMin1").startswith("XMin1 y x vssa vssa sg13_lv_nmos w=0.15u l=0.13u")
     assert device(loop, "XCc") == "XCc col x cap_cmim w=4.08u l=4.08u m=1"
-    assert loop.splitlines()[0] == ".subckt col_out_loop vdda vssa col az pd_n vbp pwm x x_drv"
+    assert loop.splitlines()[0] == ".subckt col_out_loop vdda vssa col az ramp_rst pd_n vbp pwm x x_drv"
     assert loop.splitlines()[-1] == ".ends col_out_loop"
     assert loop.count("x_drv") == 2
 
@@ -75,7 +76,7 @@ def test_unknown_element_fails():
 
 def test_deck_drives_az_and_injects_at_x():
     text = az_loop.deck("header.spice", "cells.spice")
-    assert "Xout vdda 0 col vddd vddd vbp pwm x x_drv col_out_loop" in text
+    assert "Xout vdda 0 col vddd vddd vddd vbp pwm x x_drv col_out_loop" in text
     assert "Vinj x x_drv dc 0 ac 1" in text
     assert "let tv = -v(x_drv) / v(x)" in text
     assert "Iph sn7 0 41p" in text

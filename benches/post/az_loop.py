@@ -43,7 +43,7 @@ def deck(header, netlist):
 .include "{netlist}"
 {reset_loop.COLUMN_BIAS}
 Xarray vdda 0 vbp col ramp {control('vddd')} {control('vddd')} {sense} pix_array
-Xout vdda 0 col vddd vddd vbp pwm x x_drv col_out_loop
+Xout vdda 0 col vddd vddd vddd vbp pwm x x_drv col_out_loop
 Iph sn{ROW} 0 41p
 Vinj x x_drv dc 0 ac 1
 Iinj 0 x dc 0 ac 0

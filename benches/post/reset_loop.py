@@ -111,7 +111,7 @@ def deck(header, netlist):
 .include "{netlist}"
 {COLUMN_BIAS}
 Xarray vdda 0 vbp col ramp {control('vddd')} {control('vddd')} {sense} sn_drv{ROW} pix_array_loop
-Xout vdda 0 col vddd vddd vbp pwm col_out
+Xout vdda 0 col vddd vddd vddd vbp pwm col_out
 Iph sn{ROW} 0 41p
 Vinj sn{ROW} sn_drv{ROW} dc 0 ac 1
 Iinj 0 sn{ROW} dc 0 ac 0
