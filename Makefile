@@ -136,6 +136,25 @@ model-slip: tools
 	$(MAKE) -C $(SLIP_DIR)/tree netlists seq layout
 	cd $(SLIP_DIR)/tree && signoff sim signoff/salpix.toml model --corner tt --out ../model_tt
 
+# FPN OVER MISMATCH SEEDS
+# Outside CI. The fpn bench runs at each corner on CI's own seed and on seeds 7 and 8, one run at a
+# time (about 11 minutes on 8 cores), and doc/fpn_seeds.md is written from their figures whatever
+# the verdicts; the make fails if any run failed.
+FPN_SEEDS ?= ci 7 8
+FPN_CORNERS := tt ss_cold ff_hot
+FPN_JOBS ?= 7
+FPN_OUT ?= build/fpn_seeds
+
+.PHONY: fpn-seeds
+
+fpn-seeds: all
+	rm -rf $(FPN_OUT)
+	status=0; for seed in $(FPN_SEEDS); do for corner in $(FPN_CORNERS); do \
+	  if [ $$seed = ci ]; then choice=; else choice="--seed $$seed"; fi; \
+	  signoff sim signoff/salpix.toml fpn --corner $$corner $$choice -j $(FPN_JOBS) --out $(FPN_OUT)/$$seed/$$corner || status=1; \
+	done; done; \
+	$(PYTHON) doc/fpn_seeds.py $(FPN_OUT) doc/fpn_seeds.md --seeds $(FPN_SEEDS) && exit $$status
+
 # DATASHEET PLOTS
 # Outside CI, after a whole run: doc/codes.png, doc/fpn.png and doc/wake.png from that run's folder
 # and the model's records. matplotlib is needed here alone.

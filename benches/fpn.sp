@@ -55,7 +55,12 @@ Vlramp lramp 0 0.3
 * (0.1 fA per volt), as the pd and wake benches do; the trapezoidal rule failed other samples. The
 * leakage sweep goes back to 10 fA. The run covers the whole row, so that a late crossing is still
 * timed.
-.option abstol=1e-13 rshunt=1e16
+* At ss_cold five of 90 samples over three seeds still stopped so at the crossing, as pwm flips:
+* every retry of the step failed down to 1.25e-19 s. The transient allows 200 Newton iterations a
+* step instead of 10 and solves with KLU instead of Sparse 1.3; neither is a tolerance, and with
+* both every sample of CI's seed and of seeds 7 and 8 ran at tt, ss_cold and ff_hot (make
+* fpn-seeds). The iteration limit alone left the five stalls.
+.option abstol=1e-13 rshunt=1e16 itl4=200 klu
 .tran 0.1u 268u
 .save v(pwm) v(sn7) i(vlsn)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'
