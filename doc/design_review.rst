@@ -296,3 +296,16 @@ what was done about it, and the test or run that covers it now or the work that 
        model's slope as 890 V/s against 2459 without the slip, its codes as 255, 255, 237, 151, 89,
        50, 27 and 14 and model_min_step_codes as 0, and err_pct_fs as 0.78 % FS against the
        column's codes in the same run.
+   * - V6
+     - On other mismatch draws fpn samples stop with "timestep too small" and the row reads "not
+       measured": with seed 7 one sample at ff_hot, 0.29 us after az falls, inside the pwm pulse
+       that the switch's charge gives there, and once that is gone, five of 90 samples at ss_cold
+       over CI's seed and seeds 7 and 8, each as pwm flips at the crossing.
+     - Serious
+     - col_out takes ramp_rst, and a minimum nMOS holds its second stage's output, and so pwm, low
+       while the ramp is in reset, so az's fall gives no pulse. The fpn transient allows 200 Newton
+       iterations a step and solves with KLU; neither is a tolerance, and abstol and the 1e16 ohm
+       shunt stay as they were. The iteration limit alone left the five stalls at ss_cold.
+     - The fpn rows, and ``make fpn-seeds`` (outside CI), which runs CI's seed and seeds 7 and 8 at
+       tt, ss_cold and ff_hot and writes doc/fpn_seeds.md: every sample of the 270 ran, worst sigma
+       0.195 % FS (seed 7, ss_cold), within 0.2 % FS at every corner on all three seeds.

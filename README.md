@@ -100,7 +100,9 @@ with `signoff sim` (`make blocks`):
   tt, ss_cold and ff_hot with the first auto-zeroed col_out, and 0.013 % FS at ff_hot with the
   regrown mirror, against the plan's 0.05 % FS.
 - col_out: at ff_hot x leaks 0.32 pA into its 500 fF and stays between 0.27 and 0.40 V over the
-  row, the switch settles to 0.005 mV by 8.5 us at ss_cold, and the first stage draws 56 to 62 nA.
+  row, the switch settles to 0.005 mV by 8.5 us at ss_cold, and the first stage draws 56 to 62 nA
+  (`signoff sim` of the col_out bench at each corner, with pwm blanked while the ramp is in reset;
+  its leakage operating point had failed at tt before the other copies' az was held high for it).
 
 The model (model/column_model.py) predicts the eight codes from block runs of the same netlists at
 the same corner, and its command bench compares them with one column run. Records too long for CI
@@ -146,7 +148,7 @@ metal), and layout/render.py draws the picture above.
 | col_bias | design/col_bias.sch | vdda vssa ibias pd_n vbp vbn col |
 | wake_bias | design/wake_bias.sch | vdda vssa wake vbp vbn |
 | ramp_gen | design/ramp_gen.sch | vdda vssa vbn vref_ramp ramp_rst ramp_pre ramp |
-| col_out | design/col_out.sch | vdda vssa col az pd_n vbp pwm |
+| col_out | design/col_out.sch | vdda vssa col az ramp_rst pd_n vbp pwm |
 | salpix_col | design/salpix_col.spice | vdda vssa vddd ibias vref_ramp pd_n wake rst15..rst0 sel15..sel0 ramp_rst ramp_pre az sn15..sn0 pwm |
 | salpix_seq | rtl/salpix_seq.sv | clk rst_n pd_req pwm, out pd_n wake rst sel ramp_rst ramp_pre az code code_row code_valid |
 
@@ -187,6 +189,11 @@ one is missing. The model needs numpy and scipy, and the plots matplotlib.
     doc/crossings.md.
   - `make model-records` runs the model bench at the three corners (about 25 minutes) and writes
     doc/model_records.md and doc/model/.
+  - `make model-slip` applies the long-unit sink patch (tests/faults/ramp_sink_long_units.patch)
+    to a copy of the tree in build/model_slip and runs the model bench there at tt (the
+    model run about 7 minutes).
+  - `make fpn-seeds` runs the fpn bench at tt, ss_cold and ff_hot on CI's seed and on seeds 7 and
+    8, one run at a time on 7 cores (about 11 minutes), and writes doc/fpn_seeds.md.
   - `make plots` draws doc/codes.png, doc/fpn.png and doc/wake.png from the folder of the last
     whole run (PLOT_RUN, build/signoff/salpix by default) and the model's records.
   - `make flow` runs the sequencer's OpenROAD flow and timing into build/flow (about 3 minutes),

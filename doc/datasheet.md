@@ -50,7 +50,7 @@ The analog macro, salpix_col:
 | wake | input | vddd | fast charge of the bias after power-down |
 | rst[15:0] | input | vddd | reset of each row |
 | sel[15:0] | input | vddd | select of each row |
-| ramp_rst | input | vddd | holds the ramp at vssa |
+| ramp_rst | input | vddd | holds the ramp at vssa, and pwm low |
 | ramp_pre | input | vddd | precharges the ramp to vref_ramp |
 | az | input | vddd | auto-zero of col_out, high for the first 8.5 us of each row |
 | sn[15:0] | inout | vdda | sense nodes, brought out only so that a testbench can inject the photocurrent |
@@ -89,7 +89,7 @@ At 1 MHz, with t from the row start:
 
 | t (us) | event |
 |---|---|
-| 0 | sel[r], rst[r] and az rise, and ramp_rst holds the ramp at vssa |
+| 0 | sel[r], rst[r] and az rise, and ramp_rst holds the ramp at vssa and pwm low |
 | 8.5 | az falls; col_out holds col as it stands with the pixel in reset |
 | 9.0 | rst[r] falls; SN holds V_T less the reset injection |
 | 9.5 | ramp_rst falls and ramp_pre rises, so the ramp steps to A and SN to V_T + k A |
@@ -98,8 +98,9 @@ At 1 MHz, with t from the row start:
 | 266 | sel[r] falls and the next row starts |
 
 A pixel whose pwm is already high at the count start reads 0, and an edge before the count start is
-ignored. A row with no edge reads 255, and its code_valid comes 1 us into the next row. A row takes
-266 us, so 128 rows would give 29.4 frames/s.
+ignored. pwm is held low until ramp_rst falls at 9.5 us, so az's fall gives no pulse on it. A row
+with no edge reads 255, and its code_valid comes 1 us into the next row. A row takes 266 us, so 128
+rows would give 29.4 frames/s.
 
 ## Power-down and wake-up
 

@@ -525,3 +525,63 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   copy of the tree the bench stopped after 3.7 s (`signoff sim signoff/salpix.toml model --corner
   tt` there). From a checkout whose path holds capitals the co-simulation loaded and err_pct_fs read 0.39 % FS
   (`signoff sim signoff/salpix.toml model --corner tt --out build/signoff/model_tt`, 6.9 minutes).
+
+## pwm pulsed at az's fall and stopped an fpn sample
+
+- Seen: with seed 7 one fpn sample at ff_hot stopped with "timestep too small" at 10.785 us, 0.29 us
+  after az falls, and the row read "not measured" (`signoff sim signoff/salpix.toml fpn --corner
+  ff_hot --seed 7`, sample 70018).
+- Cause: while az is high, col_out's second stage sits wherever its own mismatch puts it (y2 at 1.07
+  V in that sample, so pwm high). At az's fall the switch's charge kicks the first stage's output
+  y from 0.30 V to 0.20 V; y then settles at 0.32 V, and the Schmitt trigger flips pwm from high to
+  low. The run stopped at that flip. The row timing allows pwm pulses until 9.5 us, but the pulse
+  carried no information and gave the solver a regenerative flip in every row.
+- Fix: col_out takes ramp_rst as a new input. A minimum nMOS (Mblank) holds y2 at vssa, and so pwm
+  low, while the ramp is in reset (0 to 9.5 us of the row), overpowering the second stage's 8 um
+  load. The pulse is gone, and the counter, which samples pwm only from 10 us, is unchanged. With
+  it, seed 7's ff_hot samples all ran (0.157 % FS).
+
+## fpn samples stopped at the crossing at ss_cold
+
+- Seen: with pwm blanked, five of 90 fpn samples at ss_cold (one of CI's seed, three of seed 7,
+  one of seed 8) stopped with "timestep too small" between 114.2 and 115.5 us, each as y fell
+  through the second stage's threshold and pwm flipped high. Every retry of the step failed down
+  to 1.25e-19 s. The same samples ran to the end with any small change to the deck (the KLU
+  solver, vntol 1e-7, Gear's first order, a 20 ns step limit; scratch copies of the five decks), so
+  a single sample cannot judge a remedy.
+- Cause: numerical, not traced to one device. Newton did not converge at the flip within the
+  iteration limit, and the cut steps did not recover.
+- Tried: 200 Newton iterations a step instead of 10. In a scratch copy of one stalled sample, 20
+  to 100 iterations stalled at the same time point and 200 ran through, but over the three seeds
+  the limit alone left the five stalls at ss_cold (`make fpn-seeds`).
+- Fix: the fpn transient also solves with KLU instead of Sparse 1.3. Neither change is a
+  tolerance. With both, every sample of CI's seed and of seeds 7 and 8 ran at tt, ss_cold and
+  ff_hot, the worst sigma being 0.195 % FS (seed 7, ss_cold; `make fpn-seeds`, doc/fpn_seeds.md).
+
+## The noise bench's operating point needed the transient fallback
+
+- Seen: signoff noted that the noise bench's operating point converged only through ngspice's
+  transient fallback. Run at 70 C, gmin stepping failed at every corner, and the operating point came
+  from source stepping at tt and ff_hot and from the fallback at ss_cold.
+- Cause: with az held high, col_out's two matched stages sit at their trip points, the high-gain
+  state that Newton finds hardest. col_out has no part in the noise figures: col reaches it through
+  its coupling capacitor alone.
+- Fix: the bench wires the leaves itself, with col_out in power-down (pd_n, az and ramp_rst low),
+  so its stages are cut and parked, and drops the raised iteration limits. Each operating point now
+  converges in dynamic gmin stepping at tt, ss_cold and ff_hot. A starting guess for col converged
+  at once at one corner and not at all at another, so none is given. The figures: 0.553, 0.481 and
+  0.575 mV rms at tt, ss_cold and ff_hot (`signoff sim signoff/salpix.toml noise`, one corner a run).
+
+## The col_out bench's leakage operating point failed at tt
+
+- Seen: the col_out bench at tt printed its transient figures but no x_leak_pa: the operating point
+  after the transient failed gmin stepping, source stepping and the transient fallback. The
+  committed bench failed so too (`signoff sim signoff/salpix.toml col_out --corner tt` on a
+  checkout of the last commit), so the fault predates pwm's blanking; the bench is in no locked row,
+  so CI did not run it.
+- Cause: the operating point is taken at the deck's start, where az is low, so the x nodes of the
+  column's own col_out and of the step and long copies float on femtoamps, as in the fpn bench's
+  leakage sweep.
+- Fix: the bench holds those copies' az high for the operating point, through an alter of their
+  sources; the leakage copy's az stays low. The bench now gives x_leak_pa at tt, ss_cold and
+  ff_hot (-0.003, -0.001 and 0.315 pA).
