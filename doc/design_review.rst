@@ -290,10 +290,11 @@ what was done about it, and the test or run that covers it now or the work that 
        drawn 160 um long, is aimed at code_step_tt, and the column post now times the ramp over the
        part of its window that the ramp reaches, so that the slow ramp's codes are judged. The model
        bench prints its own least step.
-     - The faults check (``ramp_sink_long_units``). Under the slip one column run at tt reads 0,
-       255, 255, 239, 153, 91, 51, 28 and 15, a least step of 0, with the ramp at 837 V/s against
-       2334 (signoff sim of the column bench on a patched copy). ``make model-slip`` at tt gives the
-       model's slope as 890 V/s against 2459 without the slip, its codes as 255, 255, 237, 151, 89,
+     - The faults check (``ramp_sink_long_units``: code_step_tt 0 codes in the clean-clone CI
+       run). Under the slip one column run at tt reads 0, 255, 255, 239, 153, 91, 51, 28 and 15, a
+       least step of 0, with the ramp at 837 V/s against 2334 (signoff sim of the column bench on a
+       patched copy, run again with pwm held low through the ramp's reset: the same figures).
+       ``make model-slip`` at tt gives the model's slope as 890 V/s against 2459 without the slip, its codes as 255, 255, 237, 151, 89,
        50, 27 and 14 and model_min_step_codes as 0, and err_pct_fs as 0.78 % FS against the
        column's codes in the same run.
    * - V6

@@ -47,19 +47,19 @@ kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 
 | row | testbench | limit | worst value | corner | other corners | source |
 |---|---|---|---|---|---|---|
-| code_step_tt | column | at least 4 codes | 13 codes | tt | | extracted array |
-| code_step | column | at least 4 codes | 11 codes | ff_hot | 13 at tt and ss_cold | extracted array |
-| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.167 % FS | ss_cold | 0.137 at tt, 0.123 at ff_hot | extracted array |
-| fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.167 % FS | ss_cold | as above | extracted array |
+| code_step_tt | column | at least 4 codes | 12 codes | tt | | extracted array |
+| code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt, 13 at ss_cold | extracted array |
+| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.166 % FS | ss_cold | 0.136 at tt, 0.124 at ff_hot | extracted array |
+| fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.166 % FS | ss_cold | as above | extracted array |
 | fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.137 % FS | tt | the row is set at tt alone | extracted array |
-| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.575 mV | ff_hot | 0.553 at tt, 0.480 at ss_cold | extracted array |
+| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.575 mV | ff_hot | 0.553 at tt, 0.481 at ss_cold | extracted array |
 | pd_current | pd (1.06 ms of power-down) | at most 100 nA | 6.07 nA | ff_hot | 0.33 at tt, 0.05 at ss_cold | extracted array |
 | pd_current_stretch | pd | at most 20 nA (stretch) | 6.07 nA | ff_hot | as above | extracted array |
-| wake_bias | wake | at most 1 % | 0.356 % | ss_cold | 0.321 at tt, 0.334 at ff_hot | extracted array |
+| wake_bias | wake | at most 1 % | 0.360 % | ss_cold | 0.319 at tt, 0.331 at ff_hot | extracted array |
 | wake_code | wake | at most 1 LSB | 1 LSB | ss_cold | 0 at tt and ff_hot | extracted array |
-| active_power | column | at most 6 uW | 3.75 uW | tt | | extracted array |
+| active_power | column | at most 6 uW | 3.72 uW | tt | | extracted array |
 | reset_loop_pm | reset_loop | at least 45 deg | 91.3 deg | tt | 94.0 at ss_cold, 93.6 at ff_hot | extracted array |
-| az_loop_pm | az_loop | at least 45 deg | 90.4 deg | ss_cold | 90.9 at tt, 91.1 at ff_hot | extracted array |
+| az_loop_pm | az_loop | at least 45 deg | 90.5 deg | ss_cold | 90.7 at tt, 91.0 at ff_hot | extracted array |
 | model_agreement | model | at most 2 % FS | 0.39 % FS | tt | | model against the extracted array |
 | seq_bench | seq_tb | 0 failures | 0 | none bears on it | | RTL in Icarus |
 | seq_reset | seq_reset | 0 unknown outputs | 0 | none bears on it | | RTL in Icarus |
@@ -69,28 +69,30 @@ kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 | seq_setup_fast | seq_flow | at least 0 ns | 19.546 ns | fast Liberty, 5 % derate | | routed block |
 | seq_hold_fast | seq_flow | at least 0 ns | 0.091 ns | fast Liberty, 5 % derate | | routed block |
 
-FPN is within the plan's 0.2 % FS at every corner. wake_code sits at its limit at ss_cold (the
+FPN is within the plan's 0.2 % FS at every corner, and on seeds 7 and 8 too (doc/fpn_seeds.md,
+`make fpn-seeds`, every one of the 270 samples run). wake_code sits at its limit at ss_cold (the
 first row reads 239 against 238 for a settled row). pix_array.toml also passes DRC (the kit's
 KLayout deck, zero errors), LVS (netgen, a match) and extraction, and its planted layout slip fails
-LVS as it must. pix_array.toml ends SIGNOFF PASS. salpix.toml meets all 18 locked rows, az_loop_pm included, and
-catches two of its three planted faults, and the third stands in signoff/pending as a listed miss,
-so its verdict is SIGNOFF OPEN. The planted faults are aimed as follows: the lost
-auto-zero at fpn (with col_out auto-zeroed the codes still step, so code_step_tt no longer sees
-it, and fpn catches it), the ramp sink with four times its current at model_agreement, which now
-misses it (the model takes the faulted slope from its block runs and stays within 1.17 % FS of the
-faulted column), and the counter slip at seq_bench, which catches it.
+LVS as it must. pix_array.toml ends SIGNOFF PASS. salpix.toml meets all 18 locked rows, az_loop_pm
+included, and catches three of its four planted faults; the fourth stands in signoff/pending as a
+listed miss, so its verdict is SIGNOFF OPEN. The planted faults are aimed as follows: the lost
+auto-zero at fpn (with col_out auto-zeroed the codes still step, so code_step_tt no longer sees it;
+under it two of the 90 fpn samples give pwm no edge at all), the ramp sink with four times its
+current at model_agreement, which misses it (the model takes the faulted slope from its block runs
+and stays within 1.17 % FS of the faulted column), the sink's units drawn 160 um long at
+code_step_tt, which reads 0 codes under it, and the counter slip at seq_bench, which catches it.
 
 The eight codes of the column testbench, darkest level first (row 0, lit at 6 nA, reads 0 at every
 corner), with the ramp slope and the sink current that the same bench measures over row 1's count:
 
 | corner | 4.64 pA | 8.69 | 16.3 | 30.4 | 56.9 | 106.6 | 199.5 | 373 pA | slope (V/s) | sink (nA) | power |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 212 | 185 | 150 | 111 | 74 | 46 | 27 | 14 | 2334 | 10.56 | 3.75 uW |
-| ss_cold | 239 | 208 | 168 | 124 | 83 | 51 | 29 | 16 | 2083 | 10.36 | 3.34 uW |
-| ff_hot | 186 | 161 | 131 | 98 | 66 | 41 | 24 | 13 | 2645 | 10.80 | 4.17 uW |
+| tt | 212 | 185 | 150 | 111 | 75 | 46 | 27 | 15 | 2334 | 10.56 | 3.72 uW |
+| ss_cold | 239 | 208 | 168 | 124 | 83 | 51 | 29 | 16 | 2083 | 10.36 | 3.33 uW |
+| ff_hot | 185 | 161 | 131 | 98 | 66 | 41 | 24 | 13 | 2645 | 10.79 | 4.14 uW |
 
 The sink current stays within 2.2 % of its tt value, so the slope moves mainly with the MIM
-capacitor's own corner. pwm's 10 to 90 % edge in row 1 is 0.20 ns at tt, 0.31 ns at ss_cold and
+capacitor's own corner. pwm's 10 to 90 % edge in row 1 is 0.20 ns at tt, 0.32 ns at ss_cold and
 0.12 ns at ff_hot, against a 20 ns budget.
 
 Two benches print figures that no locked row holds, so `signoff run` skips them and they are run
@@ -115,9 +117,9 @@ Minutes of each configuration in the same clean-clone run on 8 cores:
 
 | configuration | minutes |
 |---|---|
-| signoff/pix_array.toml | 2 |
-| signoff/salpix.toml | about 23, of which 12 for the faults check (the run stopped on the missed fault before printing its own minutes) |
-| whole `.ci/run` | 26 |
+| signoff/pix_array.toml | 1 |
+| signoff/salpix.toml | 19, of which 10 for the faults check |
+| whole `.ci/run` | 21 |
 
 doc/datasheet.md describes the macro for its users. signoff/pending lists what is still unmet and
 what is not built yet: the extracted sense-node capacitance, the sink's saturation at 0.1 V, the
@@ -176,8 +178,9 @@ one is missing. The model needs numpy and scipy, and the plots matplotlib.
 
 - Every test: build the netlists, the layout and the co-simulated sequencer from source, measure
   the two kit rules on the GDS, run our own unit tests, then `signoff run` on each configuration in
-  signoff/ (25 to 31 minutes on 8 cores in two clean-clone runs, the column bench, the model bench
-  and the faults check being the longest parts):
+  signoff/ (21 minutes on 8 cores in the last clean-clone run, under a folder whose name holds
+  capitals and with an empty HOME; the column bench, the model bench and the faults check are the
+  longest parts):
 
       make test
 
