@@ -294,9 +294,10 @@ what was done about it, and the test or run that covers it now or the work that 
        run). Under the slip one column run at tt reads 0, 255, 255, 239, 153, 91, 51, 28 and 15, a
        least step of 0, with the ramp at 837 V/s against 2334 (signoff sim of the column bench on a
        patched copy, run again with pwm held low through the ramp's reset: the same figures).
-       ``make model-slip`` at tt gives the model's slope as 890 V/s against 2459 without the slip, its codes as 255, 255, 237, 151, 89,
-       50, 27 and 14 and model_min_step_codes as 0, and err_pct_fs as 0.78 % FS against the
-       column's codes in the same run.
+       ``make model-slip`` at tt, with pwm so held, gives the model's slope as 890 V/s against
+       2459 without the slip, its codes as 255, 255, 236, 151, 89, 50, 27 and 14 and
+       model_min_step_codes as 0, and err_pct_fs as 1.17 % FS against the column's codes in the
+       same run (its run before pwm was held gave 237 for the third code and 0.78 % FS).
    * - V6
      - On other mismatch draws fpn samples stop with "timestep too small" and the row reads "not
        measured": with seed 7 one sample at ff_hot, 0.29 us after az falls, inside the pwm pulse
