@@ -585,3 +585,28 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Fix: the bench holds those copies' az high for the operating point, through an alter of their
   sources; the leakage copy's az stays low. The bench now gives x_leak_pa at tt, ss_cold and
   ff_hot (-0.003, -0.001 and 0.315 pA).
+
+## Power-down current rose with the second release
+
+- Seen: pd_current at ff_hot rose from 4.05 nA in the first release to 6.07 nA in the second
+  (clean-clone CI runs of each).
+- Cause: a scratch copy of the pd bench gave each leaf its own vdda source (one run at ff_hot on
+  this release and one on the first release's last commit, 8af853f, neither kept). Over the same
+  20 us at the end of power-down:
+
+  | leaf | first release (nA) | this release (nA) |
+  |---|---|---|
+  | col_out | 1.50 | 3.28 |
+  | col_bias | 1.16 | 1.40 |
+  | ramp_gen | 0.76 | 0.76 |
+  | wake_bias | 0.34 | 0.34 |
+  | pix_array | 0.29 | 0.29 |
+  | total | 4.05 | 6.07 |
+
+  In col_out the output inverter that now drives pwm draws most of it: with pwm parked low, its
+  0.6 um pMOS leaks 1.72 nA at 70 C. The power-down inverters add 0.26 nA and the stage's park and
+  cascode devices about 0.6 nA. In col_bias the vbn branch went from one string of two pMOS units
+  to four, and the vbn diode from four 1 um units to sixteen 1.5 um units, so it leaks 0.23 nA more.
+- Fix: none needed for this column, since 6.07 nA is within the 20 nA stretch. A 128-column array
+  would draw some 400 nA this way, so the array's slice puts col_out behind a stacked header (the
+  plan for the third release).
