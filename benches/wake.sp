@@ -56,12 +56,16 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 * starts from a row start's state instead: x low, y high, y2 low, pwm low.
 .ic v(xcol.xout.x)=0.2 v(xcol.xout.y)={vdd} v(pwm)=0 v(xcol.xout.mid)={vddd} v(xcol.xout.y2)=0 v(xcol.xout.pwm_n)={vdd}
 .tran 0.1u 0.81m 0 0.1u
-.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(pd_n) v(sel2) v(xcol.vbp) v(xcol.vbn) v(xcol.ramp) @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vds] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vdss] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[gm] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[ids] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vds] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss]
+.save v(pwm) v(sel0) v(ramp_pre) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(row0) v(row1) v(row2) v(row3) v(code_valid) v(pd_n) v(sel2) v(xcol.vbp) v(xcol.vbn) v(xcol.ramp) @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vds] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vdss] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[gm] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[ids] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vds] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss]
 
 * The diodes of col_bias stay schematic and are the mirrors' own unit devices, so their gm/I is
 * that of M_pol and of the ramp sink.
 .control
 run
+set wr_singlescale
+set wr_vecnames
+* pwm's edge needs the simulator's own time points, so the edges are written before the grid is made even
+wrdata wake_edges.txt pwm sel0 sel2 ramp_pre
 linearize code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel2 xcol.vbp xcol.vbn xcol.ramp @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vds] @n.xcol.xbias.xmdiode1.nsg13_lv_pmos[vdss] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[gm] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[ids] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vds] @n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss]
 let vbp_diode_gm = abs(@n.xcol.xbias.xmdiode1.nsg13_lv_pmos[gm])
 let vbp_diode_ids = abs(@n.xcol.xbias.xmdiode1.nsg13_lv_pmos[ids])
@@ -74,8 +78,6 @@ let vbn_diode_vdss = abs(@n.xcol.xbias.xmvbn1.nsg13_lv_nmos[vdss])
 let vbp = xcol.vbp
 let vbn = xcol.vbn
 let ramp = xcol.ramp
-set wr_singlescale
-set wr_vecnames
 wrdata wake.txt code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 code_valid pd_n sel2 vbp vbn ramp vbp_diode_gm vbp_diode_ids vbp_diode_vds vbp_diode_vdss vbn_diode_gm vbn_diode_ids vbn_diode_vds vbn_diode_vdss
 .endc
 .end

@@ -111,3 +111,92 @@ def test_sample_before_takes_no_later_sample():
     assert waveform.sample_before(time, signal, 2.0) == 11.0
     with pytest.raises(waveform.WaveError, match="no sample before"):
         waveform.sample_before(time, signal, -0.5)
+
+
+def edge_run(row0=(238.85, 0.5), row2=(238.0, 0.5)):
+    """Controls and pwm of a synthetic wake run on an uneven grid, dense at each edge as the
+    simulator's own time points are.
+
+    Each row is given as (crossing after its count start in us, ramp_pre's width in us). Row 2
+    starts 0.07 us late against the 266 us row, as an edge can reach the sequencer a step late."""
+    edges = []
+    for row, (cross, width) in ((0, row0), (2, row2)):
+        start = 10e-6 + row * ROW + (0.07e-6 if row == 2 else 0)
+        count = start + 10e-6
+        edges.append((row, start, count, count - width * 1e-6, count + cross * 1e-6))
+    moments = [moment for edge in edges for moment in edge[1:]] + [edge[1] + delay for edge in edges for delay in (1e-6, 1.3e-6, ROW - 0.5e-6, ROW)]
+    dense = np.concatenate([moment + np.arange(-30e-9, 30e-9, 1e-9) for moment in moments])
+    time = np.unique(np.concatenate([np.arange(0, 3 * ROW + 20e-6, STEP), dense]))
+    columns = {"time": time, "pwm": np.zeros_like(time), "ramp_pre": np.zeros_like(time)}
+
+    def edge(moment):
+        return np.clip((time - moment) / 10e-9 + 0.5, 0, 1)
+
+    for row, start, count, precharge, cross in edges:
+        columns[f"sel{row}"] = HIGH * (edge(start) - edge(start + ROW))
+        columns["ramp_pre"] += HIGH * (edge(precharge) - edge(count))
+        # pwm pulses at the reset, then rises at the crossing and falls with the ramp's reset
+        columns["pwm"] += HIGH * (edge(start + 1e-6) - edge(start + 1.3e-6))
+        columns["pwm"] += HIGH * (edge(cross) - edge(start + ROW - 0.5e-6))
+    return columns
+
+
+def test_first_row_error_known_answer():
+    figures = wake.first_row(edge_run())
+    assert figures["first_row_err_lsb"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["first_row_err_signed_lsb"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["cross_row0_us"] == pytest.approx(238.85, abs=2e-3)
+    assert figures["cross_row2_us"] == pytest.approx(238.0, abs=2e-3)
+
+
+def test_first_row_error_sign_follows_row_zero():
+    early = wake.first_row(edge_run(row0=(237.7, 0.5), row2=(238.0, 0.5)))
+    assert early["first_row_err_signed_lsb"] == pytest.approx(-0.3, abs=2e-3)
+    assert early["first_row_err_lsb"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_first_row_error_counts_from_ramp_pre_fall():
+    """Unequal ramp_pre pulses: timing from their rising edges would read 0.85 + 0.3 LSB."""
+    figures = wake.first_row(edge_run(row0=(238.85, 0.2), row2=(238.0, 0.5)))
+    assert figures["first_row_err_lsb"] == pytest.approx(0.85, abs=2e-3)
+
+
+def test_pwm_high_at_count_start_fails():
+    columns = edge_run()
+    columns["pwm"][(columns["time"] > 19e-6) & (columns["time"] < 21e-6)] = HIGH
+    with pytest.raises(waveform.WaveError, match="already high at row 0"):
+        wake.first_row(columns)
+
+
+def test_row_without_crossing_fails():
+    columns = edge_run()
+    columns["pwm"][columns["time"] > 2 * ROW] = 0
+    with pytest.raises(waveform.WaveError, match="pwm never rises in row 2"):
+        wake.first_row(columns)
+
+
+def test_missing_edge_vector_fails():
+    columns = edge_run()
+    del columns["ramp_pre"]
+    with pytest.raises(waveform.WaveError, match="ramp_pre"):
+        wake.first_row(columns)
+
+
+def test_row_without_count_start_fails():
+    columns = edge_run()
+    columns["ramp_pre"][columns["time"] < ROW] = 0
+    with pytest.raises(waveform.WaveError, match="0 falls of ramp_pre in row 0"):
+        wake.first_row(columns)
+
+
+def test_missing_edge_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waveform.WaveError, match="wake_edges.txt: no such waveform file"):
+        wake.measure_run(wake_run())
+
+
+def test_garbled_edge_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "wake_edges.txt").write_text("time pwm sel0 sel2 ramp_pre\n0 0 0 0 0\n1e-6 0 0 x 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waveform.WaveError, match="unreadable sample"):
+        wake.measure_run(wake_run())

@@ -1,4 +1,4 @@
-"""Wake-up figures: the bias 5 us after release against its late value, and the first row's code against the third."""
+"""Wake-up figures: the bias 5 us after release against its late value, and the first row against the third in codes and in crossing time."""
 
 import numpy as np
 
@@ -9,6 +9,8 @@ SETTLE = 5e-6      # release to row 0
 AHEAD = 20e-9      # before row 0's own edges
 RESET_SAMPLE = 8e-6  # into row 2, before its reset opens at 9 us
 RAMP_SAMPLE = 0.3  # vbn and its diode are read as the ramp falls through this level
+LSB = 1e-6         # one count of the 1 MHz clock
+FIRST, SETTLED = 0, 2  # rows compared
 
 DIODES = ("vbp_diode", "vbn_diode")  # col_bias's mirror diodes, each a unit of M_pol or of the ramp sink
 NAMES = ["time", "code_valid", "pd_n", "sel2", "vbp", "vbn", "ramp"] + [f"{device}_{part}" for device in DIODES for part in ("gm", "ids", "vds", "vdss")]
@@ -73,5 +75,47 @@ def measure(data):
     }
 
 
+def crossing(data, row, level):
+    """Time from row's count start (ramp_pre's fall in the row) to pwm's first rise after it."""
+    time, pwm, sel = data["time"], data["pwm"], data[f"sel{row}"]
+    start = waveform.rising(time, sel, level)
+    stop = waveform.rising(time, -sel, -level)
+    if len(start) == 0:
+        raise waveform.WaveError(f"row {row} never starts on sel{row}")
+    stop = stop[stop > start[0]]
+    if len(stop) == 0:
+        raise waveform.WaveError(f"row {row} never ends on sel{row}")
+    count = waveform.rising(time, -data["ramp_pre"], -level)
+    count = count[(count > start[0]) & (count < stop[0])]
+    if len(count) != 1:
+        raise waveform.WaveError(f"{len(count)} falls of ramp_pre in row {row}, 1 expected")
+    if waveform.value_at(time, pwm, count[0]) >= level:
+        raise waveform.WaveError(f"pwm is already high at row {row}'s count start")
+    edge = waveform.rising(time, pwm, level)
+    edge = edge[(edge > count[0]) & (edge < stop[0])]
+    if len(edge) == 0:
+        raise waveform.WaveError(f"pwm never rises in row {row}'s count")
+    return edge[0] - count[0]
+
+
+def first_row(data):
+    """Row 0's crossing against row 2's, in LSB, from the simulator's own time points. The signed
+    figure is positive when row 0 crosses late and so reads the higher code."""
+    waveform.require(data, ["time", "pwm", "ramp_pre", f"sel{FIRST}", f"sel{SETTLED}"], "wake edge")
+    level = float(np.max(data[f"sel{FIRST}"])) / 2
+    first, settled = (crossing(data, row, level) for row in (FIRST, SETTLED))
+    error = (first - settled) / LSB
+    return {
+        "first_row_err_lsb": abs(error),
+        "first_row_err_signed_lsb": error,
+        "cross_row0_us": first * 1e6,
+        "cross_row2_us": settled * 1e6,
+    }
+
+
+def measure_run(data):
+    return measure(data) | first_row(waveform.read(waveform.folder() / "wake_edges.txt"))
+
+
 if __name__ == "__main__":
-    waveform.main(measure, "wake.txt")
+    waveform.main(measure_run, "wake.txt")
