@@ -175,10 +175,10 @@ def test_row_without_crossing_fails():
         wake.first_row(columns)
 
 
-def test_missing_edge_vector_fails():
-    columns = edge_run()
-    del columns["ramp_pre"]
-    with pytest.raises(waveform.WaveError, match="ramp_pre"):
+@pytest.mark.parametrize("name", ["pwm", "ramp_pre", "sel0", "sel2"])
+def test_missing_edge_vector_fails(name):
+    columns = {key: value for key, value in edge_run().items() if key != name}
+    with pytest.raises(waveform.WaveError, match=f"wake edge waveforms lack {name}"):
         wake.first_row(columns)
 
 
