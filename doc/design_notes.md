@@ -610,3 +610,38 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Fix: none needed for this column, since 6.07 nA is within the 20 nA stretch. A 128-column array
   would draw some 400 nA this way, so the array's slice puts col_out behind a stacked header (the
   plan for the third release).
+
+## The first row read late, and not because of the bias
+
+- Seen: at ss_cold the wake bench's row 0 read 239 against row 2's 238. Timed from each row's own
+  ramp_pre fall to pwm's rise, row 0 crossed 0.45, 0.86 and 0.07 us after row 2 at tt, ss_cold
+  and ff_hot (`signoff sim signoff/salpix.toml wake`, neighbours at 41 pA, the ff_hot figure from a
+  rerun of its deck). vbn was 0.36 % off 5 us after release at ss_cold, which looked like the
+  cause.
+- Cause: a neighbour's sense node. Each sense node couples to the next through 63 aF in the drawn
+  array. In row 2, pixel 1 has just been reset in its own row, so it floats and falls about
+  2.3 mV/us through the count and draws about 0.15 pA from sn2. In row 0, pixel 1 has not been
+  reset for a frame and sits on its junction clamp, so it does not move. Runs at ss_cold on scratch
+  copies of the deck showed it: pixel 1 overlit gave 0.11 us, the three coupling capacitors
+  removed gave 0.22 us, and row 0 started 18 us later (a wake-up wait of 20 clocks) with both
+  neighbours overlit gave 0.21 us against 0.16 us with the normal start. The ramp sink sets the
+  slope only from the count start, 15 us after release, and by then vbn in row 0 is within
+  0.001 % of its value in row 2. A 17-row run at ss_cold with the neighbours at 41 pA (scratch, not
+  kept) confirmed it: row 0 after wake-up crossed at 239.13 us, row 0 of the next frame at
+  239.00 us and row 2 at 238.26 us, so the first row is 0.13 us from a settled row 0.
+- Fix: the wake bench overlights pixels 1 and 3, so the neighbours of both compared pixels sit on
+  their clamp in every row and the figure holds the wake-up alone. It prints first_row_err_lsb,
+  the crossing difference in LSB, beside wake_code. The coupling itself stands in signoff/pending
+  as sn_neighbour_coupling.
+
+## vbn is 0.3 % short 5 us after release at every corner
+
+- Seen: vbn is 1.56 mV low as wake falls and 0.19 mV low at 4.9 us (tt, scratch run with probes),
+  and wake_bias reads 0.32 to 0.36 % at tt, ss_cold and ff_hot.
+- Cause: the replica adds current and capacitance in the same ratio, so the joined node settles
+  hardly faster than vbn alone (0.34 us for the replica's node). Once the switch opens, vbn also
+  carries the sink's gates and relaxes with about 0.8 us. The 2 us left before row 0 are about 2.5
+  of those at every corner, because both are set by geometry and by gm/I in weak inversion, and
+  the wait is counted in clocks.
+- Fix: none. The ramp is held in reset for the first 10 us of row 0, so the code does not see it,
+  and wake_bias keeps a margin of 2.2 or more.
