@@ -48,11 +48,11 @@ flow:
 	$(PYTHON) flow/run_flow.py $(FLOW_OUT)
 
 # BLOCK BENCHES
-# Outside CI: rows and col_out print figures that no locked row holds, so signoff run skips them.
+# Outside CI: rows, col_out and scene print figures that no locked row holds, so signoff run skips them.
 .PHONY: blocks
 
 blocks: all
-	signoff sim signoff/salpix.toml rows col_out --corner tt,ss_cold,ff_hot --out build/signoff/blocks
+	signoff sim signoff/salpix.toml rows col_out scene --corner tt,ss_cold,ff_hot --out build/signoff/blocks
 
 # MAIN JOB
 column: all
