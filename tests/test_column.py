@@ -267,3 +267,80 @@ def test_run_without_edge_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waveform.WaveError, match="no such waveform file"):
         column.measure_run(waveform.read(tmp_path / "column.txt"))
+
+# POWER BY BLOCK
+ROW_ONE = (276.55e-6, 542.55e-6)  # sel1's rise to sel2's rise
+
+
+def power_run(blocks_na=None, extra_na=5.0, az_na=None, vddd_ua=0.4, vref_na=9.0):
+    """Row 0 to row 2 on a 0.1 us grid, each block drawing its blocks_na from vdda in row 1 and three times
+    that elsewhere, az high for the first 8.5 us of each row, and vdda's own current the blocks' sum plus
+    extra_na. az_na gives a stage's current while az is high. vddd's energy grows evenly and the reference's
+    in one step a row, both worth their mean current."""
+    blocks_na = {block: 10.0 * (index + 1) for index, block in enumerate(column.BLOCKS)} if blocks_na is None else blocks_na
+    time = np.arange(0, 820e-6, STEP)
+    inside = (time >= ROW_ONE[0]) & (time < ROW_ONE[1])
+    data = {"time": time, "vdda": np.full_like(time, 1.2)}
+    data["sel1"] = np.where(inside, HIGH, 0.0)
+    data["sel2"] = np.where((time >= ROW_ONE[1]) & (time < ROW_ONE[1] + 266e-6), HIGH, 0.0)
+    data["az"] = np.zeros_like(time)
+    for start in (ROW_ONE[0] - 266e-6, *ROW_ONE):
+        data["az"][(time >= start + 0.05e-6) & (time < start + 8.55e-6)] = HIGH
+    for block, current in blocks_na.items():
+        data[f"i_{block}"] = np.where(inside, current, 3 * current) * 1e-9
+    for stage, current in (az_na or {}).items():
+        data[f"i_{stage}"] = np.where(data["az"] > HIGH / 2, current * 1e-9, data[f"i_{stage}"])
+    data["i_vdda"] = -(sum(data[f"i_{block}"] for block in blocks_na) + extra_na * 1e-9)
+    data["e_vddd"] = 1.2 * vddd_ua * 1e-6 * time
+    data["e_vref"] = np.zeros_like(time)
+    for start in (ROW_ONE[0] - 266e-6, *ROW_ONE):  # the reference charges C_r in a step at each row's precharge
+        data["e_vref"] += np.where(time >= start + 9.55e-6, 0.6 * vref_na * 1e-9 * 266e-6, 0.0)
+    return data
+
+
+def test_power_of_each_block_in_row_one():
+    figures = column.power(power_run())
+    for index, block in enumerate(column.BLOCKS):
+        assert figures[f"p_{block}_uw"] == pytest.approx(1.2 * 10.0 * (index + 1) * 1e-3, rel=2e-3)
+
+
+def test_blocks_and_remainder_add_up_to_active_power():
+    data = power_run(extra_na=5.0)
+    figures = column.power(data)
+    assert figures["p_remainder_uw"] == pytest.approx(1.2 * 5.0 * 1e-3, rel=2e-3)
+    active = -column.row_mean(data, data["vdda"] * data["i_vdda"]) * 1e6
+    parts = sum(figures[f"p_{block}_uw"] for block in column.BLOCKS) + figures["p_remainder_uw"]
+    assert parts == pytest.approx(active, rel=1e-12)
+
+
+def test_blocks_that_draw_more_than_the_supply_leave_a_negative_remainder():
+    assert column.power(power_run(extra_na=-20.0))["p_remainder_uw"] == pytest.approx(-1.2 * 20.0 * 1e-3, rel=2e-3)
+
+
+def test_vddd_and_ramp_reference_apart():
+    figures = column.power(power_run(vddd_ua=0.4, vref_na=9.0))
+    assert figures["p_vddd_uw"] == pytest.approx(1.2 * 0.4, rel=1e-3)
+    assert figures["p_vref_uw"] == pytest.approx(0.6 * 9.0e-3, rel=1e-3)
+
+
+def test_stage_currents_while_az_is_high_in_both_orders():
+    figures = column.power(power_run(az_na={"out_first": 700.0, "out_second": 300.0}))
+    assert figures["i_out_first_az_na"] == pytest.approx(700.0, rel=2e-2)
+    assert figures["i_out_second_az_na"] == pytest.approx(300.0, rel=2e-2)
+    figures = column.power(power_run(az_na={"out_first": 300.0, "out_second": 700.0}))
+    assert figures["i_out_first_az_na"] == pytest.approx(300.0, rel=2e-2)
+    assert figures["i_out_second_az_na"] == pytest.approx(700.0, rel=2e-2)
+
+
+def test_az_without_its_pulse_in_row_one_fails():
+    data = power_run()
+    data["az"][(data["time"] >= ROW_ONE[0]) & (data["time"] < ROW_ONE[1])] = 0.0
+    with pytest.raises(waveform.WaveError, match="az rises 0 and falls 0 times in row 1"):
+        column.power(data)
+
+
+def test_missing_block_fails():
+    data = power_run()
+    del data["i_out_schmitt"]
+    with pytest.raises(waveform.WaveError, match="the power waveforms lack i_out_schmitt$"):
+        column.power(data)

@@ -10,6 +10,11 @@ SHORTEST_FALL = 10e-6  # a faster fall is the ramp's reset, not its count
 EDGE_SETTLED = 10.5e-6  # into the row: the count has started and pwm's pulses of the reset are over
 RESET_GUARD = 0.5e-6  # before the next row: the ramp's reset starts on the same clock edge as its sel
 
+# vdda's blocks, each written by the deck as the current that it draws from vdda (i_<block>)
+BLOCKS = ("mpol", "vbp_diode", "vbn_branch", "bias_logic", "wake_bias", "ramp_gen",
+          "out_first", "out_second", "out_schmitt", "out_driver", "out_logic")
+STAGES = tuple(block for block in BLOCKS if block.startswith("out_"))  # col_out's
+
 
 def bus(wave_data, prefix, width, moments, high):
     value = np.zeros(len(moments), dtype=int)
@@ -59,6 +64,49 @@ def ramp_slope(data, start, stop):
     return (top - bottom) / (bottom_time - top_time), sink
 
 
+def row_one(data):
+    """Start and end of row 1, from sel1 and sel2."""
+    time, high = data["time"], float(np.max(data["sel1"]))
+    start = waveform.rising(time, data["sel1"], high / 2)
+    stop = waveform.rising(time, data["sel2"], high / 2)
+    if len(start) == 0 or len(stop) == 0 or stop[0] <= start[0]:
+        raise waveform.WaveError("row 1 has no start and end in sel1 and sel2")
+    return start[0], stop[0]
+
+
+def row_mean(data, values):
+    """Mean of values over row 1, the window of p_active_uw."""
+    start, stop = row_one(data)
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    return np.trapezoid(values[window], data["time"][window]) / (stop - start)
+
+
+def power(data):
+    """vdda's power in row 1 block by block, with what the blocks' DC terminal currents leave of the supply's own
+    figure as the remainder; vddd and the ramp's reference apart, from their energies. Also col_out's stage
+    currents while az is high."""
+    waveform.require(data, ["time", "sel1", "sel2", "az", "vdda", "i_vdda", "e_vddd", "e_vref"]
+                     + [f"i_{block}" for block in BLOCKS], "power")
+    time, start, stop = data["time"], *row_one(data)
+    figures = {f"p_{block}_uw": row_mean(data, data["vdda"] * data[f"i_{block}"]) * 1e6 for block in BLOCKS}
+    figures["p_remainder_uw"] = -row_mean(data, data["vdda"] * data["i_vdda"]) * 1e6 - sum(figures.values())
+    for supply in ("vddd", "vref"):
+        energy = waveform.value_at(time, data[f"e_{supply}"], np.array([start, stop]))
+        figures[f"p_{supply}_uw"] = (energy[1] - energy[0]) / (stop - start) * 1e6
+
+    # az's pulse in row 1
+    high = float(np.max(data["az"]))
+    rises = waveform.rising(time, data["az"], high / 2)
+    falls = waveform.rising(time, -data["az"], -high / 2)
+    rises, falls = rises[(rises >= start) & (rises < stop)], falls[(falls > start) & (falls < stop)]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise waveform.WaveError(f"az rises {len(rises)} and falls {len(falls)} times in row 1, not one pulse")
+    pulse = (time >= rises[0]) & (time <= falls[0])
+    for stage in STAGES:
+        figures[f"i_{stage}_az_na"] = np.trapezoid(data[f"i_{stage}"][pulse], time[pulse]) / (falls[0] - rises[0]) * 1e9
+    return figures
+
+
 def measure(data):
     waveform.require(data, ["time", "code_valid", "vdda", "i_vdda", "sel1", "sel2", "ramp", "sink_ids"] + [f"code{bit}" for bit in range(8)] + [f"row{bit}" for bit in range(4)], "column")
     time, high = data["time"], float(np.max(data["code_valid"]))
@@ -76,18 +124,14 @@ def measure(data):
         raise waveform.WaveError(f"codes came from rows {list(rows)}, not 0 to {ROWS - 1}")
 
     # row 1: power, ramp slope and sink current
-    start = waveform.rising(time, data["sel1"], high / 2)
-    stop = waveform.rising(time, data["sel2"], high / 2)
-    if len(start) == 0 or len(stop) == 0 or stop[0] <= start[0]:
-        raise waveform.WaveError("row 1 has no start and end in sel1 and sel2")
-    window = (time >= start[0]) & (time <= stop[0])
-    power = -np.trapezoid(data["vdda"][window] * data["i_vdda"][window], time[window]) / (stop[0] - start[0])
-    slope, sink = ramp_slope(data, start[0], stop[0])
+    start, stop = row_one(data)
+    active = -row_mean(data, data["vdda"] * data["i_vdda"])
+    slope, sink = ramp_slope(data, start, stop)
 
     figures = {"code_overlight": codes[0]}
     figures |= {f"code_{level}": codes[level] for level in range(1, ROWS)}
     figures["min_step_codes"] = int(np.min(codes[1:-1] - codes[2:]))
-    figures["p_active_uw"] = power * 1e6
+    figures["p_active_uw"] = active * 1e6
     figures["ramp_slope_v_per_s"] = slope
     figures["sink_na"] = sink * 1e9
     return figures
@@ -122,7 +166,7 @@ def pwm_edge(data):
 def measure_run(data):
     figures = measure(data)
     figures["pwm_edge_ns"], figures["pwm_edge_row"] = pwm_edge(waveform.read(waveform.folder() / "pwm_edge.txt"))
-    return figures
+    return figures | power(data)
 
 
 if __name__ == "__main__":
