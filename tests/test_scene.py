@@ -77,45 +77,21 @@ def test_reset_pulse_is_not_the_crossing(tmp_path):
     assert measure(tmp_path, scene_run(pulse_in_reset=True))["t_cross_mid_us"] == pytest.approx(214.0, abs=2e-3)
 
 
-def test_pwm_high_at_the_count_start_fails(tmp_path):
+BROKEN = [  # vector, span set from and to (s), level set, error
+    ("pwm_mid", ROW_THREE, COUNT + 5e-6, HIGH, "pwm_mid is high at row 3's count start"),
+    ("pwm_bright", ROW_THREE, ROW_THREE + ROW_LENGTH, 0.0, "pwm_bright does not rise in row 3's count"),
+    ("pwm_mid", 0.0, 1.0, 0.0, "pwm_mid never rises"),
+    ("ramp_pre", ROW_THREE, 1.0, 0.0, "ramp_pre falls 0 times in row 3"),
+    ("sel3", ROW_THREE + 100e-6, 1.0, HIGH, "sel3 has 1 rising and 0 falling edges"),
+    ("ramp_mid", COUNT, 1.0, 0.6, "ramp_mid: the ramp never comes between"),
+]
+
+
+@pytest.mark.parametrize("vector, begin, end, level, error", BROKEN)
+def test_broken_waveform_fails(tmp_path, vector, begin, end, level, error):
     data = scene_run()
-    data["pwm_mid"][(data["time"] >= ROW_THREE) & (data["time"] < COUNT + 5e-6)] = HIGH
-    with pytest.raises(waveform.WaveError, match="pwm_mid is high at row 3's count start"):
-        measure(tmp_path, data)
-
-
-def test_victim_that_never_crosses_fails(tmp_path):
-    data = scene_run()
-    data["pwm_bright"][data["time"] >= ROW_THREE] = 0.0
-    with pytest.raises(waveform.WaveError, match="pwm_bright does not rise in row 3's count"):
-        measure(tmp_path, data)
-
-
-def test_pwm_that_never_rises_fails(tmp_path):
-    data = scene_run()
-    data["pwm_mid"][:] = 0.0
-    with pytest.raises(waveform.WaveError, match="pwm_mid never rises"):
-        measure(tmp_path, data)
-
-
-def test_count_start_missing_fails(tmp_path):
-    data = scene_run()
-    data["ramp_pre"][data["time"] >= ROW_THREE] = 0.0
-    with pytest.raises(waveform.WaveError, match="ramp_pre falls 0 times in row 3"):
-        measure(tmp_path, data)
-
-
-def test_row_three_cut_short_fails(tmp_path):
-    data = scene_run()
-    data["sel3"][data["time"] >= ROW_THREE + 100e-6] = HIGH
-    with pytest.raises(waveform.WaveError, match="sel3 has 1 rising and 0 falling edges"):
-        measure(tmp_path, data)
-
-
-def test_ramp_that_never_falls_fails(tmp_path):
-    data = scene_run()
-    data["ramp_mid"][data["time"] >= COUNT] = 0.6
-    with pytest.raises(waveform.WaveError, match="ramp_mid: the ramp never comes between"):
+    data[vector][(data["time"] >= begin) & (data["time"] < end)] = level
+    with pytest.raises(waveform.WaveError, match=error):
         measure(tmp_path, data)
 
 
