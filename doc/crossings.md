@@ -26,8 +26,10 @@ cells from their schematics. The netlist column is signoff's own label, which re
 - pd_current: power-down supply current of the analog supply, from a transient
 - wake_bias: 5 us after power-down release, the column bias current is within 1% of its settled value
 - wake_code: the first row after wake-up gives a code within 1 LSB of a settled row's at the same light
+- first_row: the first row's crossing after wake-up against a settled row's, from pwm's edges, in LSB: the goal of half an LSB, inside wake_code's 1 LSB
 - noise: sense-node noise at 70 C: reset noise plus the comparator's .noise referred to the sense node
 - reset_loop_pm: phase margin of the auto-zero loop during reset
+- az_loop_pm: phase margin of col_out's auto-zero loop (the first stage closed on itself through its switch) while az is high
 - fpn_crossing: crossing time of pixel 7 at mid light (41 pA) with no mismatch; the fpn row's sigma needs samples, so no limit applies
 - scene_load: crossing time of the darkest pixel (4.64 pA) with the fifteen idle pixels dark and at 373 pA; no limit applies
 
@@ -37,53 +39,65 @@ Each row's verdict and words are signoff's own, from the report.json of the same
 
 | row | limit | verdict | signoff's words |
 |---|---|---|---|
-| pd_current | at most 100 | pass | 4.06384 nA (at most 100) at ff_hot_vddd_low; 6 values from 0.052221 to 4.0638 |
-| wake_bias | at most 1 | pass | 0.623941 % (at most 1) at ff_hot_low; 6 values from 0.24305 to 0.62394 |
-| wake_code | at most 1 | pass | 1 LSB (at most 1) at ss_cold_high; 6 values from 0 to 1 |
-| noise | at most 1.2 | pass | 0.590034 mV rms (at most 1.2) at ff_hot_low temp=70; 4 values from 0.50864 to 0.59003 |
-| reset_loop_pm | at least 45 | pass | 86.7234 deg (at least 45) at ss_cold_bcs; 4 values from 86.723 to 93.451 |
-| fpn_crossing | none (stretch) | printed | measured on the schematic: 40.5386 % FS (no limit) at ss_cold_high; 4 values from 32.193 to 41.638 |
-| scene_load | none (stretch) | printed | measured on the schematic: 240.259 us (no limit) at ss_cold_high iph_idle=0; 8 values from 189.14 to 244.47 |
+| pd_current | at most 100 | pass | 6.09069 nA (at most 100) at ff_hot_wcs; 6 values from 0.046191 to 6.0907 |
+| wake_bias | at most 1 | pass | 0.45356 % (at most 1) at ff_hot_low; 6 values from 0.24584 to 0.45356 |
+| wake_code | at most 1 | pass | 1 LSB (at most 1) at ff_hot_wcs; 6 values from 0 to 1 |
+| first_row | at most 0.5 (stretch) | printed | met on the schematic: 0.110029 LSB (at most 0.5) at ff_hot_low; 6 values from 0.0008057 to 0.11003 |
+| noise | at most 1.2 | pass | 0.572205 mV rms (at most 1.2) at ff_hot_low temp=70; 4 values from 0.49801 to 0.5722 |
+| reset_loop_pm | at least 45 | pass | 88.8863 deg (at least 45) at ss_cold_high; 4 values from 88.886 to 94.147 |
+| az_loop_pm | at least 45 | pass | 90.3531 deg (at least 45) at ss_cold_bcs; 4 values from 90.353 to 90.955 |
+| fpn_crossing | none (stretch) | printed | measured on the schematic: 40.1649 % FS (no limit) at ss_cold_high; 4 values from 32.326 to 40.165 |
+| scene_load | none (stretch) | printed | measured on the schematic: 238.02 us (no limit) at ss_cold_high iph_idle=0; 8 values from 186.45 to 238.02 |
 
 ## Values
 
 | row | limit | where | value | unit | netlist |
 |---|---|---|---|---|---|
-| pd_current | at most 100 | ss_cold_high | 0.1167 | nA | schematic |
-| pd_current | at most 100 | ff_hot_low | 2.943 | nA | schematic |
-| pd_current | at most 100 | ff_hot_wcs | 4.049 | nA | schematic |
-| pd_current | at most 100 | ss_cold_bcs | 0.05224 | nA | schematic |
-| pd_current | at most 100 | ff_hot_vddd_low | 4.064 | nA | schematic |
-| pd_current | at most 100 | ss_cold_vddd_high | 0.05222 | nA | schematic |
-| wake_bias | at most 1 | ss_cold_high | 0.2431 | % | schematic |
-| wake_bias | at most 1 | ff_hot_low | 0.6239 | % | schematic |
-| wake_bias | at most 1 | ff_hot_wcs | 0.4338 | % | schematic |
-| wake_bias | at most 1 | ss_cold_bcs | 0.3937 | % | schematic |
-| wake_bias | at most 1 | ff_hot_vddd_low | 0.4291 | % | schematic |
-| wake_bias | at most 1 | ss_cold_vddd_high | 0.3905 | % | schematic |
-| wake_code | at most 1 | ss_cold_high | 1 | LSB | schematic |
+| pd_current | at most 100 | ss_cold_high | 0.1191 | nA | schematic |
+| pd_current | at most 100 | ff_hot_low | 4.569 | nA | schematic |
+| pd_current | at most 100 | ff_hot_wcs | 6.091 | nA | schematic |
+| pd_current | at most 100 | ss_cold_bcs | 0.04626 | nA | schematic |
+| pd_current | at most 100 | ff_hot_vddd_low | 6.08 | nA | schematic |
+| pd_current | at most 100 | ss_cold_vddd_high | 0.04619 | nA | schematic |
+| wake_bias | at most 1 | ss_cold_high | 0.2458 | % | schematic |
+| wake_bias | at most 1 | ff_hot_low | 0.4536 | % | schematic |
+| wake_bias | at most 1 | ff_hot_wcs | 0.3318 | % | schematic |
+| wake_bias | at most 1 | ss_cold_bcs | 0.3621 | % | schematic |
+| wake_bias | at most 1 | ff_hot_vddd_low | 0.336 | % | schematic |
+| wake_bias | at most 1 | ss_cold_vddd_high | 0.3602 | % | schematic |
+| wake_code | at most 1 | ss_cold_high | 0 | LSB | schematic |
 | wake_code | at most 1 | ff_hot_low | 0 | LSB | schematic |
 | wake_code | at most 1 | ff_hot_wcs | 1 | LSB | schematic |
-| wake_code | at most 1 | ss_cold_bcs | 0 | LSB | schematic |
+| wake_code | at most 1 | ss_cold_bcs | 1 | LSB | schematic |
 | wake_code | at most 1 | ff_hot_vddd_low | 0 | LSB | schematic |
 | wake_code | at most 1 | ss_cold_vddd_high | 0 | LSB | schematic |
-| noise | at most 1.2 | ss_cold_high temp=70 | 0.5567 | mV rms | schematic |
-| noise | at most 1.2 | ff_hot_low temp=70 | 0.59 | mV rms | schematic |
-| noise | at most 1.2 | ff_hot_wcs temp=70 | 0.5781 | mV rms | schematic |
-| noise | at most 1.2 | ss_cold_bcs temp=70 | 0.5086 | mV rms | schematic |
-| reset_loop_pm | at least 45 | ss_cold_high | 87.76 | deg | schematic |
-| reset_loop_pm | at least 45 | ff_hot_low | 92.65 | deg | schematic |
-| reset_loop_pm | at least 45 | ff_hot_wcs | 93.45 | deg | schematic |
-| reset_loop_pm | at least 45 | ss_cold_bcs | 86.72 | deg | schematic |
-| fpn_crossing | none | ss_cold_high | 40.54 | % FS | schematic |
-| fpn_crossing | none | ff_hot_low | 33.76 | % FS | schematic |
-| fpn_crossing | none | ff_hot_wcs | 41.64 | % FS | schematic |
-| fpn_crossing | none | ss_cold_bcs | 32.19 | % FS | schematic |
-| scene_load | none | ss_cold_high iph_idle=0 | 240.3 | us | schematic |
-| scene_load | none | ss_cold_high iph_idle=373p | 240 | us | schematic |
-| scene_load | none | ff_hot_low iph_idle=0 | 196.5 | us | schematic |
-| scene_load | none | ff_hot_low iph_idle=373p | 196.8 | us | schematic |
-| scene_load | none | ff_hot_wcs iph_idle=0 | 244.2 | us | schematic |
-| scene_load | none | ff_hot_wcs iph_idle=373p | 244.5 | us | schematic |
-| scene_load | none | ss_cold_bcs iph_idle=0 | 189.5 | us | schematic |
-| scene_load | none | ss_cold_bcs iph_idle=373p | 189.1 | us | schematic |
+| first_row | at most 0.5 | ss_cold_high | 0.03185 | LSB | schematic |
+| first_row | at most 0.5 | ff_hot_low | 0.11 | LSB | schematic |
+| first_row | at most 0.5 | ff_hot_wcs | 0.06055 | LSB | schematic |
+| first_row | at most 0.5 | ss_cold_bcs | 0.0008057 | LSB | schematic |
+| first_row | at most 0.5 | ff_hot_vddd_low | 0.02576 | LSB | schematic |
+| first_row | at most 0.5 | ss_cold_vddd_high | 0.09812 | LSB | schematic |
+| noise | at most 1.2 | ss_cold_high temp=70 | 0.5349 | mV rms | schematic |
+| noise | at most 1.2 | ff_hot_low temp=70 | 0.5722 | mV rms | schematic |
+| noise | at most 1.2 | ff_hot_wcs temp=70 | 0.5533 | mV rms | schematic |
+| noise | at most 1.2 | ss_cold_bcs temp=70 | 0.498 | mV rms | schematic |
+| reset_loop_pm | at least 45 | ss_cold_high | 88.89 | deg | schematic |
+| reset_loop_pm | at least 45 | ff_hot_low | 92.93 | deg | schematic |
+| reset_loop_pm | at least 45 | ff_hot_wcs | 93.63 | deg | schematic |
+| reset_loop_pm | at least 45 | ss_cold_bcs | 94.15 | deg | schematic |
+| az_loop_pm | at least 45 | ss_cold_high | 90.47 | deg | schematic |
+| az_loop_pm | at least 45 | ff_hot_low | 90.95 | deg | schematic |
+| az_loop_pm | at least 45 | ff_hot_wcs | 90.95 | deg | schematic |
+| az_loop_pm | at least 45 | ss_cold_bcs | 90.35 | deg | schematic |
+| fpn_crossing | none | ss_cold_high | 40.16 | % FS | schematic |
+| fpn_crossing | none | ff_hot_low | 32.33 | % FS | schematic |
+| fpn_crossing | none | ff_hot_wcs | 39.01 | % FS | schematic |
+| fpn_crossing | none | ss_cold_bcs | 33.45 | % FS | schematic |
+| scene_load | none | ss_cold_high iph_idle=0 | 238 | us | schematic |
+| scene_load | none | ss_cold_high iph_idle=373p | 237.7 | us | schematic |
+| scene_load | none | ff_hot_low iph_idle=0 | 186.4 | us | schematic |
+| scene_load | none | ff_hot_low iph_idle=373p | 186.7 | us | schematic |
+| scene_load | none | ff_hot_wcs iph_idle=0 | 225.5 | us | schematic |
+| scene_load | none | ff_hot_wcs iph_idle=373p | 225.9 | us | schematic |
+| scene_load | none | ss_cold_bcs iph_idle=0 | 197.2 | us | schematic |
+| scene_load | none | ss_cold_bcs iph_idle=373p | 196.9 | us | schematic |
