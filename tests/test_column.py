@@ -267,3 +267,20 @@ def test_run_without_edge_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waveform.WaveError, match="no such waveform file"):
         column.measure_run(waveform.read(tmp_path / "column.txt"))
+
+
+def test_least_step_known_answer_wherever_it_lies():
+    assert column.least_step([212, 185, 150, 111, 74, 46, 27, 14]) == 13
+    assert column.least_step([212, 205, 150, 111, 74, 46, 27, 0]) == 7
+    assert column.least_step(np.array([255, 255, 239, 153, 91, 51, 28, 15])) == 0
+
+
+def test_least_step_of_a_rising_code_is_negative():
+    assert column.least_step([200, 120, 140, 60]) == -20
+    assert column.least_step([60, 140, 120, 40]) == -80
+
+
+@pytest.mark.parametrize("codes", [[212], [], [[212, 185], [150, 111]], [212.0, float("nan"), 150.0]])
+def test_least_step_fails_on_garbled_codes(codes):
+    with pytest.raises(waveform.WaveError):
+        column.least_step(codes)

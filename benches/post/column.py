@@ -59,6 +59,16 @@ def ramp_slope(data, start, stop):
     return (top - bottom) / (bottom_time - top_time), sink
 
 
+def least_step(level_codes):
+    """Least drop of the code from one level to the next brighter, the levels darkest first; negative where a code rises."""
+    level_codes = np.asarray(level_codes)
+    if level_codes.ndim != 1 or level_codes.size < 2:
+        raise waveform.WaveError(f"a step needs two codes or more in a row, not {level_codes.shape}")
+    if not np.issubdtype(level_codes.dtype, np.integer):
+        raise waveform.WaveError(f"codes must be integers, not {level_codes.dtype}")
+    return int(np.min(level_codes[:-1] - level_codes[1:]))
+
+
 def measure(data):
     waveform.require(data, ["time", "code_valid", "vdda", "i_vdda", "sel1", "sel2", "ramp", "sink_ids"] + [f"code{bit}" for bit in range(8)] + [f"row{bit}" for bit in range(4)], "column")
     time, high = data["time"], float(np.max(data["code_valid"]))
@@ -86,7 +96,7 @@ def measure(data):
 
     figures = {"code_overlight": codes[0]}
     figures |= {f"code_{level}": codes[level] for level in range(1, ROWS)}
-    figures["min_step_codes"] = int(np.min(codes[1:-1] - codes[2:]))
+    figures["min_step_codes"] = least_step(codes[1:])
     figures["p_active_uw"] = power * 1e6
     figures["ramp_slope_v_per_s"] = slope
     figures["sink_na"] = sink * 1e9
