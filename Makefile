@@ -108,15 +108,16 @@ crossings: all
 	$(PYTHON) crossings/table.py crossings/crossings.toml $(CROSSING_OUT)/spec/values.csv doc/crossings.md $(CROSSING_OUT)/report.json && exit $$status
 
 # MODEL RECORDS
-# Outside CI. The model bench runs once at each corner. The records are written from its figures
-# whatever the verdict, and the run's own exit status is kept.
-MODEL_JOBS ?= 1
+# Outside CI. The model bench and the fpn bench run at each corner in one run, whose fpn sigma the
+# model's FPN is held to. The records are written from its figures whatever the verdict, and the
+# run's own exit status is kept.
+MODEL_JOBS ?= 2
 MODEL_OUT ?= build/signoff/model_records
 
 .PHONY: model-records
 
 model-records: all
-	signoff sim signoff/salpix.toml model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) --out $(MODEL_OUT); status=$$?; \
+	signoff sim signoff/salpix.toml model fpn --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) --out $(MODEL_OUT); status=$$?; \
 	$(PYTHON) model/records.py $(MODEL_OUT) doc/model_records.md doc/model && exit $$status
 
 # MODEL UNDER THE SECOND RAMP SLIP

@@ -23,8 +23,8 @@ def seed_name(seed):
     return "CI's seed" if seed == "ci" else f"seed {seed}"
 
 
-def read_sigma(path, corner):
-    """The fpn row's sigma and sample count in one run's values.csv, or None where the run gave no value."""
+def sigmas(path):
+    """The fpn row's figures in one run's values.csv as (corner, sigma, sample count), in the file's order."""
     try:
         values = load_values(path)
     except TableError as error:
@@ -36,12 +36,19 @@ def read_sigma(path, corner):
         match = WHERE.fullmatch(where or "")
         if not match:
             raise SeedError(f"{path}: unreadable place {where!r} of row {ROW}")
-        if match[1] != corner:
-            raise SeedError(f"{path}: a figure at {match[1]} in the run of {corner}")
-        found.append((value, int(match[2])))
+        found.append((match[1], value, int(match[2])))
+    return found
+
+
+def read_sigma(path, corner):
+    """The fpn row's sigma and sample count in one run's values.csv, or None where the run gave no value."""
+    found = sigmas(path)
+    for place, _, _ in found:
+        if place != corner:
+            raise SeedError(f"{path}: a figure at {place} in the run of {corner}")
     if len(found) > 1:
         raise SeedError(f"{path}: {len(found)} figures of row {ROW}, one expected")
-    return found[0] if found else None
+    return found[0][1:] if found else None
 
 
 def collect(runs, seeds):

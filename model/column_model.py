@@ -17,6 +17,20 @@ class ModelError(Exception):
 
 
 # PARAMETERS
+def scaled(figures, scale, prefix=""):
+    """Each field's value from its printed figure, scale giving the figure's name and unit by field."""
+    values = {}
+    for field, (name, unit) in scale.items():
+        key = prefix + name
+        if key not in figures:
+            raise ModelError(f"no figure {key}")
+        try:
+            values[field] = float(figures[key]) * unit
+        except (TypeError, ValueError):
+            raise ModelError(f"figure {key} is {figures[key]!r}, not a number") from None
+    return values
+
+
 @dataclass(frozen=True)
 class Parameters:
     k: float  # C_ramp / C_SN
@@ -47,16 +61,7 @@ class Parameters:
         scale = {"k": ("k", 1), "a": ("ramp_step_v", 1), "s": ("slope_v_per_s", 1), "c_sn": ("c_sn_ff", 1e-15),
                  "i_leak": ("i_leak_pa", 1e-12), "v_inj": ("v_inj_mv", 1e-3), "dv_trip": ("dv_trip_mv", 1e-3),
                  "dv_miller": ("dv_miller_mv", 1e-3), "droop": ("droop_per_v", 1)}
-        values = {}
-        for field, (name, unit) in scale.items():
-            key = prefix + name
-            if key not in figures:
-                raise ModelError(f"no figure {key}")
-            try:
-                values[field] = float(figures[key]) * unit
-            except (TypeError, ValueError):
-                raise ModelError(f"figure {key} is {figures[key]!r}, not a number") from None
-        return cls(**values)
+        return cls(**scaled(figures, scale, prefix))
 
     def figures(self, prefix=""):
         return {prefix + "k": self.k, prefix + "ramp_step_v": self.a, prefix + "slope_v_per_s": self.s,
@@ -143,16 +148,6 @@ def gain_error_pct_fs(params, light):
     return 100 * (crossing(params, light) - ideal_crossing(light)) / (FULL_SCALE * CLOCK)
 
 
-def least_step(level_codes):
-    """Least drop of the code from one level to the next brighter, the levels darkest first; negative where a code rises."""
-    level_codes = np.asarray(level_codes)
-    if level_codes.ndim != 1 or level_codes.size < 2:
-        raise ModelError(f"a step needs two codes or more in a row, not {level_codes.shape}")
-    if not np.issubdtype(level_codes.dtype, np.integer):
-        raise ModelError(f"codes must be integers, not {level_codes.dtype}")
-    return int(np.min(level_codes[:-1] - level_codes[1:]))
-
-
 def agreement_pct_fs(model_codes, column_codes):
     """Largest code difference over the levels, in % of full scale."""
     model_codes, column_codes = np.asarray(model_codes), np.asarray(column_codes)
@@ -162,18 +157,38 @@ def agreement_pct_fs(model_codes, column_codes):
 
 
 # RESIDUAL FPN
-# Drawn sizes that the kit's mismatch figures are applied to (um, um2, fF)
-C_RAMP_SIDE = 2.53  # pixel's cap_cmim
-C_R_SIDE = 53.8  # ramp capacitor
-M_RST1_AREA = 0.15 * 0.13
-M_CMP_AREA = 0.5 * 0.13
-PMOS_UNIT_AREA = 5 * 8  # M_pol's unit: the vbp diode and the vbn branch
-VBP_DIODE_UNITS, VBN_BRANCH_UNITS = 4, 8  # the branch: four strings of two
-NMOS_UNIT_AREA = 1.5 * 40  # the ramp sink's unit: the vbn diode and the sink
-VBN_DIODE_UNITS, SINK_UNITS = 16, 3
-AZ_SWITCH_AREA = 0.15 * 0.13  # col_out's switch device on x
-C_COUPLE, C_X = 25e-15, 225e-15  # col_out's coupling capacitor and x's capacitor to vssa
-OXIDE = 3.9 * 8.854e-12 / 2.24e-9  # F/m2
+# The kit's mismatch (sg13g2_moslv_mod_mismatch.lib, capacitors_mod_mismatch.lib): delvto and factuo
+# of each lv MOS instance over sqrt(m W L in um2), and cap_cmim's C over sqrt(W L in um2).
+NMOS_VTH, PMOS_VTH = 3.9e-3, 2.2e-3  # V um
+NMOS_BETA, PMOS_BETA = 0.005, 0.0033  # um
+CMIM_C = 0.01  # um
+OXIDE = 3.9 * 8.854e-12 / 2.2404e-9  # F/m2, the lv nMOS's toxo in sg13g2_moslv_mod.lib
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Drawn sizes that the kit's mismatch figures are applied to: gate areas m W L summed over a
+    group's devices and cap_cmim plate areas in um2, and col_out's coupling capacitor in F."""
+    c_ramp: float  # the pixel's cap_cmim from ramp to SN
+    c_r: float  # ramp_gen's ramp capacitor
+    reset: float  # M_rst1, the pixel's reset device on SN
+    comparator: float  # M_cmp
+    vbp_diode: float  # col_bias's diode on vbp
+    branch: float  # col_bias's branch from vbp to vbn, every string
+    vbn_diode: float  # col_bias's diode on vbn
+    sink: float  # ramp_gen's sink, every device of its stack
+    switch: float  # col_out's auto-zero switch on x
+    c_couple: float  # col_out's coupling capacitor from col to x (F)
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ModelError(f"drawn size {field.name} is {value!r}, not a positive number")
+
+    def figures(self):
+        return {f"drawn_{field.name}_um2": getattr(self, field.name) for field in fields(self) if field.name != "c_couple"} \
+            | {"drawn_c_couple_ff": self.c_couple * 1e15}
 
 
 @dataclass(frozen=True)
@@ -188,13 +203,28 @@ class Spreads:
     dv_trip_column: float  # V, col_out's switch charge on x, referred to SN
     s_rel: float  # per column
 
+    SCALE = {"k_rel": ("sigma_k_pct", 1e-2), "v_inj": ("sigma_v_inj_mv", 1e-3), "i_leak": ("sigma_i_leak_pa", 1e-12),
+             "dv_trip_column": ("sigma_dv_trip_column_mv", 1e-3), "s_rel": ("sigma_slope_pct", 1e-2)}
+
+    @classmethod
+    def from_figures(cls, figures):
+        """Spreads from the model bench's printed sigmas; a sign is not printed, so a spread comes back positive."""
+        values = scaled(figures, cls.SCALE)
+        for field, (name, _) in cls.SCALE.items():
+            if not math.isfinite(values[field]) or values[field] < 0:
+                raise ModelError(f"figure {name} is {figures[name]!r}, not a spread")
+        return cls(**values)
+
+    def figures(self):
+        return {name: abs(getattr(self, field)) / unit for field, (name, unit) in self.SCALE.items()}
+
 
 def nmos_vth(area):
-    return 3.9e-3 / math.sqrt(area)
+    return NMOS_VTH / math.sqrt(area)
 
 
 def pmos_vth(area):
-    return 2.2e-3 / math.sqrt(area)
+    return PMOS_VTH / math.sqrt(area)
 
 
 def mirror_current(gm_over_id, vth_sigma, beta_sigma):
@@ -202,31 +232,30 @@ def mirror_current(gm_over_id, vth_sigma, beta_sigma):
     return math.hypot(gm_over_id * vth_sigma, beta_sigma)
 
 
-def kit_spreads(params, gm_over_id_sink, gm_over_id_mirror, gain_trip, leak_per_volt):
+def kit_spreads(params, sizes, gm_over_id_sink, gm_over_id_mirror, gain_trip, leak_per_volt):
     """Spreads from the kit's mismatch figures on the drawn sizes.
 
-    sigma(Vth) = 3.9 mV um / sqrt(W L) for the lv nMOS and 2.2 mV um for the lv pMOS, the current
-    factor 0.5 % um and 0.33 % um, and cap_cmim 1 %/sqrt(area in um2). The gm/I of the mirror
-    devices, col's gain at the trip and the leakage's slope against V_SN come from block runs."""
-    k_rel = 0.01 / C_RAMP_SIDE
+    The gm/I of the mirror devices, col's gain at the trip and the leakage's slope against V_SN come
+    from block runs."""
+    k_rel = CMIM_C / math.sqrt(sizes.c_ramp)
 
     # injection: half of M_rst1's channel charge follows its threshold
-    v_inj = 0.5 * M_RST1_AREA * 1e-12 * OXIDE / params.c_sn * nmos_vth(M_RST1_AREA)
+    v_inj = 0.5 * sizes.reset * 1e-12 * OXIDE / params.c_sn * nmos_vth(sizes.reset)
 
     # M_cmp's threshold moves the leakage
-    i_leak = leak_per_volt * nmos_vth(M_CMP_AREA)
+    i_leak = leak_per_volt * nmos_vth(sizes.comparator)
 
-    # col_out's switch: half its channel charge on x, to col through the coupling ratio, to SN
-    # through the comparator's gain
-    x_charge = 0.5 * AZ_SWITCH_AREA * 1e-12 * OXIDE * nmos_vth(AZ_SWITCH_AREA)
-    dv_trip_column = x_charge / C_COUPLE / gain_trip
+    # col_out's switch: half its channel charge lands on x, and col must move that charge over Cc to
+    # bring x back, whatever x's own capacitance; SN follows through the comparator's gain
+    x_charge = 0.5 * sizes.switch * 1e-12 * OXIDE * nmos_vth(sizes.switch)
+    dv_trip_column = x_charge / sizes.c_couple / gain_trip
 
     # slope: the vbp diode against the vbn branch, then the vbn diode against the sink
-    pmos = lambda units: mirror_current(gm_over_id_mirror, pmos_vth(units * PMOS_UNIT_AREA), 0.0033 / math.sqrt(units * PMOS_UNIT_AREA))
-    nmos = lambda units: mirror_current(gm_over_id_sink, nmos_vth(units * NMOS_UNIT_AREA), 0.005 / math.sqrt(units * NMOS_UNIT_AREA))
-    branch = math.hypot(pmos(VBP_DIODE_UNITS), pmos(VBN_BRANCH_UNITS))
-    sink = math.hypot(nmos(VBN_DIODE_UNITS), nmos(SINK_UNITS))
-    capacitor = 0.01 / C_R_SIDE
+    pmos = lambda area: mirror_current(gm_over_id_mirror, pmos_vth(area), PMOS_BETA / math.sqrt(area))
+    nmos = lambda area: mirror_current(gm_over_id_sink, nmos_vth(area), NMOS_BETA / math.sqrt(area))
+    branch = math.hypot(pmos(sizes.vbp_diode), pmos(sizes.branch))
+    sink = math.hypot(nmos(sizes.vbn_diode), nmos(sizes.sink))
+    capacitor = CMIM_C / math.sqrt(sizes.c_r)
     s_rel = math.sqrt(branch ** 2 + sink ** 2 + capacitor ** 2)
     return Spreads(k_rel, v_inj, i_leak, dv_trip_column, s_rel)
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import column  # noqa: E402
 import column_model  # noqa: E402
+import drawn  # noqa: E402
 import waveform  # noqa: E402
 
 LEVELS = [4.64e-12, 8.69e-12, 16.3e-12, 30.4e-12, 56.9e-12, 106.6e-12, 199.5e-12, 373e-12]
@@ -172,63 +173,157 @@ quit
 """
 
 
-def column_set(name, reset):
+def column_set(name, reset, ramped=False):
     """Leaf cells wired as in salpix_col, pixel PIXEL selected, the idle sense nodes at vssa.
 
     col_out is held in power-down, its stages cut and their outputs parked, because with az high
     its two matched stages sit at their trip points and the operating point fails. col reaches
-    col_out through the coupling capacitor alone, so col's DC levels are the same."""
+    col_out through the coupling capacitor alone, so col's DC levels are the same. The copies take
+    col_out_parked, which gives x and the switch's far side a DC path (parked_col_out). A ramped set
+    brings its reference up with the supplies, for the settling run."""
     control = "vddd" if reset else "0"
-    return f"""Iref_{name} ibias_{name} 0 1u
+    current, level = ("pwl(0 0 1u 1u)", "pwl(0 0 1u 0.6)") if ramped else ("1u", "0.6")
+    return f"""Iref_{name} ibias_{name} 0 {current}
 Rshunt_{name} ibias_{name} 0 100meg
-Vref_{name} ref_{name} 0 0.6
+Vref_{name} ref_{name} 0 {level}
 Rref_{name} ref_{name} vref_{name} 1k
 Xbias_{name} vdda 0 ibias_{name} vddd vbp_{name} vbn_{name} col_{name} col_bias
 Xwake_{name} vdda 0 0 vbp_{name} vbn_{name} wake_bias
 Xramp_{name} vdda 0 vbn_{name} vref_{name} {control} 0 ramp_{name} ramp_gen
 Xarray_{name} vdda 0 vbp_{name} col_{name} ramp_{name} {ports(PIXEL, control, '0')} {ports(PIXEL, 'vddd', '0')} {ports(PIXEL, f'sn_{name}', '0')} pix_array
-Xout_{name} vdda 0 col_{name} 0 0 0 vbp_{name} pwm_{name} col_out
+Xout_{name} vdda 0 col_{name} 0 0 0 vbp_{name} pwm_{name} col_out_parked
 XBpwm_{name} pwmd_{name} pwm_{name} vddd 0 sg13g2_buf_1
 """
 
 
-def static_deck(header, cells_path, vdd, span, ramp_top):
-    """DC and AC block runs: the pixel in reset for V_T, and copies in their count with SN, col or ramp held.
+PARK_OHMS = 1e12
+
+
+def parked_col_out(netlist_text):
+    """A copy of the netlist's col_out, named col_out_parked, with x and the auto-zero switch's far
+    side tied to vssa through PARK_OHMS.
+
+    In power-down with az low these two nodes float on femtoamps of leakage, and no analysis
+    converged with them. At 1 pA per volt they keep a DC level, while at 100 kHz x's own
+    capacitance is about 3 Mohm, so the AC figures do not move."""
+    cells = drawn.subcircuits(netlist_text)
+    _, x, far = drawn.auto_zero_switch(cells)
+    ground = drawn.port(cells, "col_out", "vssa")
+    match = re.search(r"(?ims)^\.subckt\s+col_out\s.*?^\.ends\b[^\n]*", netlist_text)
+    if not match:
+        raise BenchError("the netlist has no .subckt col_out")
+    body, _, _ = match[0].rpartition("\n")
+    body = re.sub(r"(?i)^\.subckt\s+col_out\b", ".subckt col_out_parked", body)
+    return f"{body}\nRpark_x {x} {ground} {PARK_OHMS:g}\nRpark_far {far} {ground} {PARK_OHMS:g}\n.ends col_out_parked\n"
+
+
+def static_circuit(header, cells_path, ramped=False):
+    """The copies of the static block runs: the pixel in reset for V_T, and copies in their count
+    with SN, col or ramp held.
 
     The held nodes follow the reset copy's V_T and col through controlled sources outside the
-    cells, so that one operating point serves every analysis. Each analysis makes a new plot, so
-    every figure is printed at once."""
-    return f"""* model block runs: V_T, trip point, gain, V_inv, capacitances, gm and leakage
-.include "{header}"
+    cells, so that one operating point serves every analysis."""
+    supply = lambda name: f"pwl(0 0 1u {{{name}}})" if ramped else f"{{{name}}}"
+    return f""".include "{header}"
 .include "{cells_path}"
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vddd}}
+Vdda vdda 0 {supply('vdd')}
+Vddd vddd 0 {supply('vddd')}
 
 * RESET
-{column_set('r', True)}
+{column_set('r', True, ramped)}
 * COUNT, COL FREE
-{column_set('c', False)}
+{column_set('c', False, ramped)}
 Esn_c sn_c_dc 0 sn_r 0 1
 Vsn_c sn_c sn_c_dc dc 0 ac 1
 Vramp_c ramp_c 0 dc 0.3 ac 0
 
 * COUNT, COL HELD
-{column_set('h', False)}
+{column_set('h', False, ramped)}
 Esn_h sn_h_dc 0 sn_r 0 1
 Vsn_h sn_h sn_h_dc dc 0 ac 1
 Ecol_h col_h_dc 0 col_r 0 1
 Vcol_h col_h col_h_dc dc 0 ac 0
 Vramp_h ramp_h 0 dc 0.3
+"""
 
-.option itl1=500 gminsteps=50
+
+SETTLE_TIME = 20e-6
+
+
+def settle_deck(header, cells_path):
+    """The static copies powered up from zero with their supplies and references ramped over 1 us.
+
+    Newton from ngspice's zero start overshoots into nodes that only off devices hold, where the
+    PSP models have no limiting, and fails. The node voltages at the end of this run start every
+    static analysis instead (.nodeset)."""
+    return f"""* model block run: the static copies powered up, for the static runs' starting point
+{static_circuit(header, cells_path, ramped=True)}
 .control
+tran 0.5u {SETTLE_TIME:g} {SETTLE_TIME - 1e-6:g} uic
+set filetype=ascii
+write settle.raw
+quit
+.endc
+.end
+"""
+
+
+def final_voltages(raw_path):
+    """Every circuit node's voltage at the last point of an ASCII rawfile; device-internal nodes are left out."""
+    raw_path = Path(raw_path)
+    if not raw_path.is_file():
+        raise BenchError(f"{raw_path}: no such rawfile")
+    head, found, body = raw_path.read_text(errors="replace").partition("\nValues:\n")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+(\S+)", head.partition("\nVariables:\n")[2])
+    if not found or not count or not points or len(names) != int(count[1]) or int(points[1]) < 1:
+        raise BenchError(f"{raw_path}: not an ASCII rawfile")
+    words = body.split()
+    width = len(names) + 1
+    if len(words) != int(points[1]) * width:
+        raise BenchError(f"{raw_path}: {len(words)} values for {points[1]} points of {len(names)} vectors")
+    try:
+        last = [float(word) for word in words[-width + 1:]]
+    except ValueError as error:
+        raise BenchError(f"{raw_path}: unreadable value ({error})") from None
+    voltages = {}
+    for (name, kind), value in zip(names, last):
+        node = re.fullmatch(r"(?i)v\((.+)\)", name)
+        node = node[1] if node else name
+        if kind == "voltage" and "#" not in node:
+            voltages[node.lower()] = value
+    if not voltages:
+        raise BenchError(f"{raw_path}: no node voltages")
+    return voltages
+
+
+def static_deck(header, cells_path, span, nodesets, pol_units):
+    """DC and AC block runs: V_T, trip point, gain, capacitances, gm and leakage.
+
+    Each analysis makes a new plot, so every figure is printed at once. Each DC sweep starts where
+    the operating point lies and runs outward from it, so that its first point starts on the
+    nodesets."""
+    starts = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in sorted(nodesets.items()))
+    return f"""* model block runs: V_T, trip point, gain, V_inv, capacitances, gm and leakage
+{static_circuit(header, cells_path)}
+{starts}
+
+* A transfer sweep's point takes about 40 Newton iterations on average at tt, some more than 100,
+* so a point is allowed 200 instead of 50 before the sweep stops.
+.option itl2=200
+
+.control
+* Newton only: gmin and source stepping and the transient fallback are off, so that an analysis
+* that does not converge directly stops the run instead of taking a 10 us transient's state.
+optran 1 0 0 0 10u 0
 op
 let v_t = v(sn_r)
 let col_t = v(col_r)
 let col_free = v(col_c)
 let gm_over_id_sink = abs(@n.xramp_c.xmsink1.nsg13_lv_nmos[gm] / @n.xramp_c.xmsink1.nsg13_lv_nmos[ids])
 let gm_over_id_mirror = abs(@n.xbias_c.xmdiode1.nsg13_lv_pmos[gm] / @n.xbias_c.xmdiode1.nsg13_lv_pmos[ids])
-let gm_pol = 4 * abs(@n.xbias_c.xmdiode1.nsg13_lv_pmos[gm])
+let gm_pol = {pol_units:.6g} * abs(@n.xbias_c.xmdiode1.nsg13_lv_pmos[gm])
 print v_t col_t col_free gm_over_id_sink gm_over_id_mirror gm_pol
 
 * sense node at the trip point with col free and with col held, and M_cmp's gm
@@ -253,17 +348,15 @@ print c_col c_ramp g_out
 set wr_singlescale
 set wr_vecnames
 
-* comparator into the loaded column, SN from V_T - 80 mV to V_T + 20 mV
-dc vsn_c -0.08 0.02 0.0005
+* comparator into the loaded column, SN from V_T down to V_T - 80 mV and up to V_T + 20 mV
+dc vsn_c 0 -0.08 -0.0005
 let sn = v(sn_c)
 let col = v(col_c)
-wrdata transfer.txt sn col
-
-* ramp sink against the ramp's level
-dc vramp_c 0.02 {ramp_top:.3f} 0.01
-let ramp = v(ramp_c)
-let sink = -i(vramp_c)
-wrdata sink.txt ramp sink
+wrdata transfer_below.txt sn col
+dc vsn_c 0 0.02 0.0005
+let sn = v(sn_c)
+let col = v(col_c)
+wrdata transfer_above.txt sn col
 
 * leakage over the count's span
 dc vsn_c 0 {span:.5f} {span / LEAK_POINTS:.6f}
@@ -441,7 +534,7 @@ def parameters(row, static, transfer, leak):
                                    v_inj=row["v_inj"], dv_trip=transfer["dv_trip"], dv_miller=dv_miller)
 
 
-def blocks(folder, header, cells_path, vdd, watched=()):
+def blocks(folder, header, cells_path, pol_units, watched=()):
     """The model's parameters from the block runs, with the side figures that the noise and FPN parts need."""
     lit = start(row_deck(header, cells_path, ROOT, lit=TRIP_LIGHT), folder / "lit", "row")
     try:
@@ -452,11 +545,16 @@ def blocks(folder, header, cells_path, vdd, watched=()):
     finish(*lit, folder / "lit", "row", watched)
     row = row_figures(waveform.read(folder / "row" / "row.txt"), T0) | trip_levels(waveform.read(folder / "lit" / "row.txt"), T0)
     span = row["k_step"] * row["ramp_step"] - row["v_inj"]
-    run(static_deck(header, cells_path, vdd, span, row["ramp_step"]), folder / "static", "static", watched)
-    static = printed(folder / "static" / "static.log", ["v_t", "col_t", "c_sn_free", "c_sn", "gain_ac", "gm_cmp", "c_col",
-                                                        "c_ramp", "g_out", "gm_pol", "gm_over_id_sink", "gm_over_id_mirror"])
-    transfer = trip(waveform.read(folder / "static" / "transfer.txt"), static["v_t"], row["col_trip"] - row["col_az"])
-    leak = leakage(waveform.read(folder / "static" / "leak.txt"))
+
+    run(settle_deck(header, cells_path), folder / "settle", "settle", watched)
+    nodesets = final_voltages(folder / "settle" / "settle.raw")
+    static_folder = folder / "static"
+    run(static_deck(header, cells_path, span, nodesets, pol_units), static_folder, "static", watched)
+    static = printed(static_folder / "static.log", ["v_t", "col_t", "c_sn_free", "c_sn", "gain_ac", "gm_cmp", "c_col",
+                                                    "c_ramp", "g_out", "gm_pol", "gm_over_id_sink", "gm_over_id_mirror"])
+    transfer = trip(joined(static_folder / "transfer_below.txt", static_folder / "transfer_above.txt"), static["v_t"],
+                    row["col_trip"] - row["col_az"])
+    leak = leakage(waveform.read(static_folder / "leak.txt"))
     params = parameters(row, static, transfer, leak)
     side = {"k_step": row["k_step"], "c_ramp_ff": static["c_ramp"] * 1e15, "c_sn_free_ff": static["c_sn_free"] * 1e15,
             "v_t_v": static["v_t"], "v_t_row_v": row["v_t"], "col_az_v": row["col_az"], "col_trip_v": row["col_trip"], "col_t_v": transfer["col_t"], "col_release_v": row["col_release"],
@@ -466,15 +564,24 @@ def blocks(folder, header, cells_path, vdd, watched=()):
     return params, side
 
 
-def estimates(params, side):
+def joined(below_path, above_path):
+    """A DC sweep run in two halves from one start, below it and above it, as one rising sweep."""
+    below, above = waveform.read(below_path, falling=True), waveform.read(above_path)
+    if set(below) != set(above):
+        raise waveform.WaveError(f"{below_path} and {above_path} hold other vectors")
+    scale = next(iter(below))
+    if not np.isclose(below[scale][-1], above[scale][0], rtol=0, atol=1e-9):
+        raise waveform.WaveError(f"{below_path} ends at {below[scale][-1]:.6g}, {above_path} starts at {above[scale][0]:.6g}")
+    return {name: np.concatenate([below[name], above[name][1:]]) for name in below}
+
+
+def estimates(params, side, sizes):
     """The model's noise at 70 C and FPN at mid light, from the same parameters."""
     noise = column_model.noise(params, 70.0, side["gm_cmp_us"] * 1e-6, side["gm_pol_us"] * 1e-6, side["c_col_ff"] * 1e-15, side["a_v_small"])
-    spreads = column_model.kit_spreads(params, side["gm_over_id_sink"], side["gm_over_id_mirror"], side["a_v_trip"],
+    spreads = column_model.kit_spreads(params, sizes, side["gm_over_id_sink"], side["gm_over_id_mirror"], side["a_v_trip"],
                                        side["leak_log_slope_per_v"] * params.i_leak)
     return {"model_fpn_pct_fs": column_model.fpn_pct_fs(params, spreads, 41e-12), "model_noise_mv": noise["v_sense"] * 1e3,
-            "model_v_reset_mv": noise["v_reset"] * 1e3, "model_v_cmp_mv": noise["v_cmp"] * 1e3, "sigma_k_pct": spreads.k_rel * 100,
-            "sigma_slope_pct": spreads.s_rel * 100, "sigma_v_inj_mv": spreads.v_inj * 1e3, "sigma_i_leak_pa": abs(spreads.i_leak) * 1e12,
-            "sigma_dv_trip_column_mv": spreads.dv_trip_column * 1e3}
+            "model_v_reset_mv": noise["v_reset"] * 1e3, "model_v_cmp_mv": noise["v_cmp"] * 1e3} | spreads.figures() | sizes.figures()
 
 
 def main():
@@ -484,11 +591,12 @@ def main():
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
             raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not np.isfinite(vdd):
-            raise BenchError("SIGNOFF_VDD must be set")
+        netlist_text = Path(netlist).read_text()
+        per_area, per_perimeter = drawn.cmim_figures(Path(header).read_text())
+        sizes = drawn.sizes(netlist_text, lambda width, length: drawn.cmim_capacitance(width, length, per_area, per_perimeter))
+        pol_units = drawn.source_units(netlist_text)
         cells_path = folder / "model_cells.spice"
-        cells_path.write_text(cells(Path(netlist).read_text()))
+        cells_path.write_text(cells(netlist_text) + "\n" + parked_col_out(netlist_text))
 
         # The column runs beside the block runs, which watch its log and stop everything if the
         # sequencer did not load.
@@ -496,7 +604,7 @@ def main():
         column_log = column_folder / "column.log"
         process, log = start(column_deck(header, cells_path, ROOT, column_folder), column_folder, "column")
         try:
-            params, side = blocks(folder, header, cells_path, vdd, watched=[column_log])
+            params, side = blocks(folder, header, cells_path, pol_units, watched=[column_log])
         except BaseException:
             stop(process, log)
             raise
@@ -509,11 +617,11 @@ def main():
         figures = {"err_pct_fs": column_model.agreement_pct_fs(model_codes, column_codes)}
         figures |= params.figures() | side | {"column_slope_v_per_s": measured["ramp_slope_v_per_s"]}
         figures |= {f"model_code_{level}": value for level, value in enumerate(model_codes, 1)}
-        figures["model_min_step_codes"] = column_model.least_step(model_codes)
+        figures["model_min_step_codes"] = column.least_step(model_codes)
         figures |= {f"column_code_{level}": value for level, value in enumerate(column_codes, 1)}
-        figures |= estimates(params, side)
+        figures |= estimates(params, side, sizes)
         waveform.report(figures)
-    except (BenchError, waveform.WaveError, column_model.ModelError) as error:
+    except (BenchError, waveform.WaveError, column_model.ModelError, drawn.DrawnError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 

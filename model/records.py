@@ -9,6 +9,10 @@ import numpy as np
 
 import column_model
 
+# the fpn bench's sigma is read as the seeds record reads it
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+from fpn_seeds import SeedError, sigmas  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TEMPERATURE = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
 LEVELS_PA = [4.64, 8.69, 16.3, 30.4, 56.9, 106.6, 199.5, 373.0]
@@ -16,10 +20,18 @@ MID_LIGHT = 41e-12
 CURVE = np.logspace(np.log10(1e-12), np.log10(10e-9), 81)
 ROWS, COLUMNS, SEED = 16, 128, 1
 NOISE_TEMPERATURES = np.arange(0.0, 71.0, 10.0)
-NEEDED = ["err_pct_fs", "gm_cmp_us", "gm_pol_us", "c_col_ff", "a_v_trip", "a_v_small", "gm_over_id_sink", "gm_over_id_mirror",
-          "leak_log_slope_per_v"] + [f"{side}_code_{level}" for side in ("model", "column") for level in range(1, 9)]
+SPREAD_LABELS = [("C_ramp", "%", "sigma_k_pct"), ("ramp slope", "%", "sigma_slope_pct"), ("V_inj", "mV", "sigma_v_inj_mv"),
+                 ("I_leak", "pA", "sigma_i_leak_pa"), ("col_out's switch, at SN", "mV", "sigma_dv_trip_column_mv")]
+SIZE_LABELS = [("C_ramp", "um2", "drawn_c_ramp_um2"), ("C_r", "um2", "drawn_c_r_um2"), ("M_rst1", "um2", "drawn_reset_um2"),
+               ("M_cmp", "um2", "drawn_comparator_um2"), ("vbp diode", "um2", "drawn_vbp_diode_um2"),
+               ("vbn branch", "um2", "drawn_branch_um2"), ("vbn diode", "um2", "drawn_vbn_diode_um2"),
+               ("ramp sink", "um2", "drawn_sink_um2"), ("col_out's switch", "um2", "drawn_switch_um2"),
+               ("Cc", "fF", "drawn_c_couple_ff")]
+NEEDED = ["err_pct_fs", "gm_cmp_us", "gm_pol_us", "c_col_ff", "a_v_small", "a_v_trip"] \
+    + [name for _, _, name in SPREAD_LABELS + SIZE_LABELS] \
+    + [f"{side}_code_{level}" for side in ("model", "column") for level in range(1, 9)]
 GENERATOR = "model/records.py (make model-records)"
-
+FPN_AGREEMENT = 0.2  # the model's array FPN against the fpn bench's sigma, relative
 
 class RecordError(Exception):
     pass
@@ -49,6 +61,23 @@ def read_figures(log_path):
     return figures
 
 
+def fpn_bench(values_path):
+    """The fpn row's sigma (% FS) and sample count at each corner of one run's values.csv."""
+    try:
+        found = sigmas(values_path)
+    except SeedError as error:
+        raise RecordError(str(error)) from None
+    bench = {}
+    for corner, sigma, samples in found:
+        if corner in bench:
+            raise RecordError(f"{values_path}: row fpn twice at {corner}")
+        bench[corner] = (sigma, samples)
+    missing = [corner for corner in CORNERS if corner not in bench]
+    if missing:
+        raise RecordError(f"{values_path}: no fpn sigma at {', '.join(missing)}")
+    return bench
+
+
 def corner_logs(out_folder):
     """Each corner's command log of the model bench in a signoff sim out folder."""
     logs = {corner: Path(out_folder) / "spec" / "model" / corner / "command.log" for corner in CORNERS}
@@ -59,9 +88,17 @@ def corner_logs(out_folder):
 
 
 # RECORDS
-def spreads(params, figures):
-    return column_model.kit_spreads(params, figures["gm_over_id_sink"], figures["gm_over_id_mirror"], figures["a_v_trip"],
-                                    figures["leak_log_slope_per_v"] * params.i_leak)
+def fpn_rows(fpn, bench):
+    """The model's array FPN against the fpn bench's sigma at each corner, with the ratio and the verdict."""
+    rows = []
+    for corner in CORNERS:
+        model, (sigma, samples) = fpn[corner]["all"], bench[corner]
+        if sigma <= 0:
+            raise RecordError(f"the fpn bench's sigma at {corner} is {sigma}")
+        ratio = model / sigma
+        rows.append([corner, f"{model:.3f}", f"{sigma:.3f}", str(samples), f"{ratio:.2f}",
+                     "yes" if abs(ratio - 1) <= FPN_AGREEMENT else "no"])
+    return rows
 
 
 def transfer_rows(params):
@@ -75,7 +112,7 @@ def transfer_rows(params):
 
 def array_fpn(params, figures):
     """Sigma of the crossing time over a 16-row, 128-column array at mid light, in % FS: all, within columns, between columns."""
-    sample = column_model.draw(params, spreads(params, figures), ROWS, COLUMNS, SEED)
+    sample = column_model.draw(params, column_model.Spreads.from_figures(figures), ROWS, COLUMNS, SEED)
     times = column_model.array_crossing(params, sample, MID_LIGHT) / (column_model.FULL_SCALE * column_model.CLOCK) * 100
     codes = column_model.code(times * column_model.FULL_SCALE * column_model.CLOCK / 100)
     within = float(np.sqrt(np.mean(np.var(times, axis=0))))
@@ -107,7 +144,7 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def note(figures, params, fpn, noise):
+def note(figures, params, fpn, noise, comparison, run):
     parameter_rows = [
         ["k", ""] + [f"{params[corner].k:.4f}" for corner in CORNERS],
         ["A", "V"] + [f"{params[corner].a:.4f}" for corner in CORNERS],
@@ -128,15 +165,18 @@ def note(figures, params, fpn, noise):
                  + [first_zero(params[corner])] for corner in CORNERS]
     fpn_rows = [[corner] + [f"{fpn[corner][key]:.3f}" for key in ("all", "within", "between")] + [f"{fpn[corner]['codes']:.2f}"]
                 for corner in CORNERS]
+    spread_rows = [[label, unit] + [f"{figures[corner][name]:.4g}" for corner in CORNERS] for label, unit, name in SPREAD_LABELS]
+    size_rows = [[label, unit] + [f"{figures[corner][name]:.4g}" for corner in CORNERS] for label, unit, name in SIZE_LABELS]
     parts = [
         "# Model records",
         "",
         f"This note and the CSV files in doc/model/ are generated by {GENERATOR}. Every figure in them comes "
         "from the Python model of the column (model/column_model.py). Its parameters were printed by the model "
-        "testbench in one run, `signoff sim signoff/salpix.toml model --corner tt,ss_cold,ff_hot`, which measures "
-        "them at each corner on block runs of the extracted "
+        f"testbench in one run, `signoff sim signoff/salpix.toml model fpn --corner tt,ss_cold,ff_hot --out {run}`, "
+        "which measures them at each corner on block runs of the extracted "
         "pix_array with col_bias, ramp_gen and col_out from their schematics. The codes marked column come from "
-        "the transistor column run that the same testbench makes at that corner.",
+        "the transistor column run that the same testbench makes at that corner, and the FPN it is held to comes "
+        "from the fpn testbench in the same run.",
         "",
         "## Model",
         "",
@@ -169,7 +209,9 @@ def note(figures, params, fpn, noise):
         "## Array FPN",
         "",
         f"The model draws a {ROWS}-row, {COLUMNS}-column array at mid light (41 pA) with seed {SEED}. The spreads "
-        "come from the kit's mismatch figures applied to the drawn sizes:",
+        "come from the kit's mismatch figures applied to the drawn sizes, which the testbench reads from the "
+        "netlists that it simulates. A cap_cmim's capacitance is taken from its sides with cmim_core's CJ (the "
+        "corner's cap_carea) and CJSW:",
         "",
         "- C_ramp per pixel, from cap_cmim's 1 %/sqrt(area).",
         "- The ramp slope per column, from the threshold mismatch of the mirror chain (A_VT 3.9 mV um for the lv "
@@ -184,7 +226,17 @@ def note(figures, params, fpn, noise):
         "",
         "The fpn testbench samples every device of the column instead.",
         "",
+        table(["size", "unit"] + CORNERS, size_rows),
+        "",
+        table(["spread", "unit"] + CORNERS, spread_rows),
+        "",
         table(["corner", "sigma, all pixels (% FS)", "within columns (% FS)", "between columns (% FS)", "sigma of codes (LSB)"], fpn_rows),
+        "",
+        f"The model's sigma over all pixels must lie within {FPN_AGREEMENT * 100:.0f} % of the fpn testbench's "
+        "sigma over its mismatch samples of the whole column on the extracted array at the same corner. With 30 "
+        "samples that sigma is itself uncertain by about 13 % (one standard error).",
+        "",
+        table(["corner", "model (% FS)", "fpn testbench (% FS)", "samples", "ratio", f"within {FPN_AGREEMENT * 100:.0f} %"], comparison),
         "",
         "## Noise",
         "",
@@ -223,7 +275,11 @@ def main(argv=None):
                   [[corner] + [f"{fpn[corner][key]:.4f}" for key in ("all", "within", "between", "codes")] for corner in CORNERS])
         noise = noise_rows(params["tt"], figures["tt"])
         write_csv(curves / "noise.csv", ["temp_c", "v_reset_mv", "v_cmp_mv", "v_sense_mv"], noise)
-        Path(args.note).write_text(note(figures, params, fpn, noise))
+        comparison = fpn_rows(fpn, fpn_bench(Path(args.out_folder) / "spec" / "values.csv"))
+        for corner, model, sigma, samples, ratio, verdict in comparison:
+            print(f"fpn at {corner}: model {model} % FS, fpn bench {sigma} % FS over {samples} samples, ratio {ratio}, "
+                  f"{'within' if verdict == 'yes' else 'MISSES'} {FPN_AGREEMENT * 100:.0f} %")
+        Path(args.note).write_text(note(figures, params, fpn, noise, comparison, args.out_folder))
     except (RecordError, column_model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import column  # noqa: E402
 import column_model  # noqa: E402
+import drawn  # noqa: E402
 import model_bench  # noqa: E402
 import records  # noqa: E402
 import waveform  # noqa: E402
@@ -116,23 +117,6 @@ def test_impossible_parameter_fails(change):
 
 
 # AGREEMENT, GAIN ERROR, FPN, NOISE
-def test_least_step_known_answer_wherever_it_lies():
-    assert column_model.least_step([212, 185, 150, 111, 74, 46, 27, 14]) == 13
-    assert column_model.least_step([212, 205, 150, 111, 74, 46, 27, 0]) == 7
-    assert column_model.least_step(np.array([255, 255, 239, 153, 91, 51, 28, 15])) == 0
-
-
-def test_least_step_of_a_rising_code_is_negative():
-    assert column_model.least_step([200, 120, 140, 60]) == -20
-    assert column_model.least_step([60, 140, 120, 40]) == -80
-
-
-@pytest.mark.parametrize("codes", [[212], [], [[212, 185], [150, 111]], [212.0, float("nan"), 150.0]])
-def test_least_step_fails_on_garbled_codes(codes):
-    with pytest.raises(column_model.ModelError):
-        column_model.least_step(codes)
-
-
 def test_agreement_takes_the_worst_level_either_way():
     assert column_model.agreement_pct_fs([218, 190, 150], [217, 190, 153]) == pytest.approx(100 * 3 / 256)
     assert column_model.agreement_pct_fs([217, 190, 153], [218, 190, 150]) == pytest.approx(100 * 3 / 256)
@@ -166,26 +150,52 @@ def test_fpn_of_the_ramp_capacitor_alone():
     assert column_model.fpn_pct_fs(params, none, light) == pytest.approx(0, abs=1e-9)
 
 
+SIZES = column_model.Sizes(c_ramp=2.53 ** 2, c_r=53.8 ** 2, reset=0.15 * 0.13, comparator=0.5 * 0.13, vbp_diode=4 * 40.0,
+                           branch=8 * 40.0, vbn_diode=16 * 60.0, sink=3 * 60.0, switch=0.15 * 0.13, c_couple=50e-15)
+
+
+def spread(sizes=SIZES, **changes):
+    return column_model.kit_spreads(plan(), sizes, **({"gm_over_id_sink": 25.0, "gm_over_id_mirror": 15.0, "gain_trip": 20.0,
+                                                       "leak_per_volt": 2e-12} | changes))
+
+
 def test_kit_spreads_follow_the_drawn_sizes():
-    spread = lambda **changes: column_model.kit_spreads(plan(), **({"gm_over_id_sink": 25.0, "gm_over_id_mirror": 15.0,
-                                                                     "gain_trip": 20.0, "leak_per_volt": 2e-12} | changes))
     spreads = spread()
     assert spreads.k_rel == pytest.approx(0.01 / 2.53, rel=1e-6)
     assert spreads.i_leak == pytest.approx(2e-12 * 3.9e-3 / math.sqrt(0.065), rel=1e-6)
-    charge = 0.5 * 0.15 * 0.13e-12 * 3.9 * 8.854e-12 / 2.24e-9 * 3.9e-3 / math.sqrt(0.15 * 0.13)
-    assert spreads.dv_trip_column == pytest.approx(charge / 25e-15 / 20.0, rel=1e-6)
+    charge = 0.5 * 0.15 * 0.13e-12 * 3.9 * 8.854e-12 / 2.2404e-9 * 3.9e-3 / math.sqrt(0.15 * 0.13)
+    assert spreads.dv_trip_column == pytest.approx(charge / 50e-15 / 20.0, rel=1e-6)
     assert spread(gain_trip=40.0).dv_trip_column == pytest.approx(spreads.dv_trip_column / 2, rel=1e-6)
     assert spread(gm_over_id_sink=50.0).s_rel > 1.5 * spreads.s_rel
     assert spread(leak_per_volt=-2e-12).i_leak == pytest.approx(-spreads.i_leak)
 
 
 def test_current_factor_sets_a_floor_under_the_slope_spread():
-    floor = column_model.kit_spreads(plan(), gm_over_id_sink=0.0, gm_over_id_mirror=0.0, gain_trip=20.0, leak_per_volt=0.0)
+    floor = spread(gm_over_id_sink=0.0, gm_over_id_mirror=0.0, leak_per_volt=0.0)
     units = lambda count, area, percent: percent / math.sqrt(count * area)
     expected = math.sqrt(units(4, 40, 0.0033) ** 2 + units(8, 40, 0.0033) ** 2 + units(16, 60, 0.005) ** 2
                          + units(3, 60, 0.005) ** 2 + (0.01 / 53.8) ** 2)
     assert floor.s_rel == pytest.approx(expected, rel=1e-9)
-    assert floor.s_rel > 0
+
+
+@pytest.mark.parametrize("change", [{"c_couple": 0.0}, {"sink": -60.0}, {"reset": float("nan")}, {"branch": True}])
+def test_impossible_size_fails(change):
+    with pytest.raises(column_model.ModelError):
+        column_model.Sizes(**({field: getattr(SIZES, field) for field in SIZES.__dataclass_fields__} | change))
+
+
+def test_spreads_come_back_from_their_figures():
+    spreads = spread()
+    again = column_model.Spreads.from_figures({name: f"{value:.6g}" for name, value in spreads.figures().items()})
+    for field in ("k_rel", "v_inj", "i_leak", "dv_trip_column", "s_rel"):
+        assert getattr(again, field) == pytest.approx(getattr(spreads, field), rel=1e-5)
+    figures = spreads.figures()
+    with pytest.raises(column_model.ModelError):
+        column_model.Spreads.from_figures({name: value for name, value in figures.items() if name != "sigma_slope_pct"})
+    with pytest.raises(column_model.ModelError):
+        column_model.Spreads.from_figures(figures | {"sigma_k_pct": "0.3.9"})
+    with pytest.raises(column_model.ModelError):
+        column_model.Spreads.from_figures(figures | {"sigma_v_inj_mv": -0.1})
 
 
 def test_noise_known_answer():
@@ -507,8 +517,8 @@ def test_cells_add_the_kit_buffer_once(tmp_path, monkeypatch):
 
 def test_records_read_the_bench_log():
     figures = records.read_figures(CASES / "command_tt.log")
-    assert figures["err_pct_fs"] == pytest.approx(0.78125)
-    assert figures["column_code_1"] == 218
+    assert figures["err_pct_fs"] == pytest.approx(0.390625)
+    assert figures["column_code_1"] == 212
     params = column_model.Parameters.from_figures(figures)
     assert list(column_model.codes(params, LEVELS)) == [int(figures[f"model_code_{level}"]) for level in range(1, 9)]
 
@@ -518,7 +528,7 @@ def test_records_fail_on_a_missing_or_garbled_figure(tmp_path):
     (tmp_path / "short.log").write_text(text.replace("gm_cmp_us = ", "gm_cmp = "))
     with pytest.raises(records.RecordError):
         records.read_figures(tmp_path / "short.log")
-    (tmp_path / "garbled.log").write_text(text.replace("c_col_ff = 110.704", "c_col_ff = 110.7.04"))
+    (tmp_path / "garbled.log").write_text(text.replace("c_col_ff = 142.836", "c_col_ff = 142.8.36"))
     with pytest.raises(records.RecordError):
         records.read_figures(tmp_path / "garbled.log")
     with pytest.raises(records.RecordError):
@@ -542,7 +552,7 @@ def test_records_array_fpn_splits_pixels_and_columns():
     fpn = records.array_fpn(params, figures)
     assert fpn["all"] ** 2 == pytest.approx(fpn["within"] ** 2 + fpn["between"] ** 2, rel=0.05)
     assert records.array_fpn(params, figures) == fpn
-    flat = figures | {"gm_over_id_sink": 0.0, "gm_over_id_mirror": 0.0}
+    flat = figures | {"sigma_slope_pct": 0.0}
     assert records.array_fpn(params, flat)["between"] < fpn["between"]
 
 
@@ -554,3 +564,121 @@ def test_printed_figures_must_all_be_there(tmp_path):
         model_bench.printed(log, ["v_t", "c_col"])
     with pytest.raises(waveform.WaveError):
         model_bench.printed(tmp_path / "none.log", ["v_t"])
+
+
+# STATIC RUNS
+CELLS = (CASES / "cells.spice").read_text()
+
+
+def test_parked_col_out_ties_x_and_the_switch_s_far_side_to_vssa():
+    text = model_bench.parked_col_out(CELLS)
+    lines = text.strip().splitlines()
+    assert lines[0].startswith(".subckt col_out_parked vdda vssa col az ramp_rst pd_n vbp pwm")
+    assert lines[-3:] == ["Rpark_x x vssa 1e+12", "Rpark_far mid vssa 1e+12", ".ends col_out_parked"]
+    own = CELLS[CELLS.index(".subckt col_out "):]
+    assert len(lines) == len(own[:own.index(".ends")].strip().splitlines()) + 3
+
+
+def test_parked_col_out_follows_a_renamed_node_and_fails_without_the_switch():
+    renamed = CELLS.replace("XCc col x cap_cmim", "XCc col xin cap_cmim").replace("XMaz1 x az mid", "XMaz1 xin az mid")
+    assert "Rpark_x xin vssa" in model_bench.parked_col_out(renamed)
+    with pytest.raises(drawn.DrawnError):
+        model_bench.parked_col_out(CELLS.replace("XMaz1 x az mid", "XMaz1 x pd_n mid"))
+
+
+def test_final_voltages_of_the_settling_run():
+    voltages = model_bench.final_voltages(CASES / "settle.raw")
+    assert voltages == {"mid": pytest.approx(0.7999999492879601, abs=1e-15), "top": pytest.approx(1.2)}
+
+
+def test_final_voltages_leave_out_internal_nodes(tmp_path):
+    text = (CASES / "settle.raw").read_text()
+    (tmp_path / "internal.raw").write_text(text.replace("v(top)", "n.xm1.nsg13_lv_nmos#gp"))
+    assert set(model_bench.final_voltages(tmp_path / "internal.raw")) == {"mid"}
+
+
+@pytest.mark.parametrize("garble", [lambda text: text[:text.rindex("\t")], lambda text: text.replace("No. Points: 3", "No. Points: 4"),
+                                    lambda text: text.replace("Values:", "Data:"), lambda text: text.replace("7.999999492879601e-01", "7.99.9e-01")])
+def test_final_voltages_fail_on_a_garbled_or_missing_file(tmp_path, garble):
+    (tmp_path / "garbled.raw").write_text(garble((CASES / "settle.raw").read_text()))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.final_voltages(tmp_path / "garbled.raw")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.final_voltages(tmp_path / "none.raw")
+
+
+def sweep_file(path, scale, sn, col):
+    path.write_text("v-sweep sn col\n" + "".join(f"{a:.6e} {b:.6e} {c:.6e}\n" for a, b, c in zip(scale, sn, col)))
+
+
+def test_sweep_halves_join_into_one_rising_sweep(tmp_path):
+    below, above = np.arange(0, -0.0805, -0.0005), np.arange(0, 0.0205, 0.0005)
+    sweep_file(tmp_path / "below.txt", below, 0.46 + below, comparator(0.46 + below, 0.46))
+    sweep_file(tmp_path / "above.txt", above, 0.46 + above, comparator(0.46 + above, 0.46))
+    joined = model_bench.joined(tmp_path / "below.txt", tmp_path / "above.txt")
+    assert len(joined["sn"]) == 201 and np.all(np.diff(joined["sn"]) > 0)
+    assert joined["sn"][0] == pytest.approx(0.38) and joined["sn"][-1] == pytest.approx(0.48)
+    assert model_bench.trip(joined, 0.46, 0.212)["dv_trip"] == pytest.approx(0.212 / 15, rel=1e-3)
+
+
+def test_sweep_halves_fail_when_they_do_not_meet_or_the_lower_one_rises(tmp_path):
+    below, above = np.arange(0, -0.0805, -0.0005), np.arange(0.001, 0.0205, 0.0005)
+    sweep_file(tmp_path / "below.txt", below, 0.46 + below, 0.46 - below)
+    sweep_file(tmp_path / "above.txt", above, 0.46 + above, 0.46 - above)
+    with pytest.raises(waveform.WaveError, match="starts at"):
+        model_bench.joined(tmp_path / "below.txt", tmp_path / "above.txt")
+    with pytest.raises(waveform.WaveError, match="does not fall"):
+        model_bench.joined(tmp_path / "above.txt", tmp_path / "above.txt")
+
+
+def test_static_deck_starts_on_the_nodesets_with_newton_alone():
+    deck = model_bench.static_deck("header.spice", "cells.spice", 0.25, {"col_r": 0.4635, "xout_c.x": 0.07}, 4.0)
+    assert ".nodeset v(col_r)=0.4635\n.nodeset v(xout_c.x)=0.07" in deck
+    assert "\noptran 1 0 0 0 10u 0\nop\n" in deck
+    assert "gminsteps" not in deck
+    assert "dc vsn_c 0 -0.08 -0.0005" in deck and "dc vsn_c 0 0.02 0.0005" in deck and "dc vsn_c 0 0.25000 0.010417" in deck
+    assert deck.count("col_out_parked") == 3 and "let gm_pol = 4 * abs(" in deck
+
+
+def test_settling_deck_ramps_every_supply_and_reference():
+    deck = model_bench.settle_deck("header.spice", "cells.spice")
+    assert "Vdda vdda 0 pwl(0 0 1u {vdd})" in deck and "Vddd vddd 0 pwl(0 0 1u {vddd})" in deck
+    for name in "rch":
+        assert f"Iref_{name} ibias_{name} 0 pwl(0 0 1u 1u)" in deck and f"Vref_{name} ref_{name} 0 pwl(0 0 1u 0.6)" in deck
+    assert "tran 0.5u 2e-05 1.9e-05 uic" in deck and "write settle.raw" in deck
+
+
+# FPN AGAINST THE FPN BENCH
+def values_csv(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f'{row},"{where}",{value},% FS,extracted\n' for row, where, value in rows))
+    return path
+
+
+FPN_VALUES = [("model_agreement", "tt", 0.39), ("fpn", "tt, sigma of 30 samples", 0.136), ("fpn_stretch", "tt, sigma of 30 samples", 0.136),
+              ("fpn", "ss_cold, sigma of 30 samples", 0.166), ("fpn", "ff_hot, sigma of 30 samples", 0.124)]
+
+
+def test_fpn_bench_read_at_each_corner(tmp_path):
+    bench = records.fpn_bench(values_csv(tmp_path / "values.csv", FPN_VALUES))
+    assert bench == {"tt": (0.136, 30), "ss_cold": (0.166, 30), "ff_hot": (0.124, 30)}
+
+
+@pytest.mark.parametrize("rows, message", [(FPN_VALUES[:3], "no fpn sigma at ss_cold, ff_hot"),
+                                           (FPN_VALUES + [("fpn", "tt, sigma of 30 samples", 0.2)], "twice"),
+                                           (FPN_VALUES[:1] + [("fpn", "tt", 0.136)] + FPN_VALUES[3:], "unreadable place")])
+def test_fpn_bench_fails_on_a_missing_doubled_or_garbled_row(tmp_path, rows, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.fpn_bench(values_csv(tmp_path / "values.csv", rows))
+    with pytest.raises(records.RecordError):
+        records.fpn_bench(tmp_path / "none.csv")
+
+
+def test_fpn_rows_judge_the_ratio_either_way():
+    bench = {"tt": (0.136, 30), "ss_cold": (0.166, 30), "ff_hot": (0.124, 30)}
+    fpn = {"tt": {"all": 0.150}, "ss_cold": {"all": 0.205}, "ff_hot": {"all": 0.098}}
+    rows = records.fpn_rows(fpn, bench)
+    assert [row[4] for row in rows] == ["1.10", "1.23", "0.79"]
+    assert [row[5] for row in rows] == ["yes", "no", "no"]
+    assert records.fpn_rows({"tt": {"all": 0.136 * 1.19}, "ss_cold": {"all": 0.166 * 0.81}, "ff_hot": {"all": 0.124}}, bench)[0][5] == "yes"
+    with pytest.raises(records.RecordError):
+        records.fpn_rows(fpn, bench | {"tt": (0.0, 30)})

@@ -11,8 +11,10 @@ class WaveError(Exception):
     pass
 
 
-def read(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+def read(path, falling=False):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name.
+
+    A falling DC sweep (falling) comes back in rising order."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such waveform file")
@@ -26,7 +28,11 @@ def read(path):
         raise WaveError(f"{path}: unreadable sample ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(names):
         raise WaveError(f"{path}: {len(names)} names but rows of another width")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    if falling:
+        if np.any(np.diff(data[:, 0]) >= 0):
+            raise WaveError(f"{path}: the sweep does not fall")
+        data = data[::-1]
+    elif np.any(np.diff(data[:, 0]) <= 0):
         raise WaveError(f"{path}: time does not rise")
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
