@@ -659,8 +659,10 @@ FPN_VALUES = [("model_agreement", "tt", 0.39), ("fpn", "tt, sigma of 30 samples"
 
 
 def test_fpn_bench_read_at_each_corner(tmp_path):
-    bench = records.fpn_bench(values_csv(tmp_path / "values.csv", FPN_VALUES))
-    assert bench == {"tt": (0.136, 30), "ss_cold": (0.166, 30), "ff_hot": (0.124, 30)}
+    bench = records.fpn_bench(CASES / "values.csv")
+    assert {corner: (round(sigma, 4), samples) for corner, (sigma, samples) in bench.items()} == \
+        {"tt": (0.1364, 30), "ss_cold": (0.1657, 30), "ff_hot": (0.1241, 30)}
+    assert records.fpn_bench(values_csv(tmp_path / "values.csv", FPN_VALUES))["ff_hot"] == (0.124, 30)
 
 
 @pytest.mark.parametrize("rows, message", [(FPN_VALUES[:3], "no fpn sigma at ss_cold, ff_hot"),
