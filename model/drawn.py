@@ -240,8 +240,9 @@ def product(expression, what):
 def cmim_figures(header_text):
     """cap_cmim's capacitance per plate area (F/um2) and per perimeter (F/um) at the header's corner.
 
-    The header's cornerCAP.lib section sets cap_carea, which cmim_core takes as CJ, and its
-    included capacitors_mod.lib gives cmim_core's CJSW."""
+    The header's section of the kit's cornerCAP.lib sets cap_carea, which cmim_core takes as CJ
+    (1.5 fF/um2 at cap_typ, 0.9 and 1.1 times that at cap_bcs and cap_wcs), and the
+    capacitors_mod.lib that it includes gives cmim_core's CJSW (40 aF/um)."""
     match = re.search(r"(?im)^\.lib\s+\"?(\S*?cornerCAP\.lib)\"?\s+(\S+)\s*$", header_text)
     if not match:
         raise DrawnError("the header calls no section of the kit's cornerCAP.lib")
