@@ -309,9 +309,10 @@ def static_deck(header, cells_path, span, nodesets, pol_units):
 {static_circuit(header, cells_path)}
 {starts}
 
-* A transfer sweep's point takes about 40 Newton iterations on average at tt, some more than 100,
-* so a point is allowed 200 instead of 50 before the sweep stops.
-.option itl2=200
+* A transfer sweep's points converge slowly, about 40 Newton iterations each at tt and about 50
+* with the sink's long-unit slip, where the first step from the operating point took 201. A point
+* is allowed 1000 instead of 50 (ngspice raises that to 100) before the sweep stops.
+.option itl2=1000
 
 .control
 * Newton only: gmin and source stepping and the transient fallback are off, so that an analysis

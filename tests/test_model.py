@@ -635,7 +635,7 @@ def test_static_deck_starts_on_the_nodesets_with_newton_alone():
     deck = model_bench.static_deck("header.spice", "cells.spice", 0.25, {"col_r": 0.4635, "xout_c.x": 0.07}, 4.0)
     assert ".nodeset v(col_r)=0.4635\n.nodeset v(xout_c.x)=0.07" in deck
     assert "\noptran 1 0 0 0 10u 0\nop\n" in deck
-    assert "gminsteps" not in deck
+    assert "gminsteps" not in deck and ".option itl2=1000\n" in deck
     assert "dc vsn_c 0 -0.08 -0.0005" in deck and "dc vsn_c 0 0.02 0.0005" in deck and "dc vsn_c 0 0.25000 0.010417" in deck
     assert deck.count("col_out_parked") == 3 and "let gm_pol = 4 * abs(" in deck
 
