@@ -298,6 +298,49 @@ what was done about it, and the test or run that covers it now or the work that 
        2459 without the slip, its codes as 255, 255, 236, 151, 89, 50, 27 and 14 and
        model_min_step_codes as 0, and err_pct_fs as 1.17 % FS against the column's codes in the
        same run (its run before pwm was held gave 237 for the third code and 0.78 % FS).
+   * - V3
+     - wake_code sits on its limit at ss_cold: the first row after wake-up reads 239 against 238
+       for row 2, and vbn is 0.36 % off 5 us after release, which looked like the cause.
+     - Serious
+     - The cause is the sense nodes' coupling, not the bias. Each sense node couples to the next
+       through 63 aF in the drawn array, and in row 2 pixel 1, reset one row before, falls through
+       the count while in row 0 it sits on its clamp. The ramp is held in reset for the first
+       10 us of row 0, so vbn's error at 5 us never reaches the slope, and a later start of row 0
+       did not move the figure. The wake bench overlights pixels 1 and 3, so both compared pixels
+       have neighbours on their clamp, and prints first_row_err_lsb, the crossing difference in
+       LSB from pwm's edges against each row's count start. The coupling stands in
+       signoff/pending (sn_neighbour_coupling).
+     - The wake rows and first_row_err_lsb in the clean-clone CI run (README) and the first_row
+       row of ``make crossings`` (doc/crossings.md), at most 0.5 LSB everywhere. A 17-row scratch
+       run at ss_cold with the neighbours at 41 pA put row 0 after wake-up 0.13 us from the next
+       frame's row 0 and 0.86 us from row 2.
+   * - V4
+     - The model's drawn sizes are typed in: col_out's coupling capacitor at 25 fF against about
+       51 fF drawn, so the column switch's FPN term is twice too large, and the mirrors' unit
+       counts likewise.
+     - Serious
+     - model/drawn.py reads every size and unit count from the netlist that the model bench
+       simulates, finding each device by its connections, and a cap_cmim's capacitance from its
+       sides with the kit's area and perimeter figures at the corner (Cc 50.9 fF at tt). x's own
+       capacitor drops out of the switch term.
+     - tests/test_drawn.py: Cc doubled halves the switch term, C_ramp doubled halves its spread, a
+       fourfold M_rst1 doubles the injection spread, fourfold sink units halve the sink's term, and
+       a missing device or a garbled size fails.
+   * - V5
+     - The records describe the first release, and the model's records could not be made: at
+       ss_cold its static runs fell back to the transient operating point at every sweep point and
+       the run passed signoff's 30 minutes.
+     - Serious
+     - The static runs start from a settling run's nodesets, park col_out's floating nodes through
+       1 TOhm in the bench's own copies, and run with every fallback off, so a point that does not
+       converge stops the bench. ``make model-records`` runs the model and fpn benches at the three
+       corners in one run (about 20 minutes) and holds the model's FPN to the fpn bench's of that
+       run. ``make crossings`` ran again on this release, with az_loop_pm and the first row's
+       crossing added.
+     - doc/model_records.md (model FPN 0.149, 0.171 and 0.128 % FS against the fpn bench's 0.136,
+       0.166 and 0.124 at tt, ss_cold and ff_hot, within 20 % at each; the model within 0.39 % FS
+       of the column at each corner; no fallback in any static run), doc/crossings.md (every row
+       met), and the plots redrawn from the clean-clone CI run that the datasheet names.
    * - V6
      - On other mismatch draws fpn samples stop with "timestep too small" and the row reads "not
        measured": with seed 7 one sample at ff_hot, 0.29 us after az falls, inside the pwm pulse
@@ -311,3 +354,15 @@ what was done about it, and the test or run that covers it now or the work that 
      - The fpn rows, and ``make fpn-seeds`` (outside CI), which runs CI's seed and seeds 7 and 8 at
        tt, ss_cold and ff_hot and writes doc/fpn_seeds.md: every sample of the 270 ran, worst sigma
        0.195 % FS (seed 7, ss_cold), within 0.2 % FS at every corner on all three seeds.
+   * - V7
+     - The darkest pixel read after three overexposed rows crosses about one code later than after
+       three rows at mid light, because overexposed idle pixels load the ramp with their whole
+       C_ramp.
+     - Serious
+     - No fix in this release: the idle clamp of the drawn macro is designed to it. The scene
+       bench runs the case on two columns driven by one sequencer and prints the shift as
+       streak_pct_fs, with the ramp's slope in row 3 for each history. The plan's 0.1 % FS stands
+       in signoff/pending (scene_streak).
+     - The scene bench (``signoff sim signoff/salpix.toml scene``, outside CI): 0.406, 0.577 and
+       0.270 % FS at tt, ss_cold and ff_hot, the slope 0.41, 0.47 and 0.23 % lower after the bright
+       rows.

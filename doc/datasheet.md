@@ -110,8 +110,17 @@ ibias port, so a reference that stays on draws nothing from vdda. col_out cuts i
 their outputs, so its floating input cannot bias them and pwm stays low.
 
 At release pd_n rises, wake is high for 3 clocks and 2 more clocks pass, so row 0 starts 5 us after
-release. By then the bias is within 1 % of its settled current, and the first row's code equals a
-settled row's.
+release. By then the bias is within 1 % of its settled current. The ramp is held in reset for the
+first 10 us of the row, so its slope is set 15 us after release, when vbn has settled, and the first
+row crosses within 0.16 us of a settled row at the darkest level at every corner and at the crossing
+corners. The first row's code can still differ from a settled row's by one code, because a crossing
+that falls next to a clock edge can land on either side of it.
+
+The wake testbench compares row 0 with row 2 at the darkest level, with the neighbouring pixels 1
+and 3 overlit. A neighbour's sense node couples to a pixel's through 63 aF, so a neighbour that was
+reset one row before and falls through the count moves the crossing by up to 0.86 us at ss_cold.
+That is a property of every row after the first, with or without a wake-up, and it is listed under
+the open items.
 
 ![Bias at wake-up](wake.png)
 
@@ -171,23 +180,23 @@ the photocurrent's start at the reset release, the reset injection, the comparat
 the Miller charge on M_cmp's drain, the ramp's loss of slope over the count, the sense-node leakage
 and the counter's quantisation and saturation. Its parameters come from block runs of the extracted
 array with the schematic cells at the same corner, and its command bench runs the column once to
-compare. The records below come from the model alone, written by `make model-records` into
-doc/model_records.md and doc/model/, and describe the first release's column; the run for this
-release did not complete in time (its tt run failed on the static block runs, since mended):
+compare. Every drawn size that the model's mismatch terms need (C_ramp, C_r, M_rst1, M_cmp, the
+mirrors' units, col_out's switch and coupling capacitor) is read from the netlist that the testbench
+simulates. The records below come from the model alone, written by `make model-records` into
+doc/model_records.md and doc/model/ from one run of the model and fpn testbenches at the three
+corners:
 
 | record | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model against the column in the same run, largest difference (% FS) | 0.39 | 0.78 | 1.56 |
-| gain error against the ideal law at 4.64 pA (% FS) | 1.31 | 6.22 | -5.80 |
-| gain error at 41 pA (% FS) | 0.77 | 2.49 | -1.92 |
-| code 0 from (nA) | 3.16 | 3.55 | 3.16 |
-| FPN of a 128-column, 16-row array at 41 pA (% FS) | 0.239 | 0.207 | 0.239 |
+| model against the column in the same run, largest difference (% FS) | 0.39 | 0.39 | 0.39 |
+| gain error against the ideal law at 4.64 pA (% FS) | -0.39 | 9.67 | -10.89 |
+| gain error at 41 pA (% FS) | -0.03 | 3.82 | -4.13 |
+| code 0 from (nA) | 3.16 | 3.55 | 2.82 |
+| FPN of a 128-column, 16-row array at 41 pA (% FS) | 0.149 | 0.171 | 0.128 |
+| FPN of the fpn testbench in the same run, 30 samples (% FS) | 0.136 | 0.166 | 0.124 |
 
-Those records' FPN left out the current-factor mismatch and col_az's spread, so at ss_cold it read
-less than half of the fpn testbench's figure. The model now carries the current factor and drops
-the comparator's threshold from the trip, which col_out's auto-zero removes; whether its FPN record
-lies within 20 % of the fpn testbench's at each corner is not yet known and stands in
-signoff/pending.
+The model's FPN lies within 10 % of the fpn testbench's at every corner. Against seeds 7 and 8 of
+the fpn testbench (doc/fpn_seeds.md) it reads 0.80 and 0.82 of the testbench's sigma at ff_hot.
 
 ## Sequencer
 

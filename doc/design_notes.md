@@ -387,8 +387,9 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Cause: while az is low, x is held only by femtoamp leakages. Newton settled with the first stage
   in its high-gain region and the Schmitt trigger between its states.
 - Fix: every transient deck that holds salpix_col starts col_out from a row start's state by .ic
-  (x low, y high, pwm low, the switch's middle node at vddd). Decks with an operating point alone
-  (the noise bench's trip copy, the model's static copies) hold az high, so that x has a DC path.
+  (x low, y high, pwm low, the switch's middle node at vddd). The decks with an operating point
+  alone (the noise bench and the model's static runs) hold col_out in power-down instead, as the
+  notes below tell.
 
 ## The fpn bench's leakage sweep fell back to a pseudo-transient
 
@@ -645,3 +646,67 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   the wait is counted in clocks.
 - Fix: none. The ramp is held in reset for the first 10 us of row 0, so the code does not see it,
   and wake_bias keeps a margin of 2.2 or more.
+
+## The model's static runs fell back at every sweep point at ss_cold
+
+- Seen: at ss_cold the model bench's DC sweeps took ngspice's transient operating point at every
+  point, gmin and source stepping failing each time, and the bench did not finish within signoff's
+  30 minutes; ff_hot took about a minute.
+- Cause: three things together. `gminsteps=50` with the deck's gmin of 1e-15 starts gmin stepping
+  at 1e35 S, which fails at once. The kit's PSP models have no voltage limiting, so Newton from zero
+  overshoots on nodes that only off devices hold (ibias, col_out's pd) and ends in NaN. With
+  col_out in power-down and az low, x and the switch's middle node float on femtoamps, and Newton
+  did not converge on them even when started at the solution. The fallback ran only 10 us, which
+  left some inner nodes tens of mV from their DC level.
+- Fix: a 20 us settling run of the same copies, supplies and reference ramped, gives a .nodeset
+  for every node. The bench's own copies of col_out tie x and the middle node to vssa through
+  1 TOhm, the DC sweeps run outward from the operating point, and every fallback is switched off
+  (`optran 1 0 0 0 10u 0`), so a point that does not converge stops the bench. Each sweep point may
+  take 1000 Newton iterations, a limit and not a tolerance. The static runs now take about 20 s
+  at ss_cold, and at tt the figures match the old deck's to about seven digits.
+- Tried first: az held high gave x a DC path but moved c_col by Cc's series share, about 5 fF.
+  Nodesets alone with az low never converged, `.option nodedamping` converged only at times and
+  does not act on DC sweeps, and KLU refused the nodesets. 200 iterations a point passed at the
+  three corners but not under the long-unit sink slip at tt, whose first sweep point took 201.
+  Why each transfer-sweep point needs 40 to 50 iterations was not found; a 1 GOhm park or a
+  1e12 Ohm shunt on every node only halved it.
+
+## The model's drawn sizes were typed in
+
+- Seen: the model held col_out's coupling capacitor at 25 fF, while the schematic draws it 5.77 um
+  square, about 51 fF, so the column switch's FPN term was twice too large. The mirrors' unit counts
+  and areas were typed in the same way.
+- Cause: the sizes were copied from an early plan of col_out and never read again.
+- Fix: model/drawn.py reads every size and unit count from the netlist that the bench simulates,
+  finding each device by its connections, and the capacitor from its sides with the kit's cmim
+  area and perimeter figures at the corner. x's own capacitor drops out, because the switch's
+  charge reaches col through Cc whatever x holds. tests/test_drawn.py changes sizes in copies of a
+  netlist and sees the matching spread move.
+
+## Overexposed rows slow the ramp of the next row
+
+- Seen: the darkest pixel in row 3 crosses 1.04 us later at tt after rows lit at 100, 20 and 6 nA
+  than after rows at 41 pA, 1.48 us at ss_cold and 0.69 us at ff_hot (scene bench, one run a
+  corner).
+- Cause: overexposed idle pixels sit on their junction clamp below vssa and load the ramp with
+  their whole C_ramp, while a lightly lit idle pixel follows the ramp in part. The slope in row 3
+  falls by 0.41 % at tt, which accounts for 0.88 of the 1.04 us. Row 3's neighbour, pixel 2, also
+  differs between the two cases.
+- Fix: none in this release. The idle clamp of the drawn macro holds every idle sense node alike.
+
+## Where the active power goes
+
+- Seen: active power is 3.72 uW at tt against the plan's estimate of about 2.5 uW.
+- Cause: the column bench now prints vdda's power in row 1 block by block. M_pol and the vbp
+  diode with ibias take 1 uA each, as planned, but the vbn branch takes 0.51 uA against the plan's
+  0.15 uA, because the regrown ramp mirror runs it at 0.5 uA, and wake_bias's replica takes
+  another 0.51 uA all the time. The replica stays on, because switching it off as wake fell kicked
+  vbp by 10 mV. col_out takes 0.10 uW. M_pol carries its current for nearly the whole row (0.998 uA
+  mean), because col rises slowly after the trip.
+- Fix: none needed for the active_power row. The vbn branch stands in signoff/pending.
+- M_pol's current is read from a replica unit whose gate, drain and supply copy vbp, col and vdda,
+  because the extracted array's device names follow the layout. PSP gives a pMOS's terminal
+  currents with the sign reversed and calls the terminal at the higher potential its source, so
+  the extracted M_pol has its drain on vdda. vddd and the ramp reference are integrated on the
+  simulator's own time points, because the 0.1 us grid misses their nanosecond pulses (it read
+  4.4 nW and 0.15 nW instead of 5.5 nW and 6.2 nW).
