@@ -335,7 +335,24 @@ def test_stage_currents_while_az_is_high_in_both_orders():
 def test_az_without_its_pulse_in_row_one_fails():
     data = power_run()
     data["az"][(data["time"] >= ROW_ONE[0]) & (data["time"] < ROW_ONE[1])] = 0.0
-    with pytest.raises(waveform.WaveError, match="az rises 0 and falls 0 times in row 1"):
+    with pytest.raises(waveform.WaveError, match="az rises 0 times at row 1's start and falls 0 times in row 1"):
+        column.power(data)
+
+
+@pytest.mark.parametrize("skew", [-0.2e-6, 0.2e-6])
+def test_az_rising_either_side_of_sel1(skew):
+    data = power_run()
+    data["az"] = np.zeros_like(data["time"])
+    for start in (ROW_ONE[0] - 266e-6, *ROW_ONE):
+        data["az"][(data["time"] >= start + skew) & (data["time"] < start + 8.5e-6)] = HIGH
+    data["i_out_first"] = np.where(data["az"] > HIGH / 2, 700e-9, 10e-9)
+    assert column.power(data)["i_out_first_az_na"] == pytest.approx(700.0, rel=2e-2)
+
+
+def test_next_row_s_az_pulse_is_not_taken_for_row_one_s():
+    data = power_run()
+    data["az"][(data["time"] >= ROW_ONE[0] - 1e-6) & (data["time"] < ROW_ONE[0] + 9e-6)] = 0.0
+    with pytest.raises(waveform.WaveError, match="az rises 0 times at row 1's start and falls 0 times"):
         column.power(data)
 
 

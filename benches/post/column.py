@@ -8,6 +8,7 @@ ROWS = 9  # row 0 overlit, rows 1 to 8 the eight levels, darkest first
 RAMP_TOP, RAMP_BOTTOM = 0.55, 0.15  # the sink is saturated over this part of the count
 SHORTEST_FALL = 10e-6  # a faster fall is the ramp's reset, not its count
 EDGE_SETTLED = 10.5e-6  # into the row: the count has started and pwm's pulses of the reset are over
+AZ_SKEW = 0.5e-6  # az's rise against sel1's, one clock edge
 RESET_GUARD = 0.5e-6  # before the next row: the ramp's reset starts on the same clock edge as its sel
 
 # vdda's blocks, each written by the deck as the current that it draws from vdda (i_<block>)
@@ -95,12 +96,14 @@ def power(data):
         figures[f"p_{supply}_uw"] = (energy[1] - energy[0]) / (stop - start) * 1e6
 
     # az's pulse in row 1
+    # az rises on the same clock edge as sel1, and either can reach the grid first.
     high = float(np.max(data["az"]))
     rises = waveform.rising(time, data["az"], high / 2)
     falls = waveform.rising(time, -data["az"], -high / 2)
-    rises, falls = rises[(rises >= start) & (rises < stop)], falls[(falls > start) & (falls < stop)]
+    rises = rises[np.abs(rises - start) < AZ_SKEW]
+    falls = falls[(falls > start) & (falls < stop)]
     if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
-        raise waveform.WaveError(f"az rises {len(rises)} and falls {len(falls)} times in row 1, not one pulse")
+        raise waveform.WaveError(f"az rises {len(rises)} times at row 1's start and falls {len(falls)} times in row 1, not one pulse")
     pulse = (time >= rises[0]) & (time <= falls[0])
     for stage in STAGES:
         figures[f"i_{stage}_az_na"] = np.trapezoid(data[f"i_{stage}"][pulse], time[pulse]) / (falls[0] - rises[0]) * 1e9

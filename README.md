@@ -95,7 +95,7 @@ The sink current stays within 2.2 % of its tt value, so the slope moves mainly w
 capacitor's own corner. pwm's 10 to 90 % edge in row 1 is 0.20 ns at tt, 0.32 ns at ss_cold and
 0.12 ns at ff_hot, against a 20 ns budget.
 
-Two benches print figures that no locked row holds, so `signoff run` skips them and they are run
+Three benches print figures that no locked row holds, so `signoff run` skips them and they are run
 with `signoff sim` (`make blocks`):
 
 - rows: the nominal crossings of rows 0, 7 and 15 at 41 pA lie 0.004, 0.007 and 0.004 % FS apart at
@@ -105,13 +105,25 @@ with `signoff sim` (`make blocks`):
   row, the switch settles to 0.005 mV by 8.5 us at ss_cold, and the first stage draws 56 to 62 nA
   (`signoff sim` of the col_out bench at each corner, with pwm blanked while the ramp is in reset;
   its leakage operating point had failed at tt before the other copies' az was held high for it).
+- scene: the darkest pixel in row 3 crosses 0.406, 0.577 and 0.270 % FS later at tt, ss_cold and
+  ff_hot after three overexposed rows than after three rows at mid light, against the plan's
+  0.1 % FS, which the idle clamp of the drawn macro is to meet (one `signoff sim` a corner, two
+  columns on one sequencer).
+
+The wake bench holds the first row's crossing against a settled row's to 0.5 LSB beside the locked
+wake_code, with the neighbours of the two compared pixels overlit, because a sense node couples to
+its neighbour's through 63 aF and a neighbour reset one row before moves the crossing by up to
+0.86 us at ss_cold. That coupling stands in signoff/pending.
 
 The model (model/column_model.py) predicts the eight codes from block runs of the same netlists at
-the same corner, and its command bench compares them with one column run. Records too long for CI
-come from the model alone and are written by `make model-records` into doc/model_records.md and
-doc/model/. The crossing corners that the specification's ranges allow are run outside CI by `make
-crossings`, which writes doc/crossings.md; neither was rerun for this release, so both files still
-describe the first release's column.
+the same corner, and its command bench compares them with one column run. It reads every drawn size
+that its mismatch terms need from the netlist that it simulates. Records too long for CI come from
+the model alone and are written by `make model-records` into doc/model_records.md and doc/model/,
+from one run of the model and fpn benches at the three corners: the model's FPN is 0.149, 0.171 and
+0.128 % FS at tt, ss_cold and ff_hot against the fpn bench's 0.136, 0.166 and 0.124 in the same
+run, within 20 % at each. The crossing corners that the specification's ranges allow are run
+outside CI by `make crossings`, which writes doc/crossings.md; every row is met there, and the
+first row's crossing after wake-up is at most 0.11 LSB.
 
 Minutes of each configuration in the same clean-clone run on 8 cores:
 
@@ -188,13 +200,13 @@ one is missing. The model needs numpy and scipy, and the plots matplotlib.
   absent) and calls `make test`, then prints signoff/pending.
 
 - Outside CI:
-  - `make crossings` runs the crossing corners (about 6 minutes on 8 cores) and writes
+  - `make crossings` runs the crossing corners (about 15 minutes with CROSSING_JOBS=5) and writes
     doc/crossings.md.
-  - `make model-records` runs the model bench at the three corners (about 25 minutes) and writes
-    doc/model_records.md and doc/model/.
+  - `make model-records` runs the model and fpn benches at the three corners in one run (about 20
+    minutes with MODEL_JOBS=2) and writes doc/model_records.md and doc/model/.
   - `make model-slip` applies the long-unit sink patch (tests/faults/ramp_sink_long_units.patch)
     to a copy of the tree in build/model_slip and runs the model bench there at tt (the
-    model run about 7 minutes).
+    model run about 5 minutes).
   - `make fpn-seeds` runs the fpn bench at tt, ss_cold and ff_hot on CI's seed and on seeds 7 and
     8, one run at a time on 7 cores (about 11 minutes), and writes doc/fpn_seeds.md.
   - `make plots` draws doc/codes.png, doc/fpn.png and doc/wake.png from the folder of the last
