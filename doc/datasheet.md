@@ -138,21 +138,22 @@ because that configuration is of kind models, although its decks hold the extrac
 | parameter | tt | ss_cold | ff_hot | limit | testbench | source |
 |---|---|---|---|---|---|---|
 | code at 4.64, 8.69, 16.3, 30.4 pA | 212, 185, 150, 111 | 239, 208, 168, 124 | 186, 161, 131, 98 | | column | extracted array |
-| code at 56.9, 106.6, 199.5, 373 pA | 74, 46, 27, 14 | 83, 51, 29, 16 | 66, 41, 24, 13 | | column | extracted array |
-| least step between adjacent levels (codes) | 13 | 13 | 11 | at least 4 | column | extracted array |
+| code at 56.9, 106.6, 199.5, 373 pA | 74, 46, 27, 15 | 83, 51, 29, 16 | 66, 41, 24, 13 | | column | extracted array |
+| least step between adjacent levels (codes) | 12 | 13 | 11 | at least 4 | column | extracted array |
 | code at 6 nA (overlit row) | 0 | 0 | 0 | 0 | column | extracted array |
 | ramp slope (V/s) | 2334 | 2083 | 2645 | | column | extracted array |
-| ramp sink current (nA) | 10.56 | 10.36 | 10.80 | | column | extracted array |
-| pwm rise time, 10 to 90 %, darkest level (ns) | 0.20 | 0.31 | 0.12 | budget 20 | column | extracted array |
-| active power, vdda with ibias (uW) | 3.75 | 3.34 | 4.17 | at most 6 at tt | column | extracted array |
-| FPN at 41 pA, sigma of 30 samples (% FS) | 0.137 | 0.167 | 0.123 | at most 1.0 (0.5 stretch) | fpn | extracted array |
+| ramp sink current (nA) | 10.56 | 10.36 | 10.79 | | column | extracted array |
+| pwm rise time, 10 to 90 %, darkest level (ns) | 0.20 | 0.32 | 0.12 | budget 20 | column | extracted array |
+| active power, vdda with ibias (uW) | 3.72 | 3.33 | 4.14 | at most 6 at tt | column | extracted array |
+| FPN at 41 pA, sigma of 30 samples (% FS) | 0.136 | 0.166 | 0.124 | at most 1.0 (0.5 stretch) | fpn | extracted array |
 | sense-node leakage, mean of 30 samples (pA) | 0.173 | 0.070 | 0.466 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
-| sense-node noise at 70 C, estimate (mV rms) | 0.553 | 0.480 | 0.575 | at most 1.2 | noise | extracted array |
+| sense-node noise at 70 C, estimate (mV rms) | 0.553 | 0.481 | 0.575 | at most 1.2 | noise | extracted array |
 | power-down current of vdda after 1.06 ms (nA) | 0.33 | 0.05 | 6.07 | at most 100 (20 stretch) | pd | extracted array |
-| bias error 5 us after release (%) | 0.321 | 0.356 | 0.334 | at most 1 | wake | extracted array |
-| first row's code against a settled row's (LSB) | 0 | 1 | 0 | at most 1 | wake | extracted array |
+| bias error 5 us after release (%) | 0.317 | 0.362 | 0.336 | at most 1 | wake | extracted array |
+| first row's code against a settled row's (LSB) | 1 | 0 | 0 | at most 1 | wake | extracted array |
+| first row's crossing against a settled row's (LSB) | 0.003 | 0.155 | 0.010 | goal 0.5 | wake | extracted array |
 | phase margin of the pixel's auto-zero loop (deg) | 91.3 | 94.0 | 93.6 | at least 45 | reset_loop | extracted array |
-| phase margin of col_out's auto-zero loop (deg) | 90.9 | 90.4 | 91.1 | at least 45 | az_loop | extracted array |
+| phase margin of col_out's auto-zero loop (deg) | 90.7 | 90.5 | 91.0 | at least 45 | az_loop | extracted array |
 | model against the column, largest difference (% FS) | 0.39 | | | at most 2 at tt | model | model against the extracted array |
 
 The sense-node leakage comes from a separate `signoff sim` of the fpn bench with the same deck and
@@ -161,10 +162,9 @@ The noise figure is an estimate from .noise and kT/C, because ngspice has no per
 analysis. pix_array.toml holds the drawn array to its own fpn row at tt, 0.137 % FS in the same
 run, with zero DRC errors and an LVS match.
 
-The plots below and the model records that follow were not redrawn for this release: they show
-the first release's column (auto-zero in the pixel only, 1/40 mirror units). The points are that
-CI run's column codes, the lines the model's transfer curves from `make model-records`, and the
-dashed line the ideal law with the plan's values (k = 10/23, C_SN = 23 fF, s = A / 256 us).
+The points of the plot below are the CI run's column codes, the lines the model's transfer curves
+from `make model-records`, and the dashed line the ideal law with the plan's values (k = 10/23,
+C_SN = 23 fF, s = A / 256 us).
 
 ![Codes against light](codes.png)
 
@@ -172,6 +172,36 @@ The crossing time of pixel 7 at 41 pA for each of the 30 mismatch samples of the
 testbench, less its mean:
 
 ![FPN samples](fpn.png)
+
+## Power
+
+Active power at tt is 3.72 uW a column, about 1 nJ for a row of 266 us. The table splits vdda's
+mean power over row 1 (the darkest level) by block, from the column testbench at tt in the CI run.
+Each block is the sum of its devices' DC currents at their vdda terminals. M_pol's comes from a
+replica unit on M_pol's own terminal voltages, because the extracted array's device names follow
+the layout. The remainder is what the supply draws beyond the blocks' sum (charge currents and the
+extracted wiring).
+
+| block | power (uW) | share |
+|---|---|---|
+| M_pol, four units at the foot of pix_array | 1.198 | 32.2 % |
+| vbp diode with ibias | 1.207 | 32.4 % |
+| vbn branch | 0.609 | 16.4 % |
+| wake_bias's replica, on all the time | 0.609 | 16.4 % |
+| col_out's first stage | 0.036 | 1.0 % |
+| col_out's second stage | 0.059 | 1.6 % |
+| col_out's Schmitt trigger, output inverter and power-down logic | 0.005 | 0.1 % |
+| col_bias's power-down logic and ramp_gen's logic | 0.0001 | |
+| remainder | -0.0002 | |
+| vdda in all (active_power) | 3.724 | |
+
+M_pol carries its 1 uA for nearly the whole row, because col rises slowly after the trip. While az
+is high col_out's first stage draws 58.2 nA and its second stage 58.5 nA, the crowbar current of a
+stage held at its trip point. The sequencer's side is apart from vdda: vddd shows 5.5 nW in the
+testbench, which is only the kit buffers of the row lines and of pwm, because the sequencer itself
+is a co-simulated model. The stock flow's power report of the routed sequencer gives 6.3 uW at the
+slow Liberty corner and 9.1 uW at the fast one at 1 MHz, with the timing tool's default switching
+activity (`make flow`). C_r is charged from vref_ramp, 6.2 nW.
 
 ## Model
 
@@ -236,6 +266,12 @@ These stand in signoff/pending, each with its reason:
   0.893 of that at 0.3 V (tt, ss_cold, ff_hot, scratch block run).
 - The sequencer's violation count leaves out the kit's global density rules, whose 800 um windows
   the chip's own fill must meet.
-- The model's FPN record for this release has not been run.
+- Each sense node couples to its neighbour's through 63 aF, so a pixel whose neighbour was reset
+  one row before crosses earlier than row 0, whose neighbour has not been reset for a frame:
+  0.86 us at the darkest level at ss_cold. Its size at mid light is not measured.
+- After three overexposed rows the darkest pixel crosses 0.41, 0.58 and 0.27 % FS later at tt,
+  ss_cold and ff_hot than after three rows at mid light, against the plan's 0.1 % FS (scene
+  testbench).
+- The vbn branch draws 0.51 uA against the plan's 0.15 uA.
 - col_bias, wake_bias, ramp_gen and col_out are not drawn, the macro is not assembled and has no
   LEF, and an idle pixel's sense node still floats below ground.

@@ -710,3 +710,15 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   the extracted M_pol has its drain on vdda. vddd and the ramp reference are integrated on the
   simulator's own time points, because the 0.1 us grid misses their nanosecond pulses (it read
   4.4 nW and 0.15 nW instead of 5.5 nW and 6.2 nW).
+
+## The column post lost row 1's az pulse at ff_hot
+
+- Seen: in a clean-clone CI run the column post exited at ff_hot with "az rises 1 and falls 1 times
+  in row 1, not one pulse", so code_step had no value there, and under the long-unit sink slip at
+  tt it found no rise at all, so the fault went uncaught.
+- Cause: az rises on the same clock edge as sel1, and the post looked for its rise only from sel1's
+  rise on. Where az reached the 0.1 us grid first, row 1's rise was missed and row 2's, just ahead
+  of sel2, was taken instead.
+- Fix: the post takes the rise within 0.5 us of sel1's, either side, and the first fall after it
+  in the row. tests/test_column.py puts az's rise 0.2 us before and after sel1's. The same run's
+  waveforms then gave every figure at each corner and under the slip.
