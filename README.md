@@ -55,8 +55,8 @@ kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 | noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.575 mV | ff_hot | 0.553 at tt, 0.481 at ss_cold | extracted array |
 | pd_current | pd (1.06 ms of power-down) | at most 100 nA | 6.07 nA | ff_hot | 0.33 at tt, 0.05 at ss_cold | extracted array |
 | pd_current_stretch | pd | at most 20 nA (stretch) | 6.07 nA | ff_hot | as above | extracted array |
-| wake_bias | wake | at most 1 % | 0.360 % | ss_cold | 0.319 at tt, 0.331 at ff_hot | extracted array |
-| wake_code | wake | at most 1 LSB | 1 LSB | ss_cold | 0 at tt and ff_hot | extracted array |
+| wake_bias | wake | at most 1 % | 0.362 % | ss_cold | 0.317 at tt, 0.336 at ff_hot | extracted array |
+| wake_code | wake | at most 1 LSB | 1 LSB | tt | 0 at ss_cold and ff_hot | extracted array |
 | active_power | column | at most 6 uW | 3.72 uW | tt | | extracted array |
 | reset_loop_pm | reset_loop | at least 45 deg | 91.3 deg | tt | 94.0 at ss_cold, 93.6 at ff_hot | extracted array |
 | az_loop_pm | az_loop | at least 45 deg | 90.5 deg | ss_cold | 90.7 at tt, 91.0 at ff_hot | extracted array |
@@ -70,8 +70,10 @@ kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 | seq_hold_fast | seq_flow | at least 0 ns | 0.091 ns | fast Liberty, 5 % derate | | routed block |
 
 FPN is within the plan's 0.2 % FS at every corner, and on seeds 7 and 8 too (doc/fpn_seeds.md,
-`make fpn-seeds`, every one of the 270 samples run). wake_code sits at its limit at ss_cold (the
-first row reads 239 against 238 for a settled row). pix_array.toml also passes DRC (the kit's
+`make fpn-seeds`, every one of the 270 samples run). wake_code reads its limit of 1 at tt, where
+the first row reads 213 against 212 for a settled row although the two crossings, 212.925 and
+212.928 us, lie 0.003 LSB apart on either side of a code edge; the continuous first_row_err_lsb is
+0.003, 0.155 and 0.010 LSB at tt, ss_cold and ff_hot. pix_array.toml also passes DRC (the kit's
 KLayout deck, zero errors), LVS (netgen, a match) and extraction, and its planted layout slip fails
 LVS as it must. pix_array.toml ends SIGNOFF PASS. salpix.toml meets all 18 locked rows, az_loop_pm
 included, and catches three of its four planted faults; the fourth stands in signoff/pending as a
@@ -87,9 +89,9 @@ corner), with the ramp slope and the sink current that the same bench measures o
 
 | corner | 4.64 pA | 8.69 | 16.3 | 30.4 | 56.9 | 106.6 | 199.5 | 373 pA | slope (V/s) | sink (nA) | power |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 212 | 185 | 150 | 111 | 75 | 46 | 27 | 15 | 2334 | 10.56 | 3.72 uW |
+| tt | 212 | 185 | 150 | 111 | 74 | 46 | 27 | 15 | 2334 | 10.56 | 3.72 uW |
 | ss_cold | 239 | 208 | 168 | 124 | 83 | 51 | 29 | 16 | 2083 | 10.36 | 3.33 uW |
-| ff_hot | 185 | 161 | 131 | 98 | 66 | 41 | 24 | 13 | 2645 | 10.79 | 4.14 uW |
+| ff_hot | 186 | 161 | 131 | 98 | 66 | 41 | 24 | 13 | 2645 | 10.79 | 4.14 uW |
 
 The sink current stays within 2.2 % of its tt value, so the slope moves mainly with the MIM
 capacitor's own corner. pwm's 10 to 90 % edge in row 1 is 0.20 ns at tt, 0.32 ns at ss_cold and
@@ -130,13 +132,15 @@ Minutes of each configuration in the same clean-clone run on 8 cores:
 | configuration | minutes |
 |---|---|
 | signoff/pix_array.toml | 1 |
-| signoff/salpix.toml | 19, of which 10 for the faults check |
-| whole `.ci/run` | 21 |
+| signoff/salpix.toml | 15, of which 7 for the faults check |
+| whole `.ci/run` | 17 |
 
 doc/datasheet.md describes the macro for its users. signoff/pending lists what is still unmet and
 what is not built yet: the extracted sense-node capacitance, the sink's saturation at 0.1 V, the
 density rules that the sequencer block leaves to the chip's fill, the four leaves and the macro
-still to be drawn, and the idle pixel's clamp.
+still to be drawn, the idle pixel's clamp, the streak that overexposed rows leave in their column,
+the vbn branch's current against its budget, the sense nodes' coupling to their neighbours, and
+the fourfold ramp sink that no locked row catches.
 
 ## Layout
 
@@ -190,7 +194,7 @@ one is missing. The model needs numpy and scipy, and the plots matplotlib.
 
 - Every test: build the netlists, the layout and the co-simulated sequencer from source, measure
   the two kit rules on the GDS, run our own unit tests, then `signoff run` on each configuration in
-  signoff/ (21 minutes on 8 cores in the last clean-clone run, under a folder whose name holds
+  signoff/ (17 minutes on 8 cores in the last clean-clone run, under a folder whose name holds
   capitals and with an empty HOME; the column bench, the model bench and the faults check are the
   longest parts):
 

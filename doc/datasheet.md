@@ -234,7 +234,7 @@ In the CI run salpix_seq passes its self-checking testbench against a reference 
 from the row timing (row seq_bench, 0 failures in 431963 checks) and its reset test in Icarus (row
 seq_reset, no unknown output after reset). The stock OpenROAD flow routes it on ihp-sg13g2 at 1 MHz, and flow/run_flow.py times
 the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 %
-derate (seq_flow testbench of the CI run, 4.9 minutes of flow):
+derate (seq_flow testbench of the CI run, 2.0 minutes of flow):
 
 | figure | value | limit |
 |---|---|---|
