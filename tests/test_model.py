@@ -586,23 +586,59 @@ def test_parked_col_out_follows_a_renamed_node_and_fails_without_the_switch():
         model_bench.parked_col_out(CELLS.replace("XMaz1 x az mid", "XMaz1 x pd_n mid"))
 
 
-def test_final_voltages_of_the_settling_run():
-    voltages = model_bench.final_voltages(CASES / "settle.raw")
+# An ASCII rawfile as ngspice writes one: a divider's mid node and its top, and the source's
+# current, over the last three points of a transient. The known answer is the last point.
+SETTLE_RAW = """Title: * raw case
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(mid)\tvoltage
+\t2\tv(top)\tvoltage
+\t3\ti(v1)\tcurrent
+Values:
+ 0\t1.970000000000000e-06
+\t7.999999242105779e-01
+\t1.200000000000000e+00
+\t-4.000000757894222e-04
+
+ 1\t1.990000000000000e-06
+\t8.000000663157445e-01
+\t1.200000000000000e+00
+\t-3.999999336842556e-04
+
+ 2\t2.000000000000000e-06
+\t7.999999492879601e-01
+\t1.200000000000000e+00
+\t-4.000000507120400e-04
+
+
+"""
+
+
+def settle_raw(folder, text=SETTLE_RAW):
+    path = folder / "settle.raw"
+    path.write_text(text)
+    return path
+
+
+def test_final_voltages_of_the_settling_run(tmp_path):
+    voltages = model_bench.final_voltages(settle_raw(tmp_path))
     assert voltages == {"mid": pytest.approx(0.7999999492879601, abs=1e-15), "top": pytest.approx(1.2)}
 
 
 def test_final_voltages_leave_out_internal_nodes(tmp_path):
-    text = (CASES / "settle.raw").read_text()
-    (tmp_path / "internal.raw").write_text(text.replace("v(top)", "n.xm1.nsg13_lv_nmos#gp"))
-    assert set(model_bench.final_voltages(tmp_path / "internal.raw")) == {"mid"}
+    path = settle_raw(tmp_path, SETTLE_RAW.replace("v(top)", "n.xm1.nsg13_lv_nmos#gp"))
+    assert set(model_bench.final_voltages(path)) == {"mid"}
 
 
 @pytest.mark.parametrize("garble", [lambda text: text[:text.rindex("\t")], lambda text: text.replace("No. Points: 3", "No. Points: 4"),
                                     lambda text: text.replace("Values:", "Data:"), lambda text: text.replace("7.999999492879601e-01", "7.99.9e-01")])
 def test_final_voltages_fail_on_a_garbled_or_missing_file(tmp_path, garble):
-    (tmp_path / "garbled.raw").write_text(garble((CASES / "settle.raw").read_text()))
     with pytest.raises(model_bench.BenchError):
-        model_bench.final_voltages(tmp_path / "garbled.raw")
+        model_bench.final_voltages(settle_raw(tmp_path, garble(SETTLE_RAW)))
     with pytest.raises(model_bench.BenchError):
         model_bench.final_voltages(tmp_path / "none.raw")
 
