@@ -2,10 +2,15 @@
 
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import column_model
+
+# the netlists are read and flattened as the loop benches read them
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post"))
+import reset_loop  # noqa: E402
 
 NMOS, PMOS, CMIM = "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -65,32 +70,6 @@ class Device:
         return self.nodes[index].lower()
 
 
-def subcircuits(text):
-    """Each .subckt of text as (ports, element lines), with continuation lines joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped)
-    cells, current = {}, None
-    for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 2:
-                raise DrawnError(f"a .subckt line without a name: {line!r}")
-            current = words[1].lower()
-            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            cells[current] = (ports, [])
-        elif head.startswith(".ends"):
-            current = None
-        elif current and head.startswith("x"):
-            cells[current][1].append(line)
-    return cells
-
-
 def device(line):
     words = line.split()
     positional = [word for word in words if "=" not in word]
@@ -100,25 +79,13 @@ def device(line):
     return Device(positional[0], tuple(positional[1:-1]), positional[-1].lower(), params)
 
 
-def flat_devices(cells, cell, prefix="", mapping=None):
-    """The kit devices under cell, through its own subcircuits, with the nodes named as in cell."""
+def flat_devices(cells, cell):
+    """The kit devices under cell, through its own subcircuits, with the nodes named as in cell
+    (cells as reset_loop.subcircuits reads them; its flattening names the inner nodes)."""
     if cell not in cells:
         raise DrawnError(f"the netlist has no subcircuit {cell}")
-    ports, lines = cells[cell]
-    mapping = mapping or {port: port for port in ports}
-    rename = lambda node: mapping.get(node.lower(), prefix + node.lower())
-    found = []
-    for line in lines:
-        item = device(line)
-        nodes = tuple(rename(node) for node in item.nodes)
-        if item.kind in cells:
-            inner = cells[item.kind][0]
-            if len(inner) != len(nodes):
-                raise DrawnError(f"{item.name} gives {len(nodes)} nodes to {item.kind}, which has {len(inner)} ports")
-            found += flat_devices(cells, item.kind, f"{prefix}{item.name.lower()}.", dict(zip(inner, nodes)))
-        else:
-            found.append(Device(prefix + item.name, nodes, item.kind, item.params))
-    return found
+    _, body = cells[cell]
+    return [device(line) for line in reset_loop.expand(cells, body, lambda node: node, "")]
 
 
 def port(cells, cell, name):
@@ -189,7 +156,7 @@ def auto_zero_switch(cells):
 def sizes(text, cmim):
     """The model's drawn sizes from a netlist that holds pix_array, col_bias, ramp_gen and col_out,
     pix_array extracted or with its pixel subcircuit; cmim gives a cap_cmim's capacitance from its sides."""
-    cells = subcircuits(text)
+    cells = reset_loop.subcircuits(text)
     c_ramp, reset, comparator = pixel_sizes(cells)
 
     bias = flat_devices(cells, "col_bias")
@@ -212,7 +179,7 @@ def sizes(text, cmim):
 
 def source_units(text, unit="xmdiode1"):
     """M_pol's m W / L over that of col_bias's device unit, the diode device whose gm the static runs read."""
-    cells = subcircuits(text)
+    cells = reset_loop.subcircuits(text)
     sources = mos(flat_devices(cells, "pix_array"), PMOS, gate=port(cells, "pix_array", "vbp"), diffusion=port(cells, "pix_array", "col"))
     if not sources:
         raise DrawnError("pix_array has no pMOS source gated by vbp on col")

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import column  # noqa: E402
 import column_model  # noqa: E402
 import drawn  # noqa: E402
+import reset_loop  # noqa: E402
 import waveform  # noqa: E402
 
 LEVELS = [4.64e-12, 8.69e-12, 16.3e-12, 30.4e-12, 56.9e-12, 106.6e-12, 199.5e-12, 373e-12]
@@ -206,7 +207,7 @@ def parked_col_out(netlist_text):
     In power-down with az low these two nodes float on femtoamps of leakage, and no analysis
     converged with them. At 1 pA per volt they keep a DC level, while at 100 kHz x's own
     capacitance is about 3 Mohm, so the AC figures do not move."""
-    cells = drawn.subcircuits(netlist_text)
+    cells = reset_loop.subcircuits(netlist_text)
     _, x, far = drawn.auto_zero_switch(cells)
     ground = drawn.port(cells, "col_out", "vssa")
     match = re.search(r"(?ims)^\.subckt\s+col_out\s.*?^\.ends\b[^\n]*", netlist_text)
