@@ -39,9 +39,11 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 
 * SN LEAKAGE
 * Xleak is the schematic pixel of build/netlist/pixel.spice, also when the array is extracted.
-* It is held as during the count: row on, reset off, drain pulled low. Its SN source is stepped
-* in DC after the transient, because a moving source would pass C dV/dt, far above the leakage.
-Xleak 0 lramp 0 lsel lsn 0 pixel
+* It is held as during the count: row on, reset off, drain pulled low, its idle clamp open. Its SN
+* source is stepped in DC after the transient, because a moving source would pass C dV/dt, far
+* above the leakage.
+Xleak 0 lramp 0 lsel lsn 0 lvdda pixel
+Vlvdda lvdda 0 {vdd}
 Vlsel lsel 0 {vddd}
 Vlsn lsn 0 0.55
 Vlramp lramp 0 0.3
@@ -60,7 +62,12 @@ Vlramp lramp 0 0.3
 * step instead of 10 and solves with KLU instead of Sparse 1.3; neither is a tolerance, and with
 * both every sample of CI's seed and of seeds 7 and 8 ran at tt, ss_cold and ff_hot (make
 * fpn-seeds). The iteration limit alone left the five stalls.
-.option abstol=1e-13 rshunt=1e16 itl4=200 klu
+* With the idle clamps, three of CI's 30 samples at ss_cold stalled so again: the node between each
+* idle pixel's two pull-down nMOS floats on attoamps at 0 C, and a 1 TOhm park on it in a scratch
+* copy let a stalled sample run. The transient integrates with the first-order rule (maxord=1),
+* which ran each of the three; an integration order is no tolerance, and the crossing moved by
+* 0.009 us against the second-order rule on the sample that both ran.
+.option abstol=1e-13 rshunt=1e16 itl4=200 klu maxord=1
 .tran 0.1u 268u
 .save v(pwm) v(sn7) i(vlsn)
 .meas tran t_pwm when v(pwm)='vdd/2' rise=1 td='t0+10.2u'

@@ -38,8 +38,10 @@ XBpwm pwm_d pwm vddd 0 sg13g2_buf_1
 * nodes float on femtoamps. The trapezoidal rule runs through it at 1.08 V, and at 1.32 V the
 * supply branches also need 0.1 pA of abstol, as in the co-simulated decks. With col_out's
 * Schmitt trigger the trapezoidal rule stops on pwm's snap at ff, 70 C and a 1.08 V vddd; a
-* 1e16 ohm shunt on every node, 0.1 fA per volt, carries it through.
-.option method=trap abstol=1e-13 rshunt=1e16
+* 1e16 ohm shunt on every node, 0.1 fA per volt, carried it through until the idle clamps came;
+* since then it stalls there again on pwm's snap, and as in the fpn bench the transient allows 200
+* Newton iterations a step and solves with KLU, neither of them a tolerance.
+.option method=trap abstol=1e-13 rshunt=1e16 itl4=200 klu
 * Power-down is held 1.06 ms, because col_out's input x floats behind its coupling capacitor and
 * takes most of a millisecond to settle at ff_hot.
 * x floats on femtoamps while az is low, and the operating point can stall with col_out's first

@@ -101,8 +101,10 @@ Cref15 ibias15 0 1p
 .ic v(xcol0.xout.x)=0.2 v(xcol0.xout.y)={vdd} v(pwm0)=0 v(xcol0.xout.mid)={vddd} v(xcol0.xout.y2)=0 v(xcol0.xout.pwm_n)={vdd}
 .ic v(xcol7.xout.x)=0.2 v(xcol7.xout.y)={vdd} v(pwm7)=0 v(xcol7.xout.mid)={vddd} v(xcol7.xout.y2)=0 v(xcol7.xout.pwm_n)={vdd}
 .ic v(xcol15.xout.x)=0.2 v(xcol15.xout.y)={vdd} v(pwm15)=0 v(xcol15.xout.mid)={vddd} v(xcol15.xout.y2)=0 v(xcol15.xout.pwm_n)={vdd}
-* As in the fpn bench, currents converge to 0.1 pA and every node is shunted by 1e16 ohm.
-.option abstol=1e-13 rshunt=1e16
+* As in the fpn bench, currents converge to 0.1 pA, every node is shunted by 1e16 ohm, and the
+* transient allows 200 Newton iterations a step and solves with KLU: at ff_hot the run stopped with
+* 'timestep too small' as pwm flipped at the crossing without them.
+.option abstol=1e-13 rshunt=1e16 itl4=200 klu
 .tran 0.1u 125u
 .save v(pwm0) v(pwm7) v(pwm15)
 

@@ -16,15 +16,13 @@ Xseq vddd clk rst_n pd_req pwm_d pd_n wake rst0 rst1 rst2 rst3 rst4 rst5 rst6 rs
 + seq_io
 
 * LIGHT
-* Rows 0 and 2 at the darkest level, where a bias error costs the most codes. Their neighbours,
-* pixels 1 and 3, are overlit so that they sit on their junction clamp in every row. Each sense
-* node couples to its neighbours through 63 aF in the drawn array, and a neighbour that floats and
-* falls through the count (pixel 1 at 41 pA after its own row) moved row 2's crossing 0.7 us
-* against row 0's at ss_cold.
+* Rows 0 and 2 at the darkest level, where a bias error costs the most codes, and every other
+* pixel at mid light. The idle clamps hold every idle sense node at vdda, so row 2's neighbour,
+* read one row before, is held like row 0's.
 Iph0 sn0 0 4.64p
-Iph1 sn1 0 6n
+Iph1 sn1 0 41p
 Iph2 sn2 0 4.64p
-Iph3 sn3 0 6n
+Iph3 sn3 0 41p
 Iph4 sn4 0 41p
 Iph5 sn5 0 41p
 Iph6 sn6 0 41p

@@ -4,22 +4,22 @@
 + sn15 sn14 sn13 sn12 sn11 sn10 sn9 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
 
 * PIXELS
-Xpix0 col ramp rst0 sel0 sn0 vssa pixel
-Xpix1 col ramp rst1 sel1 sn1 vssa pixel
-Xpix2 col ramp rst2 sel2 sn2 vssa pixel
-Xpix3 col ramp rst3 sel3 sn3 vssa pixel
-Xpix4 col ramp rst4 sel4 sn4 vssa pixel
-Xpix5 col ramp rst5 sel5 sn5 vssa pixel
-Xpix6 col ramp rst6 sel6 sn6 vssa pixel
-Xpix7 col ramp rst7 sel7 sn7 vssa pixel
-Xpix8 col ramp rst8 sel8 sn8 vssa pixel
-Xpix9 col ramp rst9 sel9 sn9 vssa pixel
-Xpix10 col ramp rst10 sel10 sn10 vssa pixel
-Xpix11 col ramp rst11 sel11 sn11 vssa pixel
-Xpix12 col ramp rst12 sel12 sn12 vssa pixel
-Xpix13 col ramp rst13 sel13 sn13 vssa pixel
-Xpix14 col ramp rst14 sel14 sn14 vssa pixel
-Xpix15 col ramp rst15 sel15 sn15 vssa pixel
+Xpix0 col ramp rst0 sel0 sn0 vssa vdda pixel
+Xpix1 col ramp rst1 sel1 sn1 vssa vdda pixel
+Xpix2 col ramp rst2 sel2 sn2 vssa vdda pixel
+Xpix3 col ramp rst3 sel3 sn3 vssa vdda pixel
+Xpix4 col ramp rst4 sel4 sn4 vssa vdda pixel
+Xpix5 col ramp rst5 sel5 sn5 vssa vdda pixel
+Xpix6 col ramp rst6 sel6 sn6 vssa vdda pixel
+Xpix7 col ramp rst7 sel7 sn7 vssa vdda pixel
+Xpix8 col ramp rst8 sel8 sn8 vssa vdda pixel
+Xpix9 col ramp rst9 sel9 sn9 vssa vdda pixel
+Xpix10 col ramp rst10 sel10 sn10 vssa vdda pixel
+Xpix11 col ramp rst11 sel11 sn11 vssa vdda pixel
+Xpix12 col ramp rst12 sel12 sn12 vssa vdda pixel
+Xpix13 col ramp rst13 sel13 sn13 vssa vdda pixel
+Xpix14 col ramp rst14 sel14 sn14 vssa vdda pixel
+Xpix15 col ramp rst15 sel15 sn15 vssa vdda pixel
 
 * END DUMMIES
 * C_ramp of each dummy pixel, its lower plate on vssa

@@ -14,6 +14,7 @@ C {ipin.sym} 0 -400 0 0 {name=p3 lab=rst}
 C {ipin.sym} 0 -370 0 0 {name=p4 lab=sel}
 C {iopin.sym} 0 -340 0 0 {name=p5 lab=sn}
 C {iopin.sym} 0 -310 0 0 {name=p6 lab=vssa}
+C {iopin.sym} 0 -280 0 0 {name=p7 lab=vdda}
 C {sym/lv_nmos.sym} 400 -420 0 0 {name=Msel w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -450 0 1 {name=l1 lab=col}
 C {lab_pin.sym} 380 -420 0 0 {name=l2 lab=sel}
@@ -45,10 +46,38 @@ C {sym/lv_pmos.sym} 1000 -420 0 0 {name=Mhold w=0.15u l=0.13u ng=1 m=1 as=0.051p
 C {lab_pin.sym} 1020 -390 0 1 {name=l17 lab=mid}
 C {lab_pin.sym} 980 -420 0 0 {name=l18 lab=rst}
 C {lab_pin.sym} 1020 -450 0 1 {name=l19 lab=sel}
-C {lab_pin.sym} 1020 -420 0 1 {name=l20 lab=sel}
+C {lab_pin.sym} 1020 -420 0 1 {name=l20 lab=vdda}
 T {minimum: holds mid at sel during the count,
-so Mrst1 sits at Vgs = -V_SN and SN leaks no subthreshold current} 1050 -440 0 0 0.2 0.2 {}
+so Mrst1 sits at Vgs = -V_SN and SN leaks no subthreshold current;
+its well is the idle clamp's, on vdda} 1050 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=Cramp model=cap_cmim w=2.53u l=2.53u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 1 {name=l21 lab=ramp}
 C {lab_pin.sym} 400 -70 0 1 {name=l22 lab=sn}
 T {10 fF, k = 10 / 23} 430 -110 0 0 0.2 0.2 {}
+C {sym/lv_pmos.sym} 1300 -240 0 0 {name=Mclamp w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -270 0 1 {name=l23 lab=idle}
+C {lab_pin.sym} 1280 -240 0 0 {name=l24 lab=sel}
+C {lab_pin.sym} 1320 -210 0 1 {name=l25 lab=sn}
+C {lab_pin.sym} 1320 -240 0 1 {name=l26 lab=vdda}
+T {idle clamp, minimum: ties SN to vdda while sel is low, so an idle
+SN never floats; in the count idle is at vssa and the gate at sel sits
+above SN, so it is off with Vgs reversed and leaks no subthreshold current} 1350 -260 0 0 0.2 0.2 {}
+C {sym/lv_pmos.sym} 1300 -420 0 0 {name=Midle_p w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -450 0 1 {name=l27 lab=vdda}
+C {lab_pin.sym} 1280 -420 0 0 {name=l28 lab=sel}
+C {lab_pin.sym} 1320 -390 0 1 {name=l29 lab=idle}
+C {lab_pin.sym} 1320 -420 0 1 {name=l30 lab=vdda}
+C {sym/lv_nmos.sym} 1300 -100 0 0 {name=Midle_n1 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 1 {name=l31 lab=idle}
+C {lab_pin.sym} 1280 -100 0 0 {name=l32 lab=sel}
+C {lab_pin.sym} 1320 -70 0 1 {name=l33 lab=idle_s}
+C {lab_pin.sym} 1320 -100 0 1 {name=l34 lab=vssa}
+C {sym/lv_nmos.sym} 1300 20 0 0 {name=Midle_n2 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -10 0 1 {name=l35 lab=idle_s}
+C {lab_pin.sym} 1280 20 0 0 {name=l36 lab=sel}
+C {lab_pin.sym} 1320 50 0 1 {name=l37 lab=vssa}
+C {lab_pin.sym} 1320 20 0 1 {name=l38 lab=vssa}
+T {inverter on vdda, idle = not sel, minimum devices; the nMOS pair
+wins over the pMOS weakly on when vddd is below vdda, and is stacked
+because it holds vdda off in every idle row and in power-down:
+0.09 nA at ff_hot against 0.29 nA for one device (a longer one leaks more)} 1350 -440 0 0 0.2 0.2 {}

@@ -191,9 +191,10 @@ what was done about it, and the test or run that covers it now or the work that 
      - An idle pixel's sense node floats, so its photocurrent drives it below ground and leaves
        through a forward-biased junction into the substrate.
      - Serious
-     - None in this release: the clamp and its bench come with the drawn macro. It stands in
-       signoff/pending as idle_clamp.
-     - Nothing yet.
+     - An idle clamp in every pixel holds the sense node at vdda while sel is low, so the
+       photocurrent leaves through its channel (see V8). The bench that prints the junction's
+       share comes with the drawn macro; it stands in signoff/pending as idle_clamp_bench.
+     - The wake_powerup and scene benches (V8, V7); the junction's share is not measured yet.
    * - E3
      - The drawn rst line coupled 0.122 fF to SN, so the injection was 7.78, 6.78 and 9.73 mV at
        tt, ss_cold and ff_hot against the plan's 5 mV, and it followed vddd.
@@ -306,10 +307,10 @@ what was done about it, and the test or run that covers it now or the work that 
        through 63 aF in the drawn array, and in row 2 pixel 1, reset one row before, falls through
        the count while in row 0 it sits on its clamp. The ramp is held in reset for the first
        10 us of row 0, so vbn's error at 5 us never reaches the slope, and a later start of row 0
-       did not move the figure. The wake bench overlights pixels 1 and 3, so both compared pixels
-       have neighbours on their clamp, and prints first_row_err_lsb, the crossing difference in
-       LSB from pwm's edges against each row's count start. The coupling stands in
-       signoff/pending (sn_neighbour_coupling).
+       did not move the figure. The wake bench prints first_row_err_lsb, the crossing difference
+       in LSB from pwm's edges against each row's count start. Since the idle clamp of V8 holds
+       every idle sense node at vdda, no neighbour moves through the count, and the bench lights
+       pixels 1 and 3 at mid light like the rest.
      - The wake rows and first_row_err_lsb in the clean-clone CI run (README) and the first_row
        row of ``make crossings`` (doc/crossings.md), at most 0.5 LSB everywhere. A 17-row scratch
        run at ss_cold with the neighbours at 41 pA put row 0 after wake-up 0.13 us from the next
@@ -359,10 +360,15 @@ what was done about it, and the test or run that covers it now or the work that 
        three rows at mid light, because overexposed idle pixels load the ramp with their whole
        C_ramp.
      - Serious
-     - No fix in this release: the idle clamp of the drawn macro is designed to it. The scene
-       bench runs the case on two columns driven by one sequencer and prints the shift as
-       streak_pct_fs, with the ramp's slope in row 3 for each history. The plan's 0.1 % FS stands
-       in signoff/pending (scene_streak).
-     - The scene bench (``signoff sim signoff/salpix.toml scene``, outside CI): 0.406, 0.577 and
-       0.270 % FS at tt, ss_cold and ff_hot, the slope 0.41, 0.47 and 0.23 % lower after the bright
-       rows.
+     - The idle clamp of V8 holds every idle sense node at vdda, so each loads the ramp with its
+       whole C_ramp whatever its light. The scene bench runs the case on two columns driven by one
+       sequencer and prints the shift as streak_pct_fs, with the ramp's slope in row 3 for each
+       history.
+     - The scene bench (``signoff sim signoff/salpix.toml scene``, outside CI): below 1e-5 % FS at
+       tt, ss_cold and ff_hot with the clamp, against 0.406, 0.577 and 0.270 % FS before it.
+   * - V8
+     - After power-up the first row read 4 codes early at ss_cold: floating idle sense nodes
+       loaded the ramp less than clamped ones.
+     - Serious
+     - An idle clamp holds every idle sense node at vdda.
+     - wake_code_powerup (wake_powerup bench, CI).

@@ -65,6 +65,8 @@ set nmos_sel [generate g3 sg13g2::sg13_lv_nmos g3 w 2 l 0.13 nf 1 {*}$device_opt
 set nmos_cmp [generate g4 sg13g2::sg13_lv_nmos g4 w $cmp_w l $cmp_l nf 1 {*}$device_options]
 set pmos_pol [generate g5 sg13g2::sg13_lv_pmos g5 w 5 l 8 nf 1 {*}$device_options]
 set cap_ramp [generate g6 sg13g2::cap_cmim g6 w 2.53 l 2.53 doports 0]
+set pmos_pair [generate g8 sg13g2::sg13_lv_pmos g8 w 0.15 l 0.13 nf 2 {*}$device_options]
+set nmos_pair [generate g9 sg13g2::sg13_lv_nmos g9 w 0.15 l 0.13 nf 2 topc 0 {*}$device_options]
 
 # PIXEL CORE
 # Devices, photodiode and local wiring, shared by the pixel and the dummy pixel.
@@ -79,10 +81,8 @@ place $nmos_cmp Mcmp 3.6 5.595
 # photodiode: Mrst1's source diffusion grown to 11.2 um2 and 13.4 um; its top stays 0.07 um below the rst poly
 rect ndiff 5.87 0.025 9.27 3.315
 
-# Mhold's well with its tap on sel
+# Mhold's well, joined to the idle clamp's well below and tapped on vdda there
 rect nwell 1.66 2.705 3.745 3.625
-rect nsd 1.9 2.965 2.3 3.365
-pad nsc 2.1 3.165 0.16
 
 # substrate tie below M_cmp, 0.35 um from its gate for pSD.j
 set tie_y [expr {5.5 - $cmp_w / 2.0 - 0.6}]
@@ -101,7 +101,7 @@ rect metal3 0 3.6 3.9 3.8
 rect metal1 2.87 3.455 3.13 3.9
 rect metal1 4.47 3.455 4.73 3.9
 
-# sel: tap, Mhold's source, riser to Msel's gate
+# sel: Mhold's source, riser to Msel's gate
 rect metal1 1.45 3.085 2.795 3.245
 pad metal1 1.6 3.165 0.3
 stack 1.6 3.165 1 3
@@ -185,11 +185,43 @@ rect metal2 1.865 6.2 2.165 6.8
 pad via2 2.015 6.5 0.3
 rect metal3 0.15 6.4 2.165 6.6
 
+# IDLE CLAMP
+# Each pair is one diffusion with two gates in series, the gates joined in poly as an inverter's:
+# pMOS vdda | Midle_p | idle | Mclamp | SN over nMOS idle | Midle_n1 | idle_s | Midle_n2 | vssa
+# (left to right, vssa on the left below). SN reaches the photodiode's left edge in metal1.
+place $pmos_pair Mclamp 2.75 1.75
+place $nmos_pair Midle_n 2.75 0.55
+rect poly 2.4 0.805 2.53 1.36
+rect poly 2.97 0.805 3.1 1.36
+rect nwell 1.16 1.05 3.78 2.71
+# vdda: the well's tap and Midle_p's source; the pixel drops it from the vdda bus
+rect nsd 1.4 1.3 1.8 1.7
+pad nsc 1.6 1.5 0.16
+pad metal1 1.6 1.5 0.3
+rect metal1 1.75 1.45 2.31 1.61
+# sel: the riser down to the two gate contacts on top
+rect metal2 1.42 2.05 1.62 3.1
+pad via1 1.57 2.2 0.3
+rect metal1 1.42 1.905 3.165 2.065
+# idle: Midle_p and Mclamp's shared diffusion down to Midle_n1
+rect metal1 2.62 1.1 2.88 1.695
+rect metal1 2.62 1.1 3.45 1.26
+rect metal1 3.29 0.47 3.45 1.26
+# idle_s: Midle_n1 and Midle_n2's shared diffusion, its pad grown to the metal1 area rule
+rect metal1 2.62 0.27 2.88 0.63
+# vssa: Midle_n2's source to the bus
+rect metal1 0.85 0.47 2.31 0.63
+pad via1 1.0 0.55 0.3
+# SN: Mclamp's drain to a contact on the photodiode
+rect metal1 3.19 1.535 6.2 1.695
+pad ndc 6.05 1.615 0.16
+
 # PIXEL
 load pixel
 place pixel_core core 0 0
 place $cap_ramp Cramp 4.465 6.265
 pad via2 0.34 6.5 0.3
+stack 1.6 1.5 1 4
 
 # DUMMY PIXEL
 # Every net of the core is tied to vssa, so each device is a shorted dummy. Its C_ramp joins the
@@ -198,11 +230,15 @@ load pixel_dummy
 place pixel_core core 0 0
 place $cap_ramp Cramp 4.465 6.265
 pad via2 1.0 6.5 0.3
+rect metal1 0.85 1.35 1.6 1.65
+pad via1 1.0 1.5 0.3
+rect metal1 2.31 0.47 3.45 0.63
+rect metal1 1.45 2.35 1.72 2.61
 rect metal2 0.85 3.2 1.52 4.2
 pad via2 1.0 3.7 0.3
 rect metal2 1.0 5.4 2.95 5.6
 rect metal1 1.45 2.45 3.365 2.61
-rect metal1 1.45 2.45 1.61 3.2
+rect metal1 1.45 2.35 1.61 3.2
 rect metal3 9.6 5.2 9.9 6.64
 
 # ARRAY
@@ -237,6 +273,10 @@ rect metal2 4.85 [expr {$pol_bottom + 0.2}] 5.15 [expr {[lindex $pol_y 0] + 2.95
 # buses
 rect metal2 0.15 [expr {[lindex $pol_y end] - 0.15}] 0.53 [expr {$rows * $pitch + $pitch}]
 rect metal2 0.8 0 1.18 $top
+# vdda for the idle clamps: a metal4 bus down the array and a strap over the column source to its tap
+rect metal4 1.35 -1.9 1.85 [expr {$rows * $pitch + $pitch}]
+rect metal4 1.35 -1.9 9.85 -1.4
+stack 9.6 -1.65 1 4
 rect metal6 3.4 5.2 5.53 [expr {($rows + 1) * $pitch + 7.33}]
 
 # PORTS

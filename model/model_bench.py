@@ -175,7 +175,8 @@ quit
 
 
 def column_set(name, reset, ramped=False):
-    """Leaf cells wired as in salpix_col, pixel PIXEL selected, the idle sense nodes at vssa.
+    """Leaf cells wired as in salpix_col, pixel PIXEL selected, the idle sense nodes at vdda, where
+    their idle clamps hold them.
 
     col_out is held in power-down, its stages cut and their outputs parked, because with az high
     its two matched stages sit at their trip points and the operating point fails. col reaches
@@ -191,7 +192,7 @@ Rref_{name} ref_{name} vref_{name} 1k
 Xbias_{name} vdda 0 ibias_{name} vddd vbp_{name} vbn_{name} col_{name} col_bias
 Xwake_{name} vdda 0 0 vbp_{name} vbn_{name} wake_bias
 Xramp_{name} vdda 0 vbn_{name} vref_{name} {control} 0 ramp_{name} ramp_gen
-Xarray_{name} vdda 0 vbp_{name} col_{name} ramp_{name} {ports(PIXEL, control, '0')} {ports(PIXEL, 'vddd', '0')} {ports(PIXEL, f'sn_{name}', '0')} pix_array
+Xarray_{name} vdda 0 vbp_{name} col_{name} ramp_{name} {ports(PIXEL, control, '0')} {ports(PIXEL, 'vddd', '0')} {ports(PIXEL, f'sn_{name}', 'vdda')} pix_array
 Xout_{name} vdda 0 col_{name} 0 0 0 vbp_{name} pwm_{name} col_out_parked
 XBpwm_{name} pwmd_{name} pwm_{name} vddd 0 sg13g2_buf_1
 """

@@ -13,6 +13,10 @@ discharges SN, and the column trips when SN is back at the trip point:
 
     t_x = k A / (k s + I / C_SN),   k = C_ramp / C_SN = 10 fF / 23 fF (plan)
 
+While its row is idle, each pixel's sense node is held at vdda by an idle clamp, a pMOS pass
+device fed by an inverter of sel, so that every idle pixel loads the ramp with its whole C_ramp
+whatever its light or history, and the first row after power-up starts as any other does.
+
 The column output col_out is auto-zeroed as well. col reaches its first stage through a coupling
 capacitor, and while az is high (the first 8.5 us of the row, with the pixel still in reset) a
 switch ties the stage's input to its output. The stage then trips when col is back at the level it
@@ -100,22 +104,16 @@ capacitor's own corner. pwm's 10 to 90 % edge in row 1 is 0.20 ns at tt, 0.32 ns
 Three benches print figures that no locked row holds, so `signoff run` skips them and they are run
 with `signoff sim` (`make blocks`):
 
-- rows: the nominal crossings of rows 0, 7 and 15 at 41 pA lie 0.004, 0.007 and 0.004 % FS apart at
-  tt, ss_cold and ff_hot with the first auto-zeroed col_out, and 0.013 % FS at ff_hot with the
-  regrown mirror, against the plan's 0.05 % FS.
+- rows: the nominal crossings of rows 0, 7 and 15 at 41 pA lie within 0.0001 % FS of each other at
+  tt, ss_cold and ff_hot, against the plan's 0.05 % FS (`signoff sim` of the rows bench at each
+  corner, this release).
 - col_out: at ff_hot x leaks 0.32 pA into its 500 fF and stays between 0.27 and 0.40 V over the
-  row, the switch settles to 0.005 mV by 8.5 us at ss_cold, and the first stage draws 56 to 62 nA
-  (`signoff sim` of the col_out bench at each corner, with pwm blanked while the ramp is in reset;
-  its leakage operating point had failed at tt before the other copies' az was held high for it).
-- scene: the darkest pixel in row 3 crosses 0.406, 0.577 and 0.270 % FS later at tt, ss_cold and
-  ff_hot after three overexposed rows than after three rows at mid light, against the plan's
-  0.1 % FS, which the idle clamp of the drawn macro is to meet (one `signoff sim` a corner, two
-  columns on one sequencer).
-
-The wake bench holds the first row's crossing against a settled row's to 0.5 LSB beside the locked
-wake_code, with the neighbours of the two compared pixels overlit, because a sense node couples to
-its neighbour's through 63 aF and a neighbour reset one row before moves the crossing by up to
-0.86 us at ss_cold. That coupling stands in signoff/pending.
+  row, the switch settles to 0.003 mV by 8.5 us at ss_cold, and the first stage draws 56 to 62 nA
+  (`signoff sim` of the col_out bench at each corner, this release).
+- scene: the darkest pixel in row 3 crosses at the same time after three overexposed rows as after
+  three rows at mid light, within 1e-5 % FS at tt, ss_cold and ff_hot, against the plan's
+  0.1 % FS, because the idle clamps hold every idle sense node at vdda (one `signoff sim` a corner,
+  two columns on one sequencer).
 
 The model (model/column_model.py) predicts the eight codes from block runs of the same netlists at
 the same corner, and its command bench compares them with one column run. It reads every drawn size
@@ -138,9 +136,8 @@ Minutes of each configuration in the same clean-clone run on 8 cores:
 doc/datasheet.md describes the macro for its users. signoff/pending lists what is still unmet and
 what is not built yet: the extracted sense-node capacitance, the sink's saturation at 0.1 V, the
 density rules that the sequencer block leaves to the chip's fill, the four leaves and the macro
-still to be drawn, the idle pixel's clamp, the streak that overexposed rows leave in their column,
-the vbn branch's current against its budget, the sense nodes' coupling to their neighbours, and
-the fourfold ramp sink that no locked row catches.
+still to be drawn, the idle clamp's own testbench, the vbn branch's current against its budget,
+and the fourfold ramp sink that no locked row catches.
 
 ## Layout
 
@@ -153,7 +150,10 @@ and the ramp strap runs over both dummies, so every active pixel has the same su
 pixel's sense node runs on Metal3 between vssa lines under a Metal4 vssa shield, away from col and
 sel. A vssa line sits between the rst gates and the sense-node riser, and a short wire on the reset
 switch's middle node beside the riser returns part of the reset injection as rst falls. The photodiode is Mrst1's source diffusion with the schematic's area, and the
-pixel's n-well (Mhold, body on sel) sits 2.1 um from it. Every pixel has a substrate tie.
+pixel's n-well, on vdda, holds Mhold and the idle clamp's two pMOS and sits 2.1 um from it. The
+idle clamp's two pMOS and two nMOS are each drawn as one diffusion with two gates in series, their
+gates joined in poly, and vdda reaches every pixel on a Metal4 bus from the tap at the foot. Every
+pixel has a substrate tie.
 layout/kit_rules.py measures two kit rules on the built GDS (LU.b and the spaces beside wide
 metal), and layout/render.py draws the picture above.
 
@@ -161,7 +161,7 @@ metal), and layout/render.py draws the picture above.
 
 | cell | file | ports |
 |---|---|---|
-| pixel | design/pixel.sch | col ramp rst sel sn vssa |
+| pixel | design/pixel.sch | col ramp rst sel sn vssa vdda |
 | pix_array | design/pix_array.spice, layout/pix_array.tcl | vdda vssa vbp col ramp rst15..rst0 sel15..sel0 sn15..sn0 |
 | col_bias | design/col_bias.sch | vdda vssa ibias pd_n vbp vbn col |
 | wake_bias | design/wake_bias.sch | vdda vssa wake vbp vbn |

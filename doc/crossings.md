@@ -16,6 +16,7 @@ cells from their schematics. The netlist column is signoff's own label, which re
 |---|---|---|---|---|---|
 | ss_cold_high | ss | 1.32 V | 1.32 V | 0 C | wcs, wcs, wcs |
 | ff_hot_low | ff | 1.08 V | 1.08 V | 70 C | bcs, bcs, bcs |
+| ss_hot_low | ss | 1.08 V | 1.08 V | 70 C | wcs, wcs, wcs |
 | ff_hot_wcs | ff | 1.32 V | 1.32 V | 70 C | wcs, wcs, wcs |
 | ss_cold_bcs | ss | 1.08 V | 1.08 V | 0 C | bcs, bcs, bcs |
 | ff_hot_vddd_low | ff | 1.32 V | 1.08 V | 70 C | bcs, bcs, bcs |
@@ -27,6 +28,8 @@ cells from their schematics. The netlist column is signoff's own label, which re
 - wake_bias: 5 us after power-down release, the column bias current is within 1% of its settled value
 - wake_code: the first row after wake-up gives a code within 1 LSB of a settled row's at the same light
 - first_row: the first row's crossing after wake-up against a settled row's, from pwm's edges, in LSB: the goal of half an LSB, inside wake_code's 1 LSB
+- wake_code_powerup: the first row after power-up (both supplies from 0 V with no initial condition, power-down released by the sequencer itself) gives a code within 1 LSB of a settled row's at the same light
+- first_row_powerup: the first row's crossing after power-up against a settled row's, from pwm's edges, in LSB: the goal of half an LSB, inside wake_code_powerup's 1 LSB
 - noise: sense-node noise at 70 C: reset noise plus the comparator's .noise referred to the sense node
 - reset_loop_pm: phase margin of the auto-zero loop during reset
 - az_loop_pm: phase margin of col_out's auto-zero loop (the first stage closed on itself through its switch) while az is high
@@ -39,65 +42,85 @@ Each row's verdict and words are signoff's own, from the report.json of the same
 
 | row | limit | verdict | signoff's words |
 |---|---|---|---|
-| pd_current | at most 100 | pass | 6.09069 nA (at most 100) at ff_hot_wcs; 6 values from 0.046191 to 6.0907 |
-| wake_bias | at most 1 | pass | 0.45356 % (at most 1) at ff_hot_low; 6 values from 0.24584 to 0.45356 |
-| wake_code | at most 1 | pass | 1 LSB (at most 1) at ff_hot_wcs; 6 values from 0 to 1 |
-| first_row | at most 0.5 (stretch) | printed | met on the schematic: 0.110029 LSB (at most 0.5) at ff_hot_low; 6 values from 0.0008057 to 0.11003 |
-| noise | at most 1.2 | pass | 0.572205 mV rms (at most 1.2) at ff_hot_low temp=70; 4 values from 0.49801 to 0.5722 |
-| reset_loop_pm | at least 45 | pass | 88.8863 deg (at least 45) at ss_cold_high; 4 values from 88.886 to 94.147 |
-| az_loop_pm | at least 45 | pass | 90.3531 deg (at least 45) at ss_cold_bcs; 4 values from 90.353 to 90.955 |
-| fpn_crossing | none (stretch) | printed | measured on the schematic: 40.1649 % FS (no limit) at ss_cold_high; 4 values from 32.326 to 40.165 |
-| scene_load | none (stretch) | printed | measured on the schematic: 238.02 us (no limit) at ss_cold_high iph_idle=0; 8 values from 186.45 to 238.02 |
+| pd_current | at most 100 | pass | 16.7822 nA (at most 100) at ff_hot_wcs; 7 values from 6.0384 to 16.782 |
+| wake_bias | at most 1 | pass | 0.711179 % (at most 1) at ss_hot_low; 7 values from 0.25692 to 0.71118 |
+| wake_code | at most 1 | pass | 1 LSB (at most 1) at ss_cold_vddd_high; 7 values from 0 to 1 |
+| first_row | at most 0.5 (stretch) | printed | met on the schematic: 0.0873075 LSB (at most 0.5) at ss_hot_low; 7 values from 0.0002663 to 0.087307 |
+| wake_code_powerup | at most 1 | pass | 0 LSB (at most 1) at ss_cold_high; 7 values from 0 to 0 |
+| first_row_powerup | at most 0.5 (stretch) | printed | met on the schematic: 0.0128248 LSB (at most 0.5) at ss_hot_low; 7 values from 0 to 0.012825 |
+| noise | at most 1.2 | pass | 0.567695 mV rms (at most 1.2) at ff_hot_low temp=70; 4 values from 0.49326 to 0.56769 |
+| reset_loop_pm | at least 45 | pass | 88.8607 deg (at least 45) at ss_cold_high; 4 values from 88.861 to 93.994 |
+| az_loop_pm | at least 45 | pass | 90.3521 deg (at least 45) at ss_cold_bcs; 4 values from 90.352 to 90.955 |
+| fpn_crossing | none (stretch) | printed | measured on the schematic: 41.0957 % FS (no limit) at ss_cold_high; 4 values from 33.28 to 41.096 |
+| scene_load | none (stretch) | printed | measured on the schematic: 243.289 us (no limit) at ss_cold_high iph_idle=0; 8 values from 193.04 to 243.29 |
 
 ## Values
 
 | row | limit | where | value | unit | netlist |
 |---|---|---|---|---|---|
-| pd_current | at most 100 | ss_cold_high | 0.1191 | nA | schematic |
-| pd_current | at most 100 | ff_hot_low | 4.569 | nA | schematic |
-| pd_current | at most 100 | ff_hot_wcs | 6.091 | nA | schematic |
-| pd_current | at most 100 | ss_cold_bcs | 0.04626 | nA | schematic |
-| pd_current | at most 100 | ff_hot_vddd_low | 6.08 | nA | schematic |
-| pd_current | at most 100 | ss_cold_vddd_high | 0.04619 | nA | schematic |
-| wake_bias | at most 1 | ss_cold_high | 0.2458 | % | schematic |
-| wake_bias | at most 1 | ff_hot_low | 0.4536 | % | schematic |
-| wake_bias | at most 1 | ff_hot_wcs | 0.3318 | % | schematic |
-| wake_bias | at most 1 | ss_cold_bcs | 0.3621 | % | schematic |
-| wake_bias | at most 1 | ff_hot_vddd_low | 0.336 | % | schematic |
-| wake_bias | at most 1 | ss_cold_vddd_high | 0.3602 | % | schematic |
+| pd_current | at most 100 | ss_cold_high | 6.177 | nA | schematic |
+| pd_current | at most 100 | ff_hot_low | 13.84 | nA | schematic |
+| pd_current | at most 100 | ss_hot_low | 6.24 | nA | schematic |
+| pd_current | at most 100 | ff_hot_wcs | 16.78 | nA | schematic |
+| pd_current | at most 100 | ss_cold_bcs | 6.038 | nA | schematic |
+| pd_current | at most 100 | ff_hot_vddd_low | 16.77 | nA | schematic |
+| pd_current | at most 100 | ss_cold_vddd_high | 6.038 | nA | schematic |
+| wake_bias | at most 1 | ss_cold_high | 0.2569 | % | schematic |
+| wake_bias | at most 1 | ff_hot_low | 0.4518 | % | schematic |
+| wake_bias | at most 1 | ss_hot_low | 0.7112 | % | schematic |
+| wake_bias | at most 1 | ff_hot_wcs | 0.3352 | % | schematic |
+| wake_bias | at most 1 | ss_cold_bcs | 0.3601 | % | schematic |
+| wake_bias | at most 1 | ff_hot_vddd_low | 0.3323 | % | schematic |
+| wake_bias | at most 1 | ss_cold_vddd_high | 0.361 | % | schematic |
 | wake_code | at most 1 | ss_cold_high | 0 | LSB | schematic |
 | wake_code | at most 1 | ff_hot_low | 0 | LSB | schematic |
-| wake_code | at most 1 | ff_hot_wcs | 1 | LSB | schematic |
-| wake_code | at most 1 | ss_cold_bcs | 1 | LSB | schematic |
+| wake_code | at most 1 | ss_hot_low | 0 | LSB | schematic |
+| wake_code | at most 1 | ff_hot_wcs | 0 | LSB | schematic |
+| wake_code | at most 1 | ss_cold_bcs | 0 | LSB | schematic |
 | wake_code | at most 1 | ff_hot_vddd_low | 0 | LSB | schematic |
-| wake_code | at most 1 | ss_cold_vddd_high | 0 | LSB | schematic |
-| first_row | at most 0.5 | ss_cold_high | 0.03185 | LSB | schematic |
-| first_row | at most 0.5 | ff_hot_low | 0.11 | LSB | schematic |
-| first_row | at most 0.5 | ff_hot_wcs | 0.06055 | LSB | schematic |
-| first_row | at most 0.5 | ss_cold_bcs | 0.0008057 | LSB | schematic |
-| first_row | at most 0.5 | ff_hot_vddd_low | 0.02576 | LSB | schematic |
-| first_row | at most 0.5 | ss_cold_vddd_high | 0.09812 | LSB | schematic |
-| noise | at most 1.2 | ss_cold_high temp=70 | 0.5349 | mV rms | schematic |
-| noise | at most 1.2 | ff_hot_low temp=70 | 0.5722 | mV rms | schematic |
-| noise | at most 1.2 | ff_hot_wcs temp=70 | 0.5533 | mV rms | schematic |
-| noise | at most 1.2 | ss_cold_bcs temp=70 | 0.498 | mV rms | schematic |
-| reset_loop_pm | at least 45 | ss_cold_high | 88.89 | deg | schematic |
-| reset_loop_pm | at least 45 | ff_hot_low | 92.93 | deg | schematic |
-| reset_loop_pm | at least 45 | ff_hot_wcs | 93.63 | deg | schematic |
-| reset_loop_pm | at least 45 | ss_cold_bcs | 94.15 | deg | schematic |
+| wake_code | at most 1 | ss_cold_vddd_high | 1 | LSB | schematic |
+| first_row | at most 0.5 | ss_cold_high | 0.005524 | LSB | schematic |
+| first_row | at most 0.5 | ff_hot_low | 0.000408 | LSB | schematic |
+| first_row | at most 0.5 | ss_hot_low | 0.08731 | LSB | schematic |
+| first_row | at most 0.5 | ff_hot_wcs | 0.03001 | LSB | schematic |
+| first_row | at most 0.5 | ss_cold_bcs | 0.0002663 | LSB | schematic |
+| first_row | at most 0.5 | ff_hot_vddd_low | 0.004753 | LSB | schematic |
+| first_row | at most 0.5 | ss_cold_vddd_high | 0.004798 | LSB | schematic |
+| wake_code_powerup | at most 1 | ss_cold_high | 0 | LSB | schematic |
+| wake_code_powerup | at most 1 | ff_hot_low | 0 | LSB | schematic |
+| wake_code_powerup | at most 1 | ss_hot_low | 0 | LSB | schematic |
+| wake_code_powerup | at most 1 | ff_hot_wcs | 0 | LSB | schematic |
+| wake_code_powerup | at most 1 | ss_cold_bcs | 0 | LSB | schematic |
+| wake_code_powerup | at most 1 | ff_hot_vddd_low | 0 | LSB | schematic |
+| wake_code_powerup | at most 1 | ss_cold_vddd_high | 0 | LSB | schematic |
+| first_row_powerup | at most 0.5 | ss_cold_high | 0.006868 | LSB | schematic |
+| first_row_powerup | at most 0.5 | ff_hot_low | 5.07e-06 | LSB | schematic |
+| first_row_powerup | at most 0.5 | ss_hot_low | 0.01282 | LSB | schematic |
+| first_row_powerup | at most 0.5 | ff_hot_wcs | 9.8e-06 | LSB | schematic |
+| first_row_powerup | at most 0.5 | ss_cold_bcs | 0.00603 | LSB | schematic |
+| first_row_powerup | at most 0.5 | ff_hot_vddd_low | 0 | LSB | schematic |
+| first_row_powerup | at most 0.5 | ss_cold_vddd_high | 0.006448 | LSB | schematic |
+| noise | at most 1.2 | ss_cold_high temp=70 | 0.5305 | mV rms | schematic |
+| noise | at most 1.2 | ff_hot_low temp=70 | 0.5677 | mV rms | schematic |
+| noise | at most 1.2 | ff_hot_wcs temp=70 | 0.5495 | mV rms | schematic |
+| noise | at most 1.2 | ss_cold_bcs temp=70 | 0.4933 | mV rms | schematic |
+| reset_loop_pm | at least 45 | ss_cold_high | 88.86 | deg | schematic |
+| reset_loop_pm | at least 45 | ff_hot_low | 93.03 | deg | schematic |
+| reset_loop_pm | at least 45 | ff_hot_wcs | 93.72 | deg | schematic |
+| reset_loop_pm | at least 45 | ss_cold_bcs | 93.99 | deg | schematic |
 | az_loop_pm | at least 45 | ss_cold_high | 90.47 | deg | schematic |
 | az_loop_pm | at least 45 | ff_hot_low | 90.95 | deg | schematic |
-| az_loop_pm | at least 45 | ff_hot_wcs | 90.95 | deg | schematic |
+| az_loop_pm | at least 45 | ff_hot_wcs | 90.96 | deg | schematic |
 | az_loop_pm | at least 45 | ss_cold_bcs | 90.35 | deg | schematic |
-| fpn_crossing | none | ss_cold_high | 40.16 | % FS | schematic |
-| fpn_crossing | none | ff_hot_low | 32.33 | % FS | schematic |
-| fpn_crossing | none | ff_hot_wcs | 39.01 | % FS | schematic |
-| fpn_crossing | none | ss_cold_bcs | 33.45 | % FS | schematic |
-| scene_load | none | ss_cold_high iph_idle=0 | 238 | us | schematic |
-| scene_load | none | ss_cold_high iph_idle=373p | 237.7 | us | schematic |
-| scene_load | none | ff_hot_low iph_idle=0 | 186.4 | us | schematic |
-| scene_load | none | ff_hot_low iph_idle=373p | 186.7 | us | schematic |
-| scene_load | none | ff_hot_wcs iph_idle=0 | 225.5 | us | schematic |
-| scene_load | none | ff_hot_wcs iph_idle=373p | 225.9 | us | schematic |
-| scene_load | none | ss_cold_bcs iph_idle=0 | 197.2 | us | schematic |
-| scene_load | none | ss_cold_bcs iph_idle=373p | 196.9 | us | schematic |
+| fpn_crossing | none | ss_cold_high | 41.1 | % FS | schematic |
+| fpn_crossing | none | ff_hot_low | 33.28 | % FS | schematic |
+| fpn_crossing | none | ff_hot_wcs | 40.33 | % FS | schematic |
+| fpn_crossing | none | ss_cold_bcs | 34.12 | % FS | schematic |
+| scene_load | none | ss_cold_high iph_idle=0 | 243.3 | us | schematic |
+| scene_load | none | ss_cold_high iph_idle=373p | 243.3 | us | schematic |
+| scene_load | none | ff_hot_low iph_idle=0 | 193 | us | schematic |
+| scene_load | none | ff_hot_low iph_idle=373p | 193 | us | schematic |
+| scene_load | none | ff_hot_wcs iph_idle=0 | 235.1 | us | schematic |
+| scene_load | none | ff_hot_wcs iph_idle=373p | 235.1 | us | schematic |
+| scene_load | none | ss_cold_bcs iph_idle=0 | 201 | us | schematic |
+| scene_load | none | ss_cold_bcs iph_idle=373p | 201 | us | schematic |

@@ -14,6 +14,10 @@ photocurrent I discharges SN. The column trips when SN is back at V_T:
 
     t_x = k A / (k s + I / C_SN),   k = C_ramp / C_SN
 
+While its row is idle, each pixel's sense node is held at vdda by an idle clamp, a pMOS pass
+device fed by an inverter of sel, so that every idle pixel loads the ramp with its whole C_ramp
+whatever its light or history, and the first row after power-up starts as any other does.
+
 The output comparator col_out is auto-zeroed too: col reaches its first stage through a coupling
 capacitor, and while az is high the stage's input is tied to its output, so it stores col as it
 stands with the pixel in reset. It then trips when col is back at that level, so neither the
@@ -41,7 +45,7 @@ The analog macro, salpix_col:
 
 | pin | direction | supply | function |
 |---|---|---|---|
-| vdda | supply | | analog supply, 1.08 to 1.32 V |
+| vdda | supply | | analog supply, 1.08 to 1.32 V; the idle clamps hold the idle pixels' sense nodes on it, so it carries their photocurrent |
 | vssa | supply | | analog ground |
 | vddd | supply | | supply of the row drivers and the sequencer, 1.08 to 1.32 V |
 | ibias | input | vdda | reference current, drawn by a 1 uA sink to vssa; opened and parked at vssa in power-down |
@@ -111,16 +115,21 @@ their outputs, so its floating input cannot bias them and pwm stays low.
 
 At release pd_n rises, wake is high for 3 clocks and 2 more clocks pass, so row 0 starts 5 us after
 release. By then the bias is within 1 % of its settled current. The ramp is held in reset for the
-first 10 us of the row, so its slope is set 15 us after release, when vbn has settled, and the first
-row crosses within 0.16 us of a settled row at the darkest level at every corner and at the crossing
-corners. The first row's code can still differ from a settled row's by one code, because a crossing
-that falls next to a clock edge can land on either side of it.
+first 10 us of the row, so its slope is set 15 us after release, when vbn has settled. The idle
+clamps hold every idle sense node at vdda in power-down and from power-up on, so the first row
+starts as any other does. At the darkest level, the first row after a release from power-down
+crosses within 0.06 LSB of row 2 (wake testbench), and the first row after power-up, with both
+supplies rising from 0 V and the sequencer raising pd_n itself, within 0.014 LSB of a column that
+was settled from the start (wake_powerup testbench), at tt, ss_cold and ff_hot in the CI run and at
+most 0.09 and 0.013 LSB at the seven crossing corners of `make crossings`. The first row's code can
+still differ from a settled row's by one code, because a crossing that falls next to a clock edge
+can land on either side of it.
 
-The wake testbench compares row 0 with row 2 at the darkest level, with the neighbouring pixels 1
-and 3 overlit. A neighbour's sense node couples to a pixel's through 63 aF, so a neighbour that was
-reset one row before and falls through the count moves the crossing by up to 0.86 us at ss_cold.
-That is a property of every row after the first, with or without a wake-up, and it is listed under
-the open items.
+The wake testbench starts from an operating point in power-down and compares row 0 with row 2 at
+the darkest level, every other pixel at mid light. The wake_powerup testbench powers a column up
+from 0 V with no initial condition and compares its row 0 with row 0 of a second column whose
+supplies, bias and light are on in the operating point, both on one sequencer and at the same
+light: the darkest pixel in row 0 and every other pixel at mid light.
 
 ![Bias at wake-up](wake.png)
 
@@ -253,7 +262,9 @@ derate (seq_flow testbench of the CI run, 2.0 minutes of flow):
 
 pix_array is drawn by a Magic script as sixteen identical pixels at an 8 um pitch with a dummy
 pixel at each end and M_pol at the foot, 10.2 um by 167.6 um. Each sense node runs on Metal3
-between vssa lines under a Metal4 shield, and every pixel has a substrate tie.
+between vssa lines under a Metal4 shield, and every pixel has a substrate tie. Each pixel's n-well
+is on vdda and holds Mhold and the idle clamp's pMOS pair; vdda reaches it on a Metal4 bus from the
+tap at the foot.
 
 ## Unmet figures and open items
 
@@ -266,12 +277,9 @@ These stand in signoff/pending, each with its reason:
   0.893 of that at 0.3 V (tt, ss_cold, ff_hot, scratch block run).
 - The sequencer's violation count leaves out the kit's global density rules, whose 800 um windows
   the chip's own fill must meet.
-- Each sense node couples to its neighbour's through 63 aF, so a pixel whose neighbour was reset
-  one row before crosses earlier than row 0, whose neighbour has not been reset for a frame:
-  0.86 us at the darkest level at ss_cold. Its size at mid light is not measured.
-- After three overexposed rows the darkest pixel crosses 0.41, 0.58 and 0.27 % FS later at tt,
-  ss_cold and ff_hot than after three rows at mid light, against the plan's 0.1 % FS (scene
-  testbench).
 - The vbn branch draws 0.51 uA against the plan's 0.15 uA.
-- col_bias, wake_bias, ramp_gen and col_out are not drawn, the macro is not assembled and has no
-  LEF, and an idle pixel's sense node still floats below ground.
+- col_bias, wake_bias, ramp_gen and col_out are not drawn, and the macro is not assembled and has
+  no LEF.
+- The idle clamp has no testbench of its own yet that prints the lowest idle sense node and the
+  junction's share of the photocurrent at each corner, with the 6 nA case and the crossed
+  supplies.

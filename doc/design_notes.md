@@ -611,6 +611,8 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Fix: none needed for this column, since 6.07 nA is within the 20 nA stretch. A 128-column array
   would draw some 400 nA this way, so the array's slice puts col_out behind a stacked header (the
   plan for the third release).
+- Later: the idle clamp raised it to 16.8 nA at ff_hot (see the note on the first row after
+  power-up).
 
 ## The first row read late, and not because of the bias
 
@@ -634,6 +636,10 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   their clamp in every row and the figure holds the wake-up alone. It prints first_row_err_lsb,
   the crossing difference in LSB, beside wake_code. The coupling itself stands in signoff/pending
   as sn_neighbour_coupling.
+- Later: the idle clamp (see the note on the first row after power-up) holds every idle sense
+  node at vdda, so a neighbour no longer moves through the count. The wake bench lights pixels 1
+  and 3 at mid light again, and row 0 crossed 0.06 LSB from row 2 at ss_cold (`signoff sim` of the
+  wake bench); sn_neighbour_coupling left signoff/pending.
 
 ## vbn is 0.3 % short 5 us after release at every corner
 
@@ -693,6 +699,8 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   falls by 0.41 % at tt, which accounts for 0.88 of the 1.04 us. Row 3's neighbour, pixel 2, also
   differs between the two cases.
 - Fix: none in this release. The idle clamp of the drawn macro holds every idle sense node alike.
+- Later: the idle clamp came with the repair of the first row after power-up (below), and the
+  streak fell below 1e-5 % FS at every corner.
 
 ## Where the active power goes
 
@@ -722,3 +730,41 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
 - Fix: the post takes the rise within 0.5 us of sel1's, either side, and the first fall after it
   in the row. tests/test_column.py puts az's rise 0.2 us before and after sel1's. The same run's
   waveforms then gave every figure at each corner and under the slip.
+
+## The first row after power-up read up to 4 codes early
+
+- Seen: with both supplies rising from 0 V and the sequencer releasing power-down itself, row 0 at
+  the darkest level read 235 against 239 for a settled column at ss_cold, 211 against 213 at tt and
+  185 against 185 at ff_hot, its crossing 3.83, 1.44 and 0 LSB early (`signoff sim
+  signoff/salpix.toml wake_powerup`, one run a corner, before the repair). The wake bench had not
+  seen it: it starts from an operating point, where every idle sense node already sits on its
+  junction clamp, and it compared row 0 with row 2 of the same run.
+- Cause: the idle sense nodes floated. After power-up they sat near 0 V and fell towards their
+  junction clamp (-0.25 V at ss_cold) only at the photocurrent's pace, 0.2 ms at 41 pA; steady
+  scanning leaves them on the clamp. A floating idle pixel loads the ramp with C_ramp in series
+  with the rest of C_SN, a clamped one with the whole C_ramp, so in the first row the ramp fell
+  faster (0.2147 V against 0.2204 V at 200 us at ss_cold). At ff_hot the clamp sits near 0 V, so
+  the two states agree.
+- Fix: an idle clamp in every pixel. An inverter on vdda gives idle = not sel, and a minimum pMOS
+  from idle to SN, gated by sel, holds SN at vdda while the row is idle, in power-down and from
+  power-up on. In the row's own count idle is at vssa and the gate, at sel, sits above SN, so the
+  clamp is off with its gate-source voltage reversed. Mhold's well joins the clamp's and moves
+  from sel to vdda. Every idle pixel now loads the ramp with its whole C_ramp whatever its light or
+  history: after the repair the first row reads 244, 218 and 193 as the settled row does, 0.007,
+  0.014 and 0.000 LSB apart, and the scene bench's streak after overexposed rows is below
+  1e-5 % FS at every corner (one `signoff sim` a corner, extracted array).
+- The clamp's pull-down is two minimum nMOS in series, because it holds vdda off in every idle row
+  and in power-down: one minimum device leaked 0.29 nA at ff_hot and a 0.5 or 1 um long one
+  3.3 to 3.7 nA (scratch DC runs, not kept), and with it the pd bench read 21.4 nA at ff_hot on the
+  schematic, over the 20 nA stretch. With the pair it read 18.2 nA on the schematic and 16.8 nA on
+  the extracted array. The rest of the rise from 6.1 nA is the bench's own light, 16 pixels at
+  373 pA that the clamps now take from vdda, and M_cmp's gate current and the reset switch's
+  leakage with SN at vdda, about 0.2 nA a pixel.
+- The bench's first cut drove the settled column through a second buffer on each line and the
+  powered-up column through one. That moved the settled pixel's reset injection by 0.8 mV and read
+  a 0.66 LSB gap at tt after the repair; with a buffer of its own on every line for each column
+  the gap closed to 0.014 LSB.
+- With the clamps in, the pd bench stopped with 'timestep too small' as pwm snapped at ff, 70 C,
+  vdda 1.32 V and vddd 1.08 V (a crossing corner of `make crossings`), and the rows bench did so at
+  ff_hot. Both now allow 200 Newton iterations a step and solve with KLU, as the fpn bench does;
+  neither is a tolerance, and pd at ff_hot read 16.757 nA with and without them.
