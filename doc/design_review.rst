@@ -30,8 +30,9 @@ what was done about it, and the test or run that covers it now or the work that 
      - The faults check of ``signoff run``: ``autozero_lost`` is caught by fpn (the faults check of the first clean-clone CI run of this release).
        ``ramp_sink_four_fingers`` is missed by code_step_tt, so it is aimed at model_agreement,
        where it is now missed: the model takes the faulted slope from its block runs and stays
-       within 1.17 % FS of the faulted column at tt (faults check of this release's clean-clone CI
-       run; 2.73 % FS and caught in the first release). It stands in signoff/pending.
+       within 1.95 % FS of the faulted column at tt, against the row's 2 % FS (faults check of the
+       clean-clone CI run with the idle clamps; 1.17 % FS in the second release's, 2.73 % FS and
+       caught in the first release). It stands in signoff/pending.
    * - R2
      - Five microseconds after release no row has started, so M_pol and the sink carry no current
        and a current-based wake figure reads about 100 %.
@@ -203,7 +204,9 @@ what was done about it, and the test or run that covers it now or the work that 
        short wire on mid beside the riser, whose step to sel as rst falls returns charge to SN.
      - v_inj_mv of the model's block run: 1.99, 1.16 and 2.84 mV at tt, ss_cold and ff_hot
        (model bench, ``signoff sim`` at each corner; the ss_cold and ff_hot figures from the run of
-       ``make model-records``, whose tt run failed before the static runs' fix).
+       ``make model-records``, whose tt run failed before the static runs' fix), and -0.14, -0.38
+       and -0.14 mV with the idle clamps of V8, whose sense-node wire couples more to mid
+       (``make model-records`` of this release).
    * - E4
      - Only pix_array is drawn: the IP has no layout of its other leaves, no assembled macro, no
        LEF and no pin map.
@@ -338,9 +341,10 @@ what was done about it, and the test or run that covers it now or the work that 
        corners in one run (about 20 minutes) and holds the model's FPN to the fpn bench's of that
        run. ``make crossings`` ran again on this release, with az_loop_pm and the first row's
        crossing added.
-     - doc/model_records.md (model FPN 0.149, 0.171 and 0.128 % FS against the fpn bench's 0.136,
-       0.166 and 0.124 at tt, ss_cold and ff_hot, within 20 % at each; the model within 0.39 % FS
-       of the column at each corner; no fallback in any static run), doc/crossings.md (every row
+     - doc/model_records.md (with the idle clamps of V8, model FPN 0.152, 0.173 and 0.128 % FS
+       against the fpn bench's 0.172, 0.175 and 0.165 at tt, ss_cold and ff_hot, so 0.77 of it at
+       ff_hot, which stands in signoff/pending as model_fpn_record; the model within 0.39 % FS of
+       the column at each corner; no fallback in any static run), doc/crossings.md (every row
        met), and the plots redrawn from the clean-clone CI run that the datasheet names.
    * - V6
      - On other mismatch draws fpn samples stop with "timestep too small" and the row reads "not
@@ -351,10 +355,13 @@ what was done about it, and the test or run that covers it now or the work that 
      - col_out takes ramp_rst, and a minimum nMOS holds its second stage's output, and so pwm, low
        while the ramp is in reset, so az's fall gives no pulse. The fpn transient allows 200 Newton
        iterations a step and solves with KLU; neither is a tolerance, and abstol and the 1e16 ohm
-       shunt stay as they were. The iteration limit alone left the five stalls at ss_cold.
+       shunt stay as they were. The iteration limit alone left the five stalls at ss_cold. With the
+       idle clamps of V8 three samples stalled again, and the transient now integrates with the
+       first-order rule.
      - The fpn rows, and ``make fpn-seeds`` (outside CI), which runs CI's seed and seeds 7 and 8 at
-       tt, ss_cold and ff_hot and writes doc/fpn_seeds.md: every sample of the 270 ran, worst sigma
-       0.195 % FS (seed 7, ss_cold), within 0.2 % FS at every corner on all three seeds.
+       tt, ss_cold and ff_hot and writes doc/fpn_seeds.md: with the idle clamps every sample of the
+       270 ran, worst sigma 0.175 % FS (CI's seed, ss_cold), within 0.2 % FS at every corner on all
+       three seeds.
    * - V7
      - The darkest pixel read after three overexposed rows crosses about one code later than after
        three rows at mid light, because overexposed idle pixels load the ramp with their whole

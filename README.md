@@ -52,17 +52,18 @@ kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 | row | testbench | limit | worst value | corner | other corners | source |
 |---|---|---|---|---|---|---|
 | code_step_tt | column | at least 4 codes | 12 codes | tt | | extracted array |
-| code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt, 13 at ss_cold | extracted array |
-| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.166 % FS | ss_cold | 0.136 at tt, 0.124 at ff_hot | extracted array |
-| fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.166 % FS | ss_cold | as above | extracted array |
-| fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.137 % FS | tt | the row is set at tt alone | extracted array |
-| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.575 mV | ff_hot | 0.553 at tt, 0.481 at ss_cold | extracted array |
-| pd_current | pd (1.06 ms of power-down) | at most 100 nA | 6.07 nA | ff_hot | 0.33 at tt, 0.05 at ss_cold | extracted array |
-| pd_current_stretch | pd | at most 20 nA (stretch) | 6.07 nA | ff_hot | as above | extracted array |
-| wake_bias | wake | at most 1 % | 0.362 % | ss_cold | 0.317 at tt, 0.336 at ff_hot | extracted array |
-| wake_code | wake | at most 1 LSB | 1 LSB | tt | 0 at ss_cold and ff_hot | extracted array |
-| active_power | column | at most 6 uW | 3.72 uW | tt | | extracted array |
-| reset_loop_pm | reset_loop | at least 45 deg | 91.3 deg | tt | 94.0 at ss_cold, 93.6 at ff_hot | extracted array |
+| code_step | column | at least 4 codes | 11 codes | ff_hot | 12 at tt, 14 at ss_cold | extracted array |
+| fpn (salpix) | fpn, 30 fixed-seed samples | at most 1.0 % FS sigma | 0.175 % FS | ss_cold | 0.172 at tt, 0.165 at ff_hot | extracted array |
+| fpn_stretch | fpn, 30 samples | at most 0.5 % FS (stretch) | 0.175 % FS | ss_cold | as above | extracted array |
+| fpn (pix_array) | fpn, 30 samples | at most 1.0 % FS sigma | 0.172 % FS | tt | the row is set at tt alone | extracted array |
+| noise | noise (at 70 C, an estimate from .noise and kT/C) | at most 1.2 mV rms | 0.571 mV | ff_hot | 0.548 at tt, 0.476 at ss_cold | extracted array |
+| pd_current | pd (1.06 ms of power-down) | at most 100 nA | 16.76 nA | ff_hot | 6.55 at tt, 6.04 at ss_cold | extracted array |
+| pd_current_stretch | pd | at most 20 nA (stretch) | 16.76 nA | ff_hot | as above | extracted array |
+| wake_bias | wake | at most 1 % | 0.364 % | ss_cold | 0.314 at tt, 0.330 at ff_hot | extracted array |
+| wake_code | wake | at most 1 LSB | 0 LSB | every corner | | extracted array |
+| wake_code_powerup | wake_powerup | at most 1 LSB | 0 LSB | every corner | | extracted array |
+| active_power | column | at most 6 uW | 3.74 uW | tt | | extracted array |
+| reset_loop_pm | reset_loop | at least 45 deg | 91.3 deg | tt | 93.8 at ss_cold, 93.7 at ff_hot | extracted array |
 | az_loop_pm | az_loop | at least 45 deg | 90.5 deg | ss_cold | 90.7 at tt, 91.0 at ff_hot | extracted array |
 | model_agreement | model | at most 2 % FS | 0.39 % FS | tt | | model against the extracted array |
 | seq_bench | seq_tb | 0 failures | 0 | none bears on it | | RTL in Icarus |
@@ -74,18 +75,19 @@ kind models "on the schematic"; the run decks hold the flat extracted pix_array.
 | seq_hold_fast | seq_flow | at least 0 ns | 0.091 ns | fast Liberty, 5 % derate | | routed block |
 
 FPN is within the plan's 0.2 % FS at every corner, and on seeds 7 and 8 too (doc/fpn_seeds.md,
-`make fpn-seeds`, every one of the 270 samples run). wake_code reads its limit of 1 at tt, where
-the first row reads 213 against 212 for a settled row although the two crossings, 212.925 and
-212.928 us, lie 0.003 LSB apart on either side of a code edge; the continuous first_row_err_lsb is
-0.003, 0.155 and 0.010 LSB at tt, ss_cold and ff_hot. pix_array.toml also passes DRC (the kit's
-KLayout deck, zero errors), LVS (netgen, a match) and extraction, and its planted layout slip fails
-LVS as it must. pix_array.toml ends SIGNOFF PASS. salpix.toml meets all 18 locked rows, az_loop_pm
-included, and catches three of its four planted faults; the fourth stands in signoff/pending as a
-listed miss, so its verdict is SIGNOFF OPEN. The planted faults are aimed as follows: the lost
+`make fpn-seeds`, every one of the 270 samples run). The first row after a release from
+power-down crosses within 0.001, 0.060 and 0.012 LSB of row 2 at tt, ss_cold and ff_hot
+(first_row_err_lsb of the wake bench), and the first row after power-up within 0.014, 0.007 and
+0.000 LSB of a column settled from the start (first_row_err_lsb of the wake_powerup bench), both
+at the darkest level. pix_array.toml also passes DRC (the kit's KLayout deck, zero errors), LVS
+(netgen, a match) and extraction, and its planted layout slip fails LVS as it must. pix_array.toml
+ends SIGNOFF PASS. salpix.toml meets all 19 locked rows and catches three of its four planted
+faults; the fourth stands in signoff/pending as a listed miss, so its verdict is SIGNOFF OPEN. The planted faults are aimed as follows: the lost
 auto-zero at fpn (with col_out auto-zeroed the codes still step, so code_step_tt no longer sees it;
-under it two of the 90 fpn samples give pwm no edge at all), the ramp sink with four times its
+under it two of the 30 fpn samples at tt give pwm no edge at all and the others spread by about
+28 % FS), the ramp sink with four times its
 current at model_agreement, which misses it (the model takes the faulted slope from its block runs
-and stays within 1.17 % FS of the faulted column), the sink's units drawn 160 um long at
+and stays within 1.95 % FS of the faulted column, against the row's 2 % FS), the sink's units drawn 160 um long at
 code_step_tt, which reads 0 codes under it, and the counter slip at seq_bench, which catches it.
 
 The eight codes of the column testbench, darkest level first (row 0, lit at 6 nA, reads 0 at every
@@ -93,13 +95,14 @@ corner), with the ramp slope and the sink current that the same bench measures o
 
 | corner | 4.64 pA | 8.69 | 16.3 | 30.4 | 56.9 | 106.6 | 199.5 | 373 pA | slope (V/s) | sink (nA) | power |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 212 | 185 | 150 | 111 | 74 | 46 | 27 | 15 | 2334 | 10.56 | 3.72 uW |
-| ss_cold | 239 | 208 | 168 | 124 | 83 | 51 | 29 | 16 | 2083 | 10.36 | 3.33 uW |
-| ff_hot | 186 | 161 | 131 | 98 | 66 | 41 | 24 | 13 | 2645 | 10.79 | 4.14 uW |
+| tt | 218 | 190 | 153 | 113 | 76 | 47 | 27 | 15 | 2303 | 10.57 | 3.74 uW |
+| ss_cold | 244 | 212 | 171 | 126 | 84 | 52 | 30 | 16 | 2057 | 10.36 | 3.34 uW |
+| ff_hot | 193 | 168 | 137 | 101 | 68 | 42 | 24 | 13 | 2622 | 10.80 | 4.17 uW |
 
 The sink current stays within 2.2 % of its tt value, so the slope moves mainly with the MIM
-capacitor's own corner. pwm's 10 to 90 % edge in row 1 is 0.20 ns at tt, 0.32 ns at ss_cold and
-0.12 ns at ff_hot, against a 20 ns budget.
+capacitor's own corner. Every idle pixel now loads the ramp with its whole C_ramp, so the slope is
+0.9 to 1.3 % lower than in the second release and the dark codes up to 7 higher. pwm's 10 to 90 % edge in
+row 1 is 0.20 ns at tt, 0.32 ns at ss_cold and 0.83 ns at ff_hot, against a 20 ns budget.
 
 Three benches print figures that no locked row holds, so `signoff run` skips them and they are run
 with `signoff sim` (`make blocks`):
@@ -119,11 +122,13 @@ The model (model/column_model.py) predicts the eight codes from block runs of th
 the same corner, and its command bench compares them with one column run. It reads every drawn size
 that its mismatch terms need from the netlist that it simulates. Records too long for CI come from
 the model alone and are written by `make model-records` into doc/model_records.md and doc/model/,
-from one run of the model and fpn benches at the three corners: the model's FPN is 0.149, 0.171 and
-0.128 % FS at tt, ss_cold and ff_hot against the fpn bench's 0.136, 0.166 and 0.124 in the same
-run, within 20 % at each. The crossing corners that the specification's ranges allow are run
-outside CI by `make crossings`, which writes doc/crossings.md; every row is met there, and the
-first row's crossing after wake-up is at most 0.11 LSB.
+from one run of the model and fpn benches at the three corners: the model's FPN is 0.152, 0.173 and
+0.128 % FS at tt, ss_cold and ff_hot against the fpn bench's 0.172, 0.175 and 0.165 in the same
+run, within 20 % at tt and ss_cold but 0.77 of it at ff_hot, where the model carries none of the
+idle clamp's leakage on the sense node; that record stands in signoff/pending. The crossing
+corners that the specification's ranges allow are run outside CI by `make crossings`, which writes
+doc/crossings.md; every row is met there, and the first row's crossing is at most 0.09 LSB after a
+release from power-down and 0.013 LSB after power-up.
 
 Minutes of each configuration in the same clean-clone run on 8 cores:
 

@@ -146,30 +146,33 @@ because that configuration is of kind models, although its decks hold the extrac
 
 | parameter | tt | ss_cold | ff_hot | limit | testbench | source |
 |---|---|---|---|---|---|---|
-| code at 4.64, 8.69, 16.3, 30.4 pA | 212, 185, 150, 111 | 239, 208, 168, 124 | 186, 161, 131, 98 | | column | extracted array |
-| code at 56.9, 106.6, 199.5, 373 pA | 74, 46, 27, 15 | 83, 51, 29, 16 | 66, 41, 24, 13 | | column | extracted array |
-| least step between adjacent levels (codes) | 12 | 13 | 11 | at least 4 | column | extracted array |
+| code at 4.64, 8.69, 16.3, 30.4 pA | 218, 190, 153, 113 | 244, 212, 171, 126 | 193, 168, 137, 101 | | column | extracted array |
+| code at 56.9, 106.6, 199.5, 373 pA | 76, 47, 27, 15 | 84, 52, 30, 16 | 68, 42, 24, 13 | | column | extracted array |
+| least step between adjacent levels (codes) | 12 | 14 | 11 | at least 4 | column | extracted array |
 | code at 6 nA (overlit row) | 0 | 0 | 0 | 0 | column | extracted array |
-| ramp slope (V/s) | 2334 | 2083 | 2645 | | column | extracted array |
-| ramp sink current (nA) | 10.56 | 10.36 | 10.79 | | column | extracted array |
-| pwm rise time, 10 to 90 %, darkest level (ns) | 0.20 | 0.32 | 0.12 | budget 20 | column | extracted array |
-| active power, vdda with ibias (uW) | 3.72 | 3.33 | 4.14 | at most 6 at tt | column | extracted array |
-| FPN at 41 pA, sigma of 30 samples (% FS) | 0.136 | 0.166 | 0.124 | at most 1.0 (0.5 stretch) | fpn | extracted array |
-| sense-node leakage, mean of 30 samples (pA) | 0.173 | 0.070 | 0.466 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
-| sense-node noise at 70 C, estimate (mV rms) | 0.553 | 0.481 | 0.575 | at most 1.2 | noise | extracted array |
-| power-down current of vdda after 1.06 ms (nA) | 0.33 | 0.05 | 6.07 | at most 100 (20 stretch) | pd | extracted array |
-| bias error 5 us after release (%) | 0.317 | 0.362 | 0.336 | at most 1 | wake | extracted array |
-| first row's code against a settled row's (LSB) | 1 | 0 | 0 | at most 1 | wake | extracted array |
-| first row's crossing against a settled row's (LSB) | 0.003 | 0.155 | 0.010 | goal 0.5 | wake | extracted array |
-| phase margin of the pixel's auto-zero loop (deg) | 91.3 | 94.0 | 93.6 | at least 45 | reset_loop | extracted array |
+| ramp slope (V/s) | 2303 | 2057 | 2622 | | column | extracted array |
+| ramp sink current (nA) | 10.57 | 10.36 | 10.80 | | column | extracted array |
+| pwm rise time, 10 to 90 %, darkest level (ns) | 0.20 | 0.32 | 0.83 | budget 20 | column | extracted array |
+| active power, vdda with ibias (uW) | 3.74 | 3.34 | 4.17 | at most 6 at tt | column | extracted array |
+| FPN at 41 pA, sigma of 30 samples (% FS) | 0.172 | 0.175 | 0.165 | at most 1.0 (0.5 stretch) | fpn | extracted array |
+| sense-node leakage, mean of 30 samples (pA) | 0.146 | 0.068 | 0.064 | budget 0.5 at ff_hot | fpn | schematic pixel over the extracted pixel 7's span |
+| sense-node noise at 70 C, estimate (mV rms) | 0.548 | 0.476 | 0.571 | at most 1.2 | noise | extracted array |
+| power-down current of vdda after 1.06 ms, every pixel at 373 pA (nA) | 6.55 | 6.04 | 16.76 | at most 100 (20 stretch) | pd | extracted array |
+| bias error 5 us after release (%) | 0.314 | 0.364 | 0.330 | at most 1 | wake | extracted array |
+| first row's code against a settled row's (LSB) | 0 | 0 | 0 | at most 1 | wake | extracted array |
+| first row's crossing against a settled row's (LSB) | 0.001 | 0.060 | 0.012 | goal 0.5 | wake | extracted array |
+| first row after power-up, code against a settled column's (LSB) | 0 | 0 | 0 | at most 1 | wake_powerup | extracted array |
+| first row after power-up, crossing against a settled column's (LSB) | 0.014 | 0.007 | 0.000 | goal 0.5 | wake_powerup | extracted array |
+| phase margin of the pixel's auto-zero loop (deg) | 91.3 | 93.8 | 93.7 | at least 45 | reset_loop | extracted array |
 | phase margin of col_out's auto-zero loop (deg) | 90.7 | 90.5 | 91.0 | at least 45 | az_loop | extracted array |
 | model against the column, largest difference (% FS) | 0.39 | | | at most 2 at tt | model | model against the extracted array |
 
-The sense-node leakage comes from a separate `signoff sim` of the fpn bench with the same deck and
-netlists (its means are not printed by `signoff run`).
+The sense-node leakage is the mean of the 30 samples' sn_leak_pa in the CI run's fpn logs, because
+`signoff run` prints only the crossing's sigma. The power-down current includes the bench's light:
+the idle clamps take the 16 pixels' 373 pA from vdda, about 6 nA.
 The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise
-analysis. pix_array.toml holds the drawn array to its own fpn row at tt, 0.137 % FS in the same
-run, with zero DRC errors and an LVS match.
+analysis. pix_array.toml holds the drawn array to its own fpn row at tt, 0.172 % FS, with zero DRC errors and
+an LVS match in the same run.
 
 The points of the plot below are the CI run's column codes, the lines the model's transfer curves
 from `make model-records`, and the dashed line the ideal law with the plan's values (k = 10/23,
@@ -184,33 +187,34 @@ testbench, less its mean:
 
 ## Power
 
-Active power at tt is 3.72 uW a column, about 1 nJ for a row of 266 us. The table splits vdda's
+Active power at tt is 3.74 uW a column, about 1 nJ for a row of 266 us. The table splits vdda's
 mean power over row 1 (the darkest level) by block, from the column testbench at tt in the CI run.
 Each block is the sum of its devices' DC currents at their vdda terminals. M_pol's comes from a
 replica unit on M_pol's own terminal voltages, because the extracted array's device names follow
-the layout. The remainder is what the supply draws beyond the blocks' sum (charge currents and the
-extracted wiring).
+the layout. The remainder is what the supply draws beyond the blocks' sum: mostly the pixels'
+photocurrent, 7.1 nA in this bench (8.5 nW), which the idle clamps take from vdda, with the charge
+currents and the extracted wiring.
 
 | block | power (uW) | share |
 |---|---|---|
-| M_pol, four units at the foot of pix_array | 1.198 | 32.2 % |
-| vbp diode with ibias | 1.207 | 32.4 % |
-| vbn branch | 0.609 | 16.4 % |
-| wake_bias's replica, on all the time | 0.609 | 16.4 % |
-| col_out's first stage | 0.036 | 1.0 % |
-| col_out's second stage | 0.059 | 1.6 % |
+| M_pol, four units at the foot of pix_array | 1.207 | 32.2 % |
+| vbp diode with ibias | 1.207 | 32.3 % |
+| vbn branch | 0.609 | 16.3 % |
+| wake_bias's replica, on all the time | 0.609 | 16.3 % |
+| col_out's first stage | 0.035 | 0.9 % |
+| col_out's second stage | 0.061 | 1.6 % |
 | col_out's Schmitt trigger, output inverter and power-down logic | 0.005 | 0.1 % |
 | col_bias's power-down logic and ramp_gen's logic | 0.0001 | |
-| remainder | -0.0002 | |
-| vdda in all (active_power) | 3.724 | |
+| remainder | 0.009 | 0.2 % |
+| vdda in all (active_power) | 3.742 | |
 
 M_pol carries its 1 uA for nearly the whole row, because col rises slowly after the trip. While az
 is high col_out's first stage draws 58.2 nA and its second stage 58.5 nA, the crowbar current of a
-stage held at its trip point. The sequencer's side is apart from vdda: vddd shows 5.5 nW in the
+stage held at its trip point. The sequencer's side is apart from vdda: vddd shows 5.4 nW in the
 testbench, which is only the kit buffers of the row lines and of pwm, because the sequencer itself
 is a co-simulated model. The stock flow's power report of the routed sequencer gives 6.3 uW at the
 slow Liberty corner and 9.1 uW at the fast one at 1 MHz, with the timing tool's default switching
-activity (`make flow`). C_r is charged from vref_ramp, 6.2 nW.
+activity (`make flow`). C_r is charged from vref_ramp, 6.3 nW.
 
 ## Model
 
@@ -228,33 +232,37 @@ corners:
 | record | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model against the column in the same run, largest difference (% FS) | 0.39 | 0.39 | 0.39 |
-| gain error against the ideal law at 4.64 pA (% FS) | -0.39 | 9.67 | -10.89 |
-| gain error at 41 pA (% FS) | -0.03 | 3.82 | -4.13 |
-| code 0 from (nA) | 3.16 | 3.55 | 2.82 |
-| FPN of a 128-column, 16-row array at 41 pA (% FS) | 0.149 | 0.171 | 0.128 |
-| FPN of the fpn testbench in the same run, 30 samples (% FS) | 0.136 | 0.166 | 0.124 |
+| gain error against the ideal law at 4.64 pA (% FS) | 1.62 | 11.53 | -8.14 |
+| gain error at 41 pA (% FS) | 0.81 | 4.61 | -3.02 |
+| code 0 from (nA) | 3.16 | 3.55 | 3.16 |
+| FPN of a 128-column, 16-row array at 41 pA (% FS) | 0.152 | 0.173 | 0.128 |
+| FPN of the fpn testbench in the same run, 30 samples (% FS) | 0.172 | 0.175 | 0.165 |
 
-The model's FPN lies within 10 % of the fpn testbench's at every corner. Against seeds 7 and 8 of
-the fpn testbench (doc/fpn_seeds.md) it reads 0.80 and 0.82 of the testbench's sigma at ff_hot.
+The model's FPN lies within 12 % of the fpn testbench's at tt and ss_cold, but reads 0.77 of it at
+ff_hot, and 0.77 and 0.83 of seeds 7 and 8 there (doc/fpn_seeds.md). Its leakage term carries only
+M_cmp's threshold spread, 0.020 pA at ff_hot, while the fpn testbench's sense-node leakage spreads
+by 0.095 pA over the CI run's 30 samples with the idle clamp's pMOS on the sense node. At 41 pA
+that spread alone adds about 0.05 % FS in quadrature, which explains part of the gap. The record
+stands in signoff/pending.
 
 ## Sequencer
 
 In the CI run salpix_seq passes its self-checking testbench against a reference model written
-from the row timing (row seq_bench, 0 failures in 431963 checks) and its reset test in Icarus (row
+from the row timing (row seq_bench, 0 failures in 481547 checks) and its reset test in Icarus (row
 seq_reset, no unknown output after reset). The stock OpenROAD flow routes it on ihp-sg13g2 at 1 MHz, and flow/run_flow.py times
 the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 %
-derate (seq_flow testbench of the CI run, 2.0 minutes of flow):
+derate (seq_flow testbench of the CI run, 5.2 minutes of flow on a loaded machine):
 
 | figure | value | limit |
 |---|---|---|
 | routing, DRC and antenna violations | 0 | 0 |
-| setup slack, slow (ns) | 19.159 | at least 0 |
-| hold slack, slow (ns) | 0.311 | at least 0 |
-| setup slack, fast (ns) | 19.547 | at least 0 |
-| hold slack, fast (ns) | 0.089 | at least 0 |
-| cells, of which flops | 497, 82 | |
-| cell area, utilisation | 8373 um2, 50.3 % | |
-| die | 165.28 um x 165.28 um | |
+| setup slack, slow (ns) | 19.160 | at least 0 |
+| hold slack, slow (ns) | 0.309 | at least 0 |
+| setup slack, fast (ns) | 19.546 | at least 0 |
+| hold slack, fast (ns) | 0.091 | at least 0 |
+| cells | 511 | |
+| cell area, utilisation | 8598 um2, 50.7 % | |
+| die | 167.34 um x 167.34 um | |
 
 ## Layout
 
@@ -270,9 +278,9 @@ tap at the foot.
 
 These stand in signoff/pending, each with its reason:
 
-- C_SN of the drawn array is about 29.6 fF at tt on the extracted netlist against 25.1 fF on the
-  schematic, more than the 10 % that the photodiode check allows. Three recorded layout attempts
-  reached 28.56 fF at best, and the row stands as out of reach.
+- C_SN of the drawn array is about 30.1 fF at tt on the extracted netlist against 25.2 fF on the
+  schematic, more than the 10 % that the photodiode check allows. Three recorded layout attempts,
+  made before the idle clamp, reached 28.56 fF at best, and the row stands as out of reach.
 - The ramp sink leaves saturation near 0.1 V: its current at a ramp of 0.1 V is 0.931, 0.944 and
   0.893 of that at 0.3 V (tt, ss_cold, ff_hot, scratch block run).
 - The sequencer's violation count leaves out the kit's global density rules, whose 800 um windows

@@ -760,6 +760,15 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   the extracted array. The rest of the rise from 6.1 nA is the bench's own light, 16 pixels at
   373 pA that the clamps now take from vdda, and M_cmp's gate current and the reset switch's
   leakage with SN at vdda, about 0.2 nA a pixel.
+- Side effects, from `make model-records` on this release: the clamp's sense-node wire runs below
+  the reset switch's middle node, so SN couples 0.21 fF to mid instead of 0.12 fF (extracted), and
+  mid steps up by about 0.7 V as rst falls. The injection moved from 1.99, 1.25 and 2.82 mV to
+  -0.14, -0.38 and -0.14 mV at tt, ss_cold and ff_hot. C_SN grew by about 0.5 fF and k fell from
+  0.428 to 0.419 at tt. Every idle pixel now loads the ramp with its whole C_ramp, so the slope
+  fell by 0.9 to 1.3 % and the dark codes rose by up to 7. The sense node's mean leakage at ff_hot
+  fell from 0.47 to 0.06 pA, because the clamp's pMOS, the only new device on it, feeds it, but its spread
+  over the fpn samples (0.095 pA) is more than the model's leakage term carries, and the model's
+  FPN at ff_hot fell to 0.77 of the fpn bench's (signoff/pending, model_fpn_record).
 - The bench's first cut drove the settled column through a second buffer on each line and the
   powered-up column through one. That moved the settled pixel's reset injection by 0.8 mV and read
   a 0.66 LSB gap at tt after the repair; with a buffer of its own on every line for each column

@@ -17,9 +17,9 @@ each sample's deck and log.
 
 | corner | CI's seed | seed 7 | seed 8 | worst | within 0.2 % FS |
 |---|---|---|---|---|---|
-| tt | 0.136 | 0.153 | 0.162 | 0.162 | yes |
-| ss_cold | 0.166 | 0.195 | 0.174 | 0.195 | yes |
-| ff_hot | 0.124 | 0.159 | 0.157 | 0.159 | yes |
+| tt | 0.172 | 0.147 | 0.149 | 0.172 | yes |
+| ss_cold | 0.175 | 0.174 | 0.153 | 0.175 | yes |
+| ff_hot | 0.165 | 0.166 | 0.155 | 0.166 | yes |
 
 ## Runs
 

@@ -8,17 +8,17 @@ After the reset opens, SN sits V_inj below V_T. The ramp step couples k A onto i
 
 | parameter | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| k |  | 0.4279 | 0.4387 | 0.4102 |
-| A | V | 0.5972 | 0.5975 | 0.5927 |
-| s | V/s | 2458.5 | 2197.0 | 2760.8 |
-| droop | 1/V | 0.202 | 0.207 | 0.186 |
-| C_SN | fF | 24.39 | 25.97 | 23.10 |
-| I_leak | pA | 0.148 | 0.063 | 0.359 |
-| V_inj | mV | 1.99 | 1.25 | 2.82 |
-| dV_trip | mV | 0.96 | 0.44 | 1.16 |
-| dV_miller | mV | -0.23 | -0.13 | -0.33 |
-| A_v at V_T |  | 15.7 | 157.2 | 13.2 |
-| A_v at the trip |  | 16.0 | 148.5 | 13.5 |
+| k |  | 0.4190 | 0.4299 | 0.4014 |
+| A | V | 0.5984 | 0.5987 | 0.5977 |
+| s | V/s | 2368.0 | 2116.7 | 2698.9 |
+| droop | 1/V | 0.108 | 0.113 | 0.112 |
+| C_SN | fF | 24.92 | 26.51 | 23.62 |
+| I_leak | pA | 0.124 | 0.059 | 0.050 |
+| V_inj | mV | -0.14 | -0.38 | -0.14 |
+| dV_trip | mV | 0.95 | 0.43 | 1.14 |
+| dV_miller | mV | 0.24 | 0.12 | 0.25 |
+| A_v at V_T |  | 15.7 | 157.2 | 13.0 |
+| A_v at the trip |  | 16.0 | 148.6 | 13.2 |
 
 ## Codes against the column
 
@@ -26,12 +26,12 @@ The specification holds the model to 2 % of full scale at typical. The other cor
 
 | corner | side | 4.64 pA | 8.69 pA | 16.3 pA | 30.4 pA | 56.9 pA | 106.6 pA | 199.5 pA | 373 pA | difference (% FS) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | model | 212 | 185 | 150 | 111 | 74 | 46 | 26 | 14 | 0.39 |
-| tt | column | 212 | 185 | 150 | 111 | 75 | 46 | 27 | 15 |  |
-| ss_cold | model | 238 | 207 | 167 | 123 | 82 | 50 | 29 | 16 | 0.39 |
-| ss_cold | column | 239 | 208 | 168 | 124 | 83 | 51 | 29 | 16 |  |
-| ff_hot | model | 185 | 162 | 132 | 98 | 66 | 41 | 23 | 13 | 0.39 |
-| ff_hot | column | 185 | 161 | 131 | 98 | 66 | 41 | 24 | 13 |  |
+| tt | model | 217 | 190 | 154 | 113 | 76 | 47 | 27 | 14 | 0.39 |
+| tt | column | 218 | 190 | 153 | 113 | 76 | 47 | 27 | 15 |  |
+| ss_cold | model | 243 | 211 | 170 | 125 | 84 | 51 | 29 | 16 | 0.39 |
+| ss_cold | column | 244 | 212 | 171 | 126 | 84 | 52 | 30 | 16 |  |
+| ff_hot | model | 192 | 169 | 137 | 101 | 68 | 42 | 24 | 13 | 0.39 |
+| ff_hot | column | 193 | 168 | 137 | 101 | 68 | 42 | 24 | 13 |  |
 
 ## Transfer curve and gain error
 
@@ -39,9 +39,9 @@ doc/model/transfer_CORNER.csv holds the model's crossing time and code from 1 pA
 
 | corner | gain error at 4.64 pA (% FS) | at 41 pA | at 373 pA | code 0 from |
 |---|---|---|---|---|
-| tt | -0.39 | -0.03 | -0.20 | 3.16 nA |
-| ss_cold | 9.67 | 3.82 | 0.38 | 3.55 nA |
-| ff_hot | -10.89 | -4.13 | -0.83 | 2.82 nA |
+| tt | 1.62 | 0.81 | -0.11 | 3.16 nA |
+| ss_cold | 11.53 | 4.61 | 0.46 | 3.55 nA |
+| ff_hot | -8.14 | -3.02 | -0.69 | 3.16 nA |
 
 ## Array FPN
 
@@ -73,23 +73,23 @@ The fpn testbench samples every device of the column instead.
 |---|---|---|---|---|
 | C_ramp | % | 0.3953 | 0.3953 | 0.3953 |
 | ramp slope | % | 0.8616 | 0.9335 | 0.7635 |
-| V_inj | mV | 0.1721 | 0.1616 | 0.1817 |
-| I_leak | pA | 0.02807 | 0.01208 | 0.0581 |
-| col_out's switch, at SN | mV | 0.005145 | 0.0005058 | 0.006779 |
+| V_inj | mV | 0.1684 | 0.1583 | 0.1777 |
+| I_leak | pA | 0.03207 | 0.01299 | 0.02045 |
+| col_out's switch, at SN | mV | 0.005149 | 0.0005057 | 0.00692 |
 
 | corner | sigma, all pixels (% FS) | within columns (% FS) | between columns (% FS) | sigma of codes (LSB) |
 |---|---|---|---|---|
-| tt | 0.149 | 0.093 | 0.117 | 0.52 |
-| ss_cold | 0.171 | 0.102 | 0.137 | 0.55 |
-| ff_hot | 0.128 | 0.086 | 0.094 | 0.36 |
+| tt | 0.152 | 0.095 | 0.119 | 0.49 |
+| ss_cold | 0.173 | 0.104 | 0.138 | 0.55 |
+| ff_hot | 0.128 | 0.084 | 0.097 | 0.37 |
 
 The model's sigma over all pixels must lie within 20 % of the fpn testbench's sigma over its mismatch samples of the whole column on the extracted array at the same corner. With 30 samples that sigma is itself uncertain by about 13 % (one standard error).
 
 | corner | model (% FS) | fpn testbench (% FS) | samples | ratio | within 20 % |
 |---|---|---|---|---|---|
-| tt | 0.149 | 0.136 | 30 | 1.10 | yes |
-| ss_cold | 0.171 | 0.166 | 30 | 1.03 | yes |
-| ff_hot | 0.128 | 0.124 | 30 | 1.03 | yes |
+| tt | 0.152 | 0.172 | 30 | 0.88 | yes |
+| ss_cold | 0.173 | 0.175 | 30 | 0.99 | yes |
+| ff_hot | 0.128 | 0.165 | 30 | 0.77 | no |
 
 ## Noise
 
@@ -97,11 +97,11 @@ The reset part is kT/C_SN. The comparator part is the channel noise of M_cmp and
 
 | temperature (C) | reset (mV rms) | comparator (mV rms) | total (mV rms) |
 |---|---|---|---|
-| 0 | 0.3932 | 0.0453 | 0.3958 |
-| 10 | 0.4004 | 0.0461 | 0.4030 |
-| 20 | 0.4074 | 0.0469 | 0.4101 |
-| 30 | 0.4143 | 0.0477 | 0.4170 |
-| 40 | 0.4210 | 0.0485 | 0.4238 |
-| 50 | 0.4277 | 0.0493 | 0.4305 |
-| 60 | 0.4343 | 0.0500 | 0.4372 |
-| 70 | 0.4408 | 0.0508 | 0.4437 |
+| 0 | 0.3891 | 0.0450 | 0.3917 |
+| 10 | 0.3961 | 0.0459 | 0.3988 |
+| 20 | 0.4030 | 0.0467 | 0.4057 |
+| 30 | 0.4099 | 0.0475 | 0.4126 |
+| 40 | 0.4166 | 0.0482 | 0.4194 |
+| 50 | 0.4232 | 0.0490 | 0.4260 |
+| 60 | 0.4297 | 0.0498 | 0.4325 |
+| 70 | 0.4361 | 0.0505 | 0.4390 |
