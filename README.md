@@ -130,13 +130,18 @@ corners that the specification's ranges allow are run outside CI by `make crossi
 doc/crossings.md; every row is met there, and the first row's crossing is at most 0.09 LSB after a
 release from power-down and 0.013 LSB after power-up.
 
-Minutes of each configuration in the same clean-clone run on 8 cores:
+Minutes of each configuration in a second clean-clone run of the same sources on 8 cores, with
+nothing else running (its figures equal the first run's):
 
 | configuration | minutes |
 |---|---|
-| signoff/pix_array.toml | 1 |
-| signoff/salpix.toml | 15, of which 7 for the faults check |
-| whole `.ci/run` | 17 |
+| signoff/pix_array.toml | 4 |
+| signoff/salpix.toml | 58, of which 21 for the rows and the rest for the faults check |
+| whole `.ci/run` | 62 |
+
+The fpn testbench integrates with the first-order rule since the idle clamps came, which takes
+about 2.7 times the time points of the second-order rule, and the faults check runs the lost
+auto-zero's 90 fpn samples two at a time, so the run takes longer than the plan's 30 minutes.
 
 doc/datasheet.md describes the macro for its users. signoff/pending lists what is still unmet and
 what is not built yet: the extracted sense-node capacitance, the sink's saturation at 0.1 V, the
@@ -199,7 +204,7 @@ one is missing. The model needs numpy and scipy, and the plots matplotlib.
 
 - Every test: build the netlists, the layout and the co-simulated sequencer from source, measure
   the two kit rules on the GDS, run our own unit tests, then `signoff run` on each configuration in
-  signoff/ (17 minutes on 8 cores in the last clean-clone run, under a folder whose name holds
+  signoff/ (62 minutes on 8 cores in the last clean-clone run, under a folder whose name holds
   capitals and with an empty HOME; the column bench, the model bench and the faults check are the
   longest parts):
 

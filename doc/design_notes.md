@@ -777,3 +777,7 @@ Design failures met on the way, each with its cause and fix. Figures name the ru
   vdda 1.32 V and vddd 1.08 V (a crossing corner of `make crossings`), and the rows bench did so at
   ff_hot. Both now allow 200 Newton iterations a step and solve with KLU, as the fpn bench does;
   neither is a tolerance, and pd at ff_hot read 16.757 nA with and without them.
+- The first-order rule costs time: CI's sample 3 of the fpn bench at tt took 49 s and 7249 time
+  points against 18 s and 3538 with the second-order rule, its crossing 0.004 us apart (scratch
+  rerun, not kept). The clean-clone CI run grew from 17 to 62 minutes, most of it in the faults
+  check, which runs the lost auto-zero's 90 fpn samples two at a time.
