@@ -131,7 +131,7 @@ doc/crossings.md; every row is met there, and the first row's crossing is at mos
 release from power-down and 0.013 LSB after power-up.
 
 Minutes of each configuration in a second clean-clone run of the same sources on 8 cores, with
-nothing else running (its figures equal the first run's):
+nothing else running but two one-minute scratch runs (its figures equal the first run's):
 
 | configuration | minutes |
 |---|---|
