@@ -75,9 +75,9 @@ def measure(data):
     }
 
 
-def crossing(data, row, level):
-    """Time from row's count start (ramp_pre's fall in the row) to pwm's first rise after it."""
-    time, pwm, sel = data["time"], data["pwm"], data[f"sel{row}"]
+def count_window(data, row, level):
+    """Row's count start (ramp_pre's fall in the row) and its end (sel's fall)."""
+    time, sel = data["time"], data[f"sel{row}"]
     start = waveform.rising(time, sel, level)
     stop = waveform.rising(time, -sel, -level)
     if len(start) == 0:
@@ -89,13 +89,20 @@ def crossing(data, row, level):
     count = count[(count > start[0]) & (count < stop[0])]
     if len(count) != 1:
         raise waveform.WaveError(f"{len(count)} falls of ramp_pre in row {row}, 1 expected")
-    if waveform.value_at(time, pwm, count[0]) >= level:
+    return count[0], stop[0]
+
+
+def crossing(data, row, level):
+    """Time from row's count start (ramp_pre's fall in the row) to pwm's first rise after it."""
+    time, pwm = data["time"], data["pwm"]
+    count, stop = count_window(data, row, level)
+    if waveform.value_at(time, pwm, count) >= level:
         raise waveform.WaveError(f"pwm is already high at row {row}'s count start")
     edge = waveform.rising(time, pwm, level)
-    edge = edge[(edge > count[0]) & (edge < stop[0])]
+    edge = edge[(edge > count) & (edge < stop)]
     if len(edge) == 0:
         raise waveform.WaveError(f"pwm never rises in row {row}'s count")
-    return edge[0] - count[0]
+    return edge[0] - count
 
 
 def first_row(data):

@@ -6,6 +6,7 @@ pwm on its clock's rising edges and both rows count from the same edge."""
 import numpy as np
 
 import column
+import wake
 import waveform
 
 LSB = 1e-6  # one count of the 1 MHz clock
@@ -31,28 +32,12 @@ def sample_edges(time, clock, level):
     return time[1:][~above[:-1] & above[1:]]
 
 
-def row_window(data, level):
-    """ramp_pre's fall in the row (the count start) and the row's end on sel."""
-    time, sel = data["time"], data[f"sel{ROW}"]
-    start = waveform.rising(time, sel, level)
-    stop = waveform.rising(time, -sel, -level)
-    if len(start) == 0:
-        raise waveform.WaveError(f"row {ROW} never starts on sel{ROW}")
-    stop = stop[stop > start[0]]
-    end = stop[0] if len(stop) else time[-1]
-    count = waveform.rising(time, -data["ramp_pre"], -level)
-    count = count[(count > start[0]) & (count < end)]
-    if len(count) != 1:
-        raise waveform.WaveError(f"{len(count)} falls of ramp_pre in row {ROW}, 1 expected")
-    return count[0], end
-
-
 def edges(data):
     """Crossings of both columns from the count start, and the clock edges between their pwm edges."""
     waveform.require(data, EDGES, "wake_powerup edge")
     time = data["time"]
     level = float(np.max(data[f"sel{ROW}"])) / 2
-    count, end = row_window(data, level)
+    count, end = wake.count_window(data, ROW, level)
     first = first_high(time, data["pwm_d"], level, count, end)
     settled = first_high(time, data["pwm_d_s"], level, count, end)
     clocks = sample_edges(time, data["clk"], level)
