@@ -238,7 +238,7 @@ rect metal2 0.85 3.2 1.52 4.2
 pad via2 1.0 3.7 0.3
 rect metal2 1.0 5.4 2.95 5.6
 rect metal1 1.45 2.45 3.365 2.61
-rect metal1 1.45 2.35 1.61 3.2
+rect metal1 1.45 2.45 1.61 3.2
 rect metal3 9.6 5.2 9.9 6.64
 
 # ARRAY
