@@ -379,3 +379,8 @@ what was done about it, and the test or run that covers it now or the work that 
      - Serious
      - An idle clamp holds every idle sense node at vdda.
      - wake_code_powerup (wake_powerup bench, CI).
+   * - V9
+     - With no capacitance on ibias, the bias misses 1 % at ss, 1.08 V, 70 C.
+     - Serious
+     - The datasheet names the source: 1 uA, 1 pF and 100 MOhm to vssa.
+     - wake_bias (wake bench, CI), with that source.

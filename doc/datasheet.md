@@ -48,7 +48,7 @@ The analog macro, salpix_col:
 | vdda | supply | | analog supply, 1.08 to 1.32 V; the idle clamps hold the idle pixels' sense nodes on it, so it carries their photocurrent |
 | vssa | supply | | analog ground |
 | vddd | supply | | supply of the row drivers and the sequencer, 1.08 to 1.32 V |
-| ibias | input | vdda | reference current, drawn by a 1 uA sink to vssa; opened and parked at vssa in power-down |
+| ibias | input | vdda | reference current, drawn by a 1 uA sink to vssa with 1 pF and 100 MOhm across it; opened and parked at vssa in power-down |
 | vref_ramp | input | vdda | ramp top, 0.6 V |
 | pd_n | input | vddd | power-down, active low |
 | wake | input | vddd | fast charge of the bias after power-down |
@@ -79,7 +79,7 @@ The sequencer, salpix_seq:
 |---|---|---|---|---|
 | vdda, vddd | 1.08 | 1.2 | 1.32 | V |
 | temperature | 0 | 27 | 70 | C |
-| ibias (sink) | | 1 | | uA |
+| ibias (1 uA sink, 1 pF and 100 MOhm to vssa) | | 1 | | uA |
 | vref_ramp (behind 1 kOhm) | | 0.6 | | V |
 | clk | | 1 | | MHz |
 | photocurrent (16 pW to 1.28 nW at 0.29 A/W) | 4.6 | 41 | 373 | pA |
@@ -114,16 +114,17 @@ ibias port, so a reference that stays on draws nothing from vdda. col_out cuts i
 their outputs, so its floating input cannot bias them and pwm stays low.
 
 At release pd_n rises, wake is high for 3 clocks and 2 more clocks pass, so row 0 starts 5 us after
-release. By then the bias is within 1 % of its settled current. The ramp is held in reset for the
-first 10 us of the row, so its slope is set 15 us after release, when vbn has settled. The idle
-clamps hold every idle sense node at vdda in power-down and from power-up on, so the first row
-starts as any other does. At the darkest level, the first row after a release from power-down
-crosses within 0.06 LSB of row 2 (wake testbench), and the first row after power-up, with both
-supplies rising from 0 V and the sequencer raising pd_n itself, within 0.014 LSB of a column that
-was settled from the start (wake_powerup testbench), at tt, ss_cold and ff_hot in the CI run and at
-most 0.09 and 0.013 LSB at the seven crossing corners of `make crossings`. The first row's code can
-still differ from a settled row's by one code, because a crossing that falls next to a clock edge
-can land on either side of it.
+release. By then the bias is within 1 % of its settled current, with 1 pF on ibias, whose charge,
+parked at vssa in power-down, pulls vbp down at release. With no capacitance on ibias the bias fails
+the 1 % at ss, 1.08 V and 70 C. The ramp is held in reset for the first 10 us of the row, so its
+slope is set 15 us after release, when vbn has settled. The idle clamps hold every idle sense node
+at vdda in power-down and from power-up on, so the first row starts as any other does. At the
+darkest level, the first row after a release from power-down crosses within 0.06 LSB of row 2 (wake
+testbench), and the first row after power-up, with both supplies rising from 0 V and the sequencer
+raising pd_n itself, within 0.014 LSB of a column that was settled from the start (wake_powerup
+testbench), at tt, ss_cold and ff_hot in the CI run and at most 0.09 and 0.013 LSB at the seven
+crossing corners of `make crossings`. The first row's code can still differ from a settled row's by
+one code, because a crossing that falls next to a clock edge can land on either side of it.
 
 The wake testbench starts from an operating point in power-down and compares row 0 with row 2 at
 the darkest level, every other pixel at mid light. The wake_powerup testbench powers a column up
